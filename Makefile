@@ -1,0 +1,40 @@
+IVERILOG ?= iverilog
+PYTHON ?= python3
+SIGNOFF ?= signoff
+
+RTL_BUILD := build/rtl
+RUN := build/run
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all setup rtl unit test run clean
+
+all: rtl
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+rtl: $(RTL_BUILD)/tc_ring_counter.vvp
+
+$(RTL_BUILD)/tc_ring_counter.vvp: rtl/tc_ring_counter.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -o $@ $<
+
+# measurement scripts
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+# unit tests, then every signoff configuration, whole
+test: unit rtl
+	@status=0; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+# main bench at typical, with a plot of the far-end waveform
+run: setup rtl
+	$(SIGNOFF) sim signoff/theta_comb.toml main --corner tt --out $(RUN)
+	$(PYTHON) scripts/plot_far_end.py $(RUN)/spec/main/tt/main_far.txt $(RUN)/main_far_end.png \
+	    "main bench, tt, schematic"
+	@echo "far-end waveform: $(RUN)/main_far_end.png"
+
+clean:
+	rm -rf build

@@ -1,0 +1,84 @@
+Theta-Comb amp testbench: tap 1 through eight codes, the others at 0
+.include ../cells/theta_comb.spice
+.include ../cells/tc_tap.spice
+.include board.inc
+
+.param t0=1n tp=10n
+
+* supplies and reference
+vsup vdd 0 {vdd}
+vref refsup 0 {vdd}
+iref refsup iref 100u
+rref refsup iref 1meg
+
+* trigger, 100 ps edges through 50 ohm
+vtrig trigsrc 0 pulse(0 {vdd} {t0} 100p 100p 4.9n {tp})
+rtrig trigsrc trig 50
+vring ringsrc 0 0
+rring ringsrc ring_en 1k
+
+* generator and load
+xdut vdd 0 trig ring_en iref out ring_out
++ code1_0 code1_1 code1_2 code1_3 code1_4 code1_5
++ code2_0 code2_1 code2_2 code2_3 code2_4 code2_5
++ code3_0 code3_1 code3_2 code3_3 code3_4 code3_5
++ code4_0 code4_1 code4_2 code4_3 code4_4 code4_5 theta_comb
+xline out far line50
+rfar far vdd 50
+cring ring_out 0 5f
+
+* tap 1 codes 4 8 15 16 31 32 47 63 in slots 0 to 7
+xc1_0 code1_0 codebit e2=1 e4=1 e6=1 e7=1
+xc1_1 code1_1 codebit e2=1 e4=1 e6=1 e7=1
+xc1_2 code1_2 codebit e0=1 e2=1 e4=1 e6=1 e7=1
+xc1_3 code1_3 codebit e1=1 e2=1 e4=1 e6=1 e7=1
+xc1_4 code1_4 codebit e3=1 e4=1 e7=1
+xc1_5 code1_5 codebit e5=1 e6=1 e7=1
+
+* other taps idle
+vzero zero 0 0
+rc2_0 zero code2_0 1k
+rc2_1 zero code2_1 1k
+rc2_2 zero code2_2 1k
+rc2_3 zero code2_3 1k
+rc2_4 zero code2_4 1k
+rc2_5 zero code2_5 1k
+rc3_0 zero code3_0 1k
+rc3_1 zero code3_1 1k
+rc3_2 zero code3_2 1k
+rc3_3 zero code3_3 1k
+rc3_4 zero code3_4 1k
+rc3_5 zero code3_5 1k
+rc4_0 zero code4_0 1k
+rc4_1 zero code4_1 1k
+rc4_2 zero code4_2 1k
+rc4_3 zero code4_3 1k
+rc4_4 zero code4_4 1k
+rc4_5 zero code4_5 1k
+
+.save v(trig) v(far) v(vdd) v(xdut.vsw) v(xdut.vbn) v(xdut.xtap1.xarray.xunit0.x)
+.tran 5p 81n 0 20p
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+
+* bias disturbance at code 4 (slot 0) and code 63 (slot 7)
+meas tran vsw_rest_4 avg v(xdut.vsw) from=0.2n to=0.9n
+meas tran vsw_min_4 min v(xdut.vsw) from=1n to=4n
+meas tran vsw_rest_63 avg v(xdut.vsw) from=70.2n to=70.9n
+meas tran vsw_min_63 min v(xdut.vsw) from=71n to=74n
+meas tran vbn_rest_63 avg v(xdut.vbn) from=70.2n to=70.9n
+meas tran vbn_min_63 min v(xdut.vbn) from=71n to=74n
+let vsw_dip_4_mv = (vsw_rest_4 - vsw_min_4) * 1e3
+let vsw_dip_63_mv = (vsw_rest_63 - vsw_min_63) * 1e3
+let vbn_dip_63_mv = (vbn_rest_63 - vbn_min_63) * 1e3
+print vsw_dip_4_mv vsw_dip_63_mv vbn_dip_63_mv
+
+* lowest tail node of the single cell, which fires at both codes
+meas tran x_low_4_v min v(xdut.xtap1.xarray.xunit0.x) from=1n to=4n
+meas tran x_low_63_v min v(xdut.xtap1.xarray.xunit0.x) from=71n to=74n
+wrdata amp_far.txt v(trig) v(far) v(vdd)
+.endc
+.end

@@ -1,0 +1,53 @@
+* Board-side loads and stimuli shared by the generator testbenches
+
+* 50 ohm board line, ten LC sections, 100 ps and 0.5 dB
+.subckt line50 near far
+.param lsec=0.5n csec=0.2p rsec=0.58
+r1 near a1 {rsec}
+l1 a1 n1 {lsec}
+c1 n1 0 {csec}
+r2 n1 a2 {rsec}
+l2 a2 n2 {lsec}
+c2 n2 0 {csec}
+r3 n2 a3 {rsec}
+l3 a3 n3 {lsec}
+c3 n3 0 {csec}
+r4 n3 a4 {rsec}
+l4 a4 n4 {lsec}
+c4 n4 0 {csec}
+r5 n4 a5 {rsec}
+l5 a5 n5 {lsec}
+c5 n5 0 {csec}
+r6 n5 a6 {rsec}
+l6 a6 n6 {lsec}
+c6 n6 0 {csec}
+r7 n6 a7 {rsec}
+l7 a7 n7 {lsec}
+c7 n7 0 {csec}
+r8 n7 a8 {rsec}
+l8 a8 n8 {lsec}
+c8 n8 0 {csec}
+r9 n8 a9 {rsec}
+l9 a9 n9 {lsec}
+c9 n9 0 {csec}
+r10 n9 a10 {rsec}
+l10 a10 far {lsec}
+c10 far 0 {csec}
+.ends line50
+
+* One code bit through 1 kohm, high in the trigger slots whose flag is 1
+.subckt codebit out e0=0 e1=0 e2=0 e3=0 e4=0 e5=0 e6=0 e7=0 e8=0 e9=0 e10=0 e11=0
+vbit in 0 pwl(0 {e0*vdd} {t0+7.4n} {e0*vdd}
++ {t0+tp-2.4n} {e1*vdd} {t0+tp+7.4n} {e1*vdd}
++ {t0+2*tp-2.4n} {e2*vdd} {t0+2*tp+7.4n} {e2*vdd}
++ {t0+3*tp-2.4n} {e3*vdd} {t0+3*tp+7.4n} {e3*vdd}
++ {t0+4*tp-2.4n} {e4*vdd} {t0+4*tp+7.4n} {e4*vdd}
++ {t0+5*tp-2.4n} {e5*vdd} {t0+5*tp+7.4n} {e5*vdd}
++ {t0+6*tp-2.4n} {e6*vdd} {t0+6*tp+7.4n} {e6*vdd}
++ {t0+7*tp-2.4n} {e7*vdd} {t0+7*tp+7.4n} {e7*vdd}
++ {t0+8*tp-2.4n} {e8*vdd} {t0+8*tp+7.4n} {e8*vdd}
++ {t0+9*tp-2.4n} {e9*vdd} {t0+9*tp+7.4n} {e9*vdd}
++ {t0+10*tp-2.4n} {e10*vdd} {t0+10*tp+7.4n} {e10*vdd}
++ {t0+11*tp-2.4n} {e11*vdd} {t0+11*tp+7.4n} {e11*vdd})
+rbit in out 1k
+.ends codebit

@@ -1,0 +1,42 @@
+"""Linearity, full-scale peak and pulse correlation from the amp bench's far-end waveform."""
+
+import os
+
+import numpy as np
+
+import pulse_measure as pm
+
+# Codes of benches/amp.sp, one a trigger
+CODES = [4, 8, 15, 16, 31, 32, 47, 63]
+WINDOW = 2e-9
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        time, columns = pm.read_wrdata(os.path.join(folder, "amp_far.txt"), ["v(trig)", "v(far)", "v(vdd)"])
+        figures = measure(time, columns["v(trig)"], columns["v(far)"], columns["v(vdd)"])
+    except pm.MeasureError as error:
+        pm.fail(str(error))
+    for name, value in figures.items():
+        for one in np.atleast_1d(value):
+            print(f"{name} = {one:.6g}")
+
+
+def measure(time, trig, far, vdd):
+    rises = pm.rising_edges(time, trig, float(np.median(vdd)) / 2)
+    if len(rises) != len(CODES):
+        raise pm.MeasureError(f"{len(rises)} rising trigger edges, the schedule has {len(CODES)}")
+    pulses = [pm.pulse_at(time, far, edge, WINDOW) for edge in rises]
+    peaks = [pm.peak(pulse) for pulse in pulses]
+    full = pm.from_edge(pulses[CODES.index(63)])
+    return {
+        "linearity_pct_fs": pm.linearity_pct_fs(CODES, peaks),
+        "peak_fs_mv": peaks[CODES.index(63)] * 1e3,
+        "correlation": min(pm.correlation(pm.from_edge(pulse), full) for pulse in pulses),
+        "code_peak_mv": np.array(peaks) * 1e3,
+    }
+
+
+if __name__ == "__main__":
+    main()

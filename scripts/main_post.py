@@ -1,0 +1,80 @@
+"""Basis pulses fired per trigger, from the main bench's far-end waveform."""
+
+import os
+
+import numpy as np
+
+import pulse_measure as pm
+
+# Trigger schedule of benches/main.sp
+QUIET = 0
+SINGLE = [1, 2, 3, 4]
+ALL = 5
+BITS = [6, 7, 8, 9, 10, 11]
+TRIGGERS = 12
+WINDOW = 3e-9
+
+# What counts as a fired basis pulse
+WEIGHT_RANGE = (0.5, 1.5)
+MIN_PEAK = 10e-3
+PEAK_SPREAD = 0.2
+SPACING = (90e-12, 300e-12)
+BIT_TOLERANCE = 0.3
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        time, columns = pm.read_wrdata(os.path.join(folder, "main_far.txt"), ["v(trig)", "v(far)", "v(vdd)"])
+        figures = measure(time, columns["v(trig)"], columns["v(far)"], columns["v(vdd)"])
+    except pm.MeasureError as error:
+        pm.fail(str(error))
+    for name, value in figures.items():
+        for one in np.atleast_1d(value):
+            print(f"{name} = {one:.6g}")
+
+
+def measure(time, trig, far, vdd):
+    level = float(np.median(vdd)) / 2
+    rises = pm.rising_edges(time, trig, level)
+    falls = pm.falling_edges(time, trig, level)
+    if len(rises) != TRIGGERS:
+        raise pm.MeasureError(f"{len(rises)} rising trigger edges, the schedule has {TRIGGERS}")
+    pulses = [pm.pulse_at(time, far, edge, WINDOW) for edge in rises]
+    bases = [pulses[index] for index in SINGLE]
+    peaks = [pm.peak(pulse) for pulse in bases]
+    times = [pm.peak_index(pulse) * pm.STEP for pulse in bases]
+    weights = pm.fit_weights(bases, pulses[ALL])
+
+    fired = 0
+    for tap, (weight, size) in enumerate(zip(weights, peaks)):
+        good = WEIGHT_RANGE[0] <= weight <= WEIGHT_RANGE[1]
+        if tap == 0:
+            good &= size >= MIN_PEAK
+        else:
+            good &= abs(size - peaks[0]) <= PEAK_SPREAD * peaks[0]
+            good &= SPACING[0] <= times[tap] - times[tap - 1] <= SPACING[1]
+        fired += bool(good)
+
+    bit_errors = 0
+    bit_weights = []
+    for bit, index in enumerate(BITS):
+        expected = 2**bit / 63
+        found = pm.fit_weights(bases, pulses[index])
+        bit_weights.append(found)
+        bit_errors += int(np.sum(np.abs(found / expected - 1) > BIT_TOLERANCE))
+
+    after_fall = [pm.from_edge(pm.pulse_at(time, far, edge, 2e-9)) for edge in falls]
+    return {
+        "pulses": fired,
+        "code_bit_errors": bit_errors,
+        "quiet_mv": pm.peak(pulses[QUIET]) * 1e3,
+        "falling_mv": max(float(np.max(np.abs(pulse))) for pulse in after_fall) * 1e3,
+        "tap_weight": weights,
+        "tap_peak_mv": np.array(peaks) * 1e3,
+        "tap_peak_spacing_ps": np.diff(times) * 1e12,
+    }
+
+
+if __name__ == "__main__":
+    main()

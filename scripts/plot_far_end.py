@@ -1,0 +1,34 @@
+"""Far-end waveform of a main or amp bench run, drawn to a PNG."""
+
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+import pulse_measure as pm
+
+
+def main(data, picture, title):
+    try:
+        time, columns = pm.read_wrdata(data, ["v(trig)", "v(far)", "v(vdd)"])
+    except pm.MeasureError as error:
+        pm.fail(str(error))
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(8, 4.5), height_ratios=[1, 3])
+    top.plot(time * 1e9, columns["v(trig)"], color="tab:gray")
+    top.set_ylabel("trig (V)")
+    bottom.plot(time * 1e9, (columns["v(far)"] - columns["v(vdd)"]) * 1e3, color="tab:blue")
+    bottom.set_ylabel("far end - vdd (mV)")
+    bottom.set_xlabel("time (ns)")
+    top.set_title(title)
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(picture, dpi=90)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4:
+        pm.fail("usage: plot_far_end.py DATA PICTURE TITLE")
+    main(*sys.argv[1:])

@@ -1,0 +1,208 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import amp_post
+import main_post
+import pulse_measure as pm
+
+CASES = Path(__file__).parent / "cases"
+SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
+VDD = 1.8
+PERIOD = 10e-9
+HIGH = 5e-9
+FIRST = 1e-9
+TAP_DELAYS = [0.55e-9, 0.70e-9, 0.85e-9, 1.00e-9]
+FULL_MV = 60.0
+
+
+def shape(time, center, width=120e-12):
+    """A raised-cosine pulse of unit height and the given FWHM."""
+    phase = (time - center) / (2 * width)
+    return np.where(np.abs(phase) < 0.5, 0.5 * (1 + np.cos(2 * np.pi * phase)), 0.0)
+
+
+def waveform(shots, on_fall=False, sign=1.0):
+    """Trigger and far-end waveforms. shots: one list of four tap amplitudes (mV) for each trigger."""
+    time = np.arange(0, FIRST + len(shots) * PERIOD + 1e-9, 1e-12)
+    trig = np.zeros_like(time)
+    far = np.full_like(time, VDD)
+    for number, amplitudes in enumerate(shots):
+        edge = FIRST + number * PERIOD
+        trig += VDD * ((time >= edge) & (time < edge + HIGH))
+        fire = edge + HIGH if on_fall else edge
+        for delay, millivolts in zip(TAP_DELAYS, amplitudes):
+            far -= sign * millivolts * 1e-3 * shape(time, fire + delay)
+    return time, trig, far, np.full_like(time, VDD)
+
+
+def main_shots(gain=None, cells=None):
+    """The main bench's schedule. cells(tap, code) gives the unit cells that fire, gain each tap's mV per cell."""
+    gain = gain or [FULL_MV / 63] * 4
+    cells = cells or (lambda tap, code: code)
+
+    def shot(codes):
+        return [gain[tap] * cells(tap, code) for tap, code in enumerate(codes)]
+
+    shots = [shot([0, 0, 0, 0])]
+    for tap in range(4):
+        shots.append(shot([63 if other == tap else 0 for other in range(4)]))
+    shots.append(shot([63] * 4))
+    for bit in range(6):
+        shots.append(shot([2**bit] * 4))
+    return shots
+
+
+def write(path, time, trig, far, vdd):
+    with open(path, "w") as handle:
+        handle.write(" time v(trig) v(far) v(vdd)\n")
+        for row in zip(time[::4], trig[::4], far[::4], vdd[::4]):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+# main bench
+
+def test_main_counts_four_taps():
+    figures = main_post.measure(*waveform(main_shots()))
+    assert figures["pulses"] == 4
+    assert figures["code_bit_errors"] == 0
+    assert figures["tap_peak_mv"] == pytest.approx([FULL_MV] * 4, rel=0.01)
+    assert figures["tap_weight"] == pytest.approx([1.0] * 4, abs=0.01)
+    assert figures["tap_peak_spacing_ps"] == pytest.approx([150] * 3, abs=2)
+    assert figures["quiet_mv"] == pytest.approx(0, abs=0.01)
+    assert figures["falling_mv"] == pytest.approx(0, abs=0.01)
+
+
+def test_main_drops_a_tap_that_fires_one_cell():
+    figures = main_post.measure(*waveform(main_shots(cells=lambda tap, code: code & 1 if tap == 2 else code)))
+    assert figures["pulses"] == 3
+    assert figures["code_bit_errors"] == 6
+
+
+def test_main_drops_a_tap_at_half_size():
+    gain = [FULL_MV / 63] * 3 + [FULL_MV / 126]
+    assert main_post.measure(*waveform(main_shots(gain)))["pulses"] == 3
+
+
+def test_main_counts_tap_size_against_tap_one_either_way():
+    low_first = main_post.measure(*waveform(main_shots([FULL_MV / 126] + [FULL_MV / 63] * 3)))
+    low_last = main_post.measure(*waveform(main_shots([FULL_MV / 63] * 3 + [FULL_MV / 126])))
+    assert low_first["pulses"] == 1
+    assert low_last["pulses"] == 3
+
+
+def test_main_finds_swapped_code_bits():
+    def swapped(tap, code):
+        if tap == 1:
+            return (code & ~3) | (code & 1) << 1 | (code & 2) >> 1
+        return code
+
+    figures = main_post.measure(*waveform(main_shots(cells=swapped)))
+    assert figures["code_bit_errors"] == 2
+    assert figures["pulses"] == 4
+
+
+def test_main_counts_nothing_on_the_falling_edge():
+    figures = main_post.measure(*waveform(main_shots(), on_fall=True))
+    assert figures["pulses"] == 0
+    assert figures["falling_mv"] == pytest.approx(FULL_MV, rel=0.01)
+
+
+def test_main_counts_nothing_of_the_wrong_sign():
+    assert main_post.measure(*waveform(main_shots(), sign=-1.0))["pulses"] == 0
+
+
+def test_main_refuses_a_short_schedule():
+    with pytest.raises(pm.MeasureError, match="rising trigger edges"):
+        main_post.measure(*waveform(main_shots()[:-1]))
+
+
+# amp bench
+
+def amp_waveform(peaks, distorted=None):
+    time, trig, far, vdd = waveform([[peak, 0, 0, 0] for peak in peaks])
+    if distorted is not None:
+        edge = FIRST + distorted * PERIOD + TAP_DELAYS[0]
+        far += peaks[distorted] * 1e-3 * (shape(time, edge) - shape(time, edge + 60e-12, 240e-12))
+    return time, trig, far, vdd
+
+
+def test_amp_linear_codes():
+    peaks = [code * FULL_MV / 63 for code in amp_post.CODES]
+    figures = amp_post.measure(*amp_waveform(peaks))
+    assert figures["linearity_pct_fs"] == pytest.approx(0, abs=0.05)
+    assert figures["peak_fs_mv"] == pytest.approx(FULL_MV, rel=0.01)
+    assert figures["correlation"] == pytest.approx(1, abs=1e-3)
+
+
+def test_amp_bow_gives_known_linearity():
+    peaks = [code * FULL_MV / 63 for code in amp_post.CODES]
+    peaks[4] += 0.05 * FULL_MV
+    figures = amp_post.measure(*amp_waveform(peaks))
+    expected = pm.linearity_pct_fs(amp_post.CODES, peaks)
+    assert figures["linearity_pct_fs"] == pytest.approx(expected, rel=0.02)
+    assert 3.5 < figures["linearity_pct_fs"] < 5.0
+
+
+def test_amp_correlation_takes_the_worst_code_either_way():
+    peaks = [code * FULL_MV / 63 for code in amp_post.CODES]
+    first = amp_post.measure(*amp_waveform(peaks, distorted=0))["correlation"]
+    last = amp_post.measure(*amp_waveform(peaks, distorted=6))["correlation"]
+    assert first < 0.9
+    assert last < 0.9
+    assert first == pytest.approx(last, abs=0.02)
+
+
+# shared measures
+
+def test_linearity_hand_case():
+    assert pm.linearity_pct_fs([1, 2, 3], [1, 3, 3]) == pytest.approx(200 / 9)
+    assert pm.linearity_pct_fs([3, 2, 1], [3, 3, 1]) == pytest.approx(200 / 9)
+
+
+def test_linearity_needs_three_codes():
+    with pytest.raises(pm.MeasureError):
+        pm.linearity_pct_fs([4, 63], [1, 2])
+
+
+def test_correlation_of_a_flat_pulse_fails():
+    with pytest.raises(pm.MeasureError):
+        pm.correlation(np.zeros(10), np.ones(10))
+
+
+def test_edges_known_times():
+    time = np.linspace(0, 10, 1001)
+    signal = np.sin(time)
+    assert pm.rising_edges(time, signal, 0) == pytest.approx([2 * np.pi], abs=1e-3)
+    assert pm.falling_edges(time, signal, 0) == pytest.approx([np.pi, 3 * np.pi], abs=1e-3)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("garbled_row.txt", "not a number"),
+    ("short_row.txt", "columns"),
+    ("no_far_column.txt", "no column v\\(far\\)"),
+    ("absent.txt", "no such file"),
+])
+def test_bad_files_fail(name, message):
+    with pytest.raises(pm.MeasureError, match=message):
+        pm.read_wrdata(CASES / name, ["v(trig)", "v(far)", "v(vdd)"])
+
+
+@pytest.mark.parametrize("script, data", [("main_post.py", "main_far.txt"), ("amp_post.py", "amp_far.txt")])
+def test_scripts_fail_without_data(tmp_path, script, data):
+    run = subprocess.run([sys.executable, SCRIPTS / script], cwd=tmp_path, capture_output=True, text=True,
+                         env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
+    assert run.returncode != 0
+    assert "no such file" in run.stdout
+
+
+def test_main_script_reads_a_written_file(tmp_path):
+    write(tmp_path / "main_far.txt", *waveform(main_shots()))
+    run = subprocess.run([sys.executable, SCRIPTS / "main_post.py"], capture_output=True, text=True,
+                         env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "pulses = 4" in run.stdout.split("\n")
