@@ -1,0 +1,78 @@
+# Design notes
+
+Design failures met while building the first cut, each with its cause and the fix. All figures come
+from schematic simulations at tt unless a corner is named.
+
+## Bias
+
+**Tail pair out of saturation with a diode-set cascode gate.** A plain diode for vcn spread the tail
+margin by 45 mV over the corners and left the tail in triode at the slow end. vcn now comes from a
+cascode replica stacked on a triode device whose gate also sits on vcn, so the tail Vds tracks its own
+saturation edge.
+
+**vsw drifting with supply and corner.** A plain diode for vsw moved X too far. vsw is now set by a
+replica tail pair sized for 25 uA but fed 20 uA, so the replica cascode sits at its own saturation edge,
+under a narrow, long output replica that adds the headroom margin. There is no feedback loop.
+
+**PMOS sources in triode at 1.62 V.** The vcn and vsw sources were first mirrored from the fixed vsp
+starver diode, which needs about 1.4 V of Vsg. They ran in triode at 1.62 V, and a source longer than its
+reference pushed vsw to the rail. Those two branches now have their own wide PMOS diode with equal copies.
+
+**Dead state of a cascoded vsp sink.** A cascoded sink for vsp without feedback could rest at vcn = 0, so
+that sink stays uncascoded.
+
+**Code-63 compression from vcn.** Full scale was compressed by 7% against code 4 because vcn dipped
+19.6 mV at code 63. The cascode overlap capacitance couples the X swing onto vcn. About 20 pF of
+decoupling on vcn brought the compression to about 3%.
+
+**vbn disturbance.** With 5 pF, vbn moved 3.2 mV at code 63. With 15 pF of MIM and MOS capacitance it
+moves 1.16 mV, still just over the 1 mV budget.
+
+## Tap front end
+
+**Dump-to-kill interval too short.** The first interval was 92 ps because the starvers were too strong.
+An editing slip then left the two starved inverters of the pair unequal, so the interval seemed not to
+respond to sizing. Both now carry starvers of 2.2 times the vsn and vsp diodes, which gives about 160 ps.
+
+## Delay line
+
+**Rising stage 10% slower than falling.** The PMOS switch was too weak for its starver current. The
+switches were widened and the n/p ratio tuned per inverter.
+
+**Closing path too slow (k = 3.3).** The closing inverter's small switches could not drive the 45 fF
+return wire. It now has 1.5/4.5 um switches and 320 uA starvers, and t1 to t3 carry dummy copies of the
+gates on t4 so every tap sees the same load.
+
+**Tap-delay sigma of 10.1 ps at ss_hot.** The first inverter's 0.6 um NMOS switch set the rising-edge
+sigma through its threshold mismatch. Widening it to 1.0 um gave 4.8 ps.
+
+**Measures all failing in the delay bench.** `{vdd}` is not a vector inside `.control`, so the threshold
+is now taken from `v(vdd)`.
+
+**Ring mode needs 100 ns to start from power-up.** The starver gates load vsn and vsp with about 2.5 pF
+and 5 pF, which a 20 uA reference takes over 100 ns to charge. Benches start from the operating point,
+so they are not affected, but a production-test sequence must allow for it.
+
+**The delay is not starver-limited.** Each current-limited ramp drives the next switch's gate directly,
+so the delay goes roughly as C Vt / I and falls with supply (170 ps at 1.62 V against 117 ps at
+1.98 V at tt). Rise/fall matching holds within 0.5% at tt but is 3 to 8% at the slow corners. This is
+still open. A plain inverter after every starved node would make the delay track C vdd / 2I.
+
+## Ring counter and its bench
+
+**Counter never reset under d_cosim.** The co-simulator starts the Verilog inputs at 0 without an edge,
+so `negedge rst_n` never fired. The ring bench now pulses rst_n high, low and high.
+
+**The transient ran twice.** A deck with both a `.tran` line and `run` in `.control` ran the analysis
+twice in one ngspice process with d_cosim, and the second start of the Verilog simulation failed. The
+ring bench has no `.control` section and measures with `.meas` alone.
+
+**`$isunknown` on a concatenation.** Icarus 13 returned true for all-zero values of
+`$isunknown({count, done})`. The private check uses a reduction XOR compared with `1'bx` instead.
+
+**Lower-cased sim_args paths.** ngspice lower-cases the path in `sim_args`, so a path with capitals
+silently loaded nothing. signoff links the file into the run folder, which avoids it.
+
+**k moved with the delay line.** The closing-path constant went from 1.61 to 1.89 when tc_delay was
+resized, and with the old k the error was 5.01%. k is now taken from the current cells, and must be
+taken again whenever tc_delay changes.
