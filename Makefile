@@ -34,7 +34,9 @@ run: setup rtl
 	$(SIGNOFF) sim signoff/theta_comb.toml main --corner tt --out $(RUN)
 	$(PYTHON) scripts/plot_far_end.py $(RUN)/spec/main/tt/main_far.txt $(RUN)/main_far_end.png \
 	    "main bench, tt, schematic"
-	@echo "far-end waveform: $(RUN)/main_far_end.png"
+	$(PYTHON) scripts/plot_far_end.py $(RUN)/spec/main/tt/main_far.txt $(RUN)/main_far_end_all_taps.png \
+	    "main bench, tt, schematic, all four taps at 63" 50.8 53.5
+	@echo "far-end waveforms: $(RUN)/main_far_end.png $(RUN)/main_far_end_all_taps.png"
 
 clean:
 	rm -rf build

@@ -1,7 +1,5 @@
 """Linearity, full-scale peak and pulse correlation from the amp bench's far-end waveform."""
 
-import os
-
 import numpy as np
 
 import pulse_measure as pm
@@ -9,18 +7,6 @@ import pulse_measure as pm
 # Codes of benches/amp.sp, one a trigger
 CODES = [4, 8, 15, 16, 31, 32, 47, 63]
 WINDOW = 2e-9
-
-
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        time, columns = pm.read_wrdata(os.path.join(folder, "amp_far.txt"), ["v(trig)", "v(far)", "v(vdd)"])
-        figures = measure(time, columns["v(trig)"], columns["v(far)"], columns["v(vdd)"])
-    except pm.MeasureError as error:
-        pm.fail(str(error))
-    for name, value in figures.items():
-        for one in np.atleast_1d(value):
-            print(f"{name} = {one:.6g}")
 
 
 def measure(time, trig, far, vdd):
@@ -39,4 +25,4 @@ def measure(time, trig, far, vdd):
 
 
 if __name__ == "__main__":
-    main()
+    pm.report("amp_far.txt", measure)

@@ -1,7 +1,5 @@
 """Basis pulses fired per trigger, from the main bench's far-end waveform."""
 
-import os
-
 import numpy as np
 
 import pulse_measure as pm
@@ -20,18 +18,6 @@ MIN_PEAK = 10e-3
 PEAK_SPREAD = 0.2
 SPACING = (90e-12, 300e-12)
 BIT_TOLERANCE = 0.3
-
-
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        time, columns = pm.read_wrdata(os.path.join(folder, "main_far.txt"), ["v(trig)", "v(far)", "v(vdd)"])
-        figures = measure(time, columns["v(trig)"], columns["v(far)"], columns["v(vdd)"])
-    except pm.MeasureError as error:
-        pm.fail(str(error))
-    for name, value in figures.items():
-        for one in np.atleast_1d(value):
-            print(f"{name} = {one:.6g}")
 
 
 def measure(time, trig, far, vdd):
@@ -77,4 +63,4 @@ def measure(time, trig, far, vdd):
 
 
 if __name__ == "__main__":
-    main()
+    pm.report("main_far.txt", measure)

@@ -113,6 +113,19 @@ def correlation(pulse, reference):
     return float(np.dot(pulse, reference)) / energy
 
 
+def report(data, measure):
+    """Read one bench's far-end data from the run folder, measure it and print its figures."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        time, columns = read_wrdata(os.path.join(folder, data), ["v(trig)", "v(far)", "v(vdd)"])
+        figures = measure(time, columns["v(trig)"], columns["v(far)"], columns["v(vdd)"])
+    except MeasureError as error:
+        fail(str(error))
+    for name, value in figures.items():
+        for one in np.atleast_1d(value):
+            print(f"{name} = {one:.6g}")
+
+
 def fail(message):
     print(f"error: {message}", file=sys.stderr)
     print(f"Error: {message}")

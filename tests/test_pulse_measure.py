@@ -206,3 +206,11 @@ def test_main_script_reads_a_written_file(tmp_path):
                          env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
     assert run.returncode == 0, run.stdout + run.stderr
     assert "pulses = 4" in run.stdout.split("\n")
+
+
+@pytest.mark.parametrize("fall", [0, 11])
+def test_main_falling_excursion_takes_the_largest_either_way(fall):
+    time, trig, far, vdd = waveform(main_shots())
+    far -= 3e-3 * shape(time, FIRST + fall * PERIOD + HIGH + 0.5e-9)
+    far -= 1e-3 * shape(time, FIRST + (11 - fall) * PERIOD + HIGH + 0.5e-9)
+    assert main_post.measure(time, trig, far, vdd)["falling_mv"] == pytest.approx(3.0, rel=0.01)

@@ -72,6 +72,12 @@ worst value over the corners is shown, with the corner where it falls. Rows mark
 | Ring-mode tap delay against transient | within 5% | -3.17% | ss_cold | met |
 | Model rows, counter logic, route and slack | | not built | | open |
 
+![Far-end waveform with all four taps at code 63](doc/plots/main_far_end_all_taps.png)
+
+The plot shows trigger 6 of the main testbench at tt on the schematic, from the same signoff run, where
+all four taps fire at code 63 about 140 ps apart. It was drawn by `scripts/plot_far_end.py`, which
+`make run` calls on a fresh run of the main testbench.
+
 Rows of our own:
 
 | Row | Limit | Worst | Where | Status |

@@ -76,3 +76,26 @@ silently loaded nothing. signoff links the file into the run folder, which avoid
 **k moved with the delay line.** The closing-path constant went from 1.61 to 1.89 when tc_delay was
 resized, and with the old k the error was 5.01%. k is now taken from the current cells, and must be
 taken again whenever tc_delay changes.
+
+## Open at the corners
+
+These came out of the first whole signoff run on the schematic and stay on the open list until the
+corners are closed.
+
+**Full-scale peak of 29.8 mV at ff_cold.** The front end's starved pair is threshold-limited like the
+delay line, so its dump-to-kill interval shrinks at 1.98 V and fast process, and the tail-node slew then
+takes most of the conduction window (design review R3). At tt the peak is 54.7 mV. The fix we expect to
+try is a plain inverter after each starved node, so the interval tracks C vdd / 2I and grows with supply,
+which offsets the longer slew.
+
+**FWHM of 253.7 ps at ss_cold and 1.62 V.** The same starved pair stretches the interval at low supply.
+The fix above also narrows this spread.
+
+**About 1 mV of feedthrough at code 0 at ss_hot.** With every code at 0, a trigger still gives a 1.07 mV
+far-end excursion at ss_hot, against 0.05 mV at tt. The kill line switches the kill devices of all 63
+cells whatever their bit, and at 125 C the output devices leak at rest, so the kill edge modulates that
+leak. The single-cell pulse of bit 0 is only about 1.1 mV there, so four code-bit checks fail.
+
+**X margin of 111.7 mV at ss_cold and 1.98 V.** X rises about 45 mV from 1.62 to 1.98 V through the
+channel-length modulation of the PMOS sources of the vcn and vsw branches. Cascoding those sources
+should hold X within the 50 to 100 mV window.
