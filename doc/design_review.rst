@@ -91,4 +91,8 @@ cases marked S1 onwards.
      - A tap counts only if its single-tap peak is within 20% of tap 1's and its peak follows the
        previous tap's by 90 to 300 ps. Six more triggers walk one bit through all four taps at
        once, and a fit against the code-63 pulses checks every bit to 30%.
-     - main bench (pulses, code_bit_errors); unit tests with a one-cell tap and two swapped bits.
+     - main bench (pulses, code_bit_errors); unit tests with a one-cell tap and two swapped bits;
+       the planted fault tap3_bits_tied_low. With code3[5:1] tied to vss (signoff sim of the main
+       testbench at tt on a patched copy, schematic)
+       the fitted weights were 0.99, 0.98, 1.07 and 1.00, so the old count was 4, while tap 3's peak
+       was 0.93 mV against 54.7 mV. The count is now 3 and six code bits fail.
