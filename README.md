@@ -42,7 +42,7 @@ Icarus Verilog 13, the SKY130 kit under `$PDK_ROOT` and the `signoff` command in
 
 | Command | What it does |
 |---|---|
-| `make run` | installs the Python packages, builds the counter, runs the main testbench at tt and draws the far-end waveform to `build/run/main_far_end.png` |
+| `make run` | installs the Python packages, runs the main testbench at tt, prints its figures (pulses among them) and draws the far-end waveform to `build/run/main_far_end.png`, with trigger 6 alone in `build/run/main_far_end_all_taps.png` |
 | `make test` | installs the Python packages, runs the unit tests of the measurement scripts, then `signoff run` on every configuration in `signoff/` |
 
 `signoff` is the project's sign-off tool and the project needs it. It runs the testbenches over the
@@ -55,7 +55,10 @@ on the open list `signoff/pending`, which CI prints at the end of every run.
 All figures below come from the schematic (no layout yet), in one whole `signoff run
 signoff/theta_comb.toml` of this first cut on 8 cores (15 minutes of wall time, 100 CPU minutes). The
 worst value over the corners is shown, with the corner where it falls. Rows marked open are on
-`signoff/pending`.
+`signoff/pending`. CI also plants one fault (five code bits of tap 3 tied low), which reruns the
+main testbench at tt and must bring the pulse count down to 3. A whole `.ci/run` on a clean clone with
+this fault took 30 minutes of wall time and 123 CPU minutes on 8 cores (21 minutes for the rows, then
+8 minutes for the fault, which runs alone).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
