@@ -29,9 +29,9 @@ schematics: corners, mismatch and the drawn array come next.
 
 At rest each unit cell's cascoded tail current (47.6 uA, 3 mA over 63 cells) flows through a dump device
 to vdd. A rising edge on the tap's trigger line pulls the cell's NAND2 output low, the dump device turns
-off and the current moves to the output device, whose gate sits on vsw. About 160 ps later the tap's kill
-line, delayed by a local starved inverter pair, turns on a third device that takes the current away
-again. Each cell therefore emits one short current pulse on a rising edge only. On the falling edge the
+off and the current moves to the output device, whose gate sits on vsw. One dump-to-kill interval later
+(150 ps is the design target) the tap's kill line, delayed by a local starved inverter pair, turns on a
+third device that takes the current away again. Each cell therefore emits one short current pulse on a rising edge only. On the falling edge the
 dump gate comes back one NAND delay after the trigger line falls, well before the kill line falls, so
 the output sees nothing.
 
