@@ -43,11 +43,9 @@ def measure(time, trig, far, vdd):
         fired += bool(good)
 
     bit_errors = 0
-    bit_weights = []
     for bit, index in enumerate(BITS):
         expected = 2**bit / 63
         found = pm.fit_weights(bases, pulses[index])
-        bit_weights.append(found)
         bit_errors += int(np.sum(np.abs(found / expected - 1) > BIT_TOLERANCE))
 
     after_fall = [pm.from_edge(pm.pulse_at(time, far, edge, 2e-9)) for edge in falls]

@@ -12,7 +12,7 @@ import pulse_measure as pm
 
 def main(data, picture, title, start=None, stop=None):
     try:
-        time, columns = pm.read_wrdata(data, ["v(trig)", "v(far)", "v(vdd)"])
+        time, columns = pm.read_wrdata(data, pm.COLUMNS)
     except pm.MeasureError as error:
         pm.fail(str(error))
     if start is not None:

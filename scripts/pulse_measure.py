@@ -11,6 +11,9 @@ STEP = 1e-12
 BEFORE = 0.3e-9
 AFTER = 2.0e-9
 
+# Columns that the generator testbenches write with wrdata
+COLUMNS = ["v(trig)", "v(far)", "v(vdd)"]
+
 
 class MeasureError(Exception):
     pass
@@ -117,8 +120,8 @@ def report(data, measure):
     """Read one bench's far-end data from the run folder, measure it and print its figures."""
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        time, columns = read_wrdata(os.path.join(folder, data), ["v(trig)", "v(far)", "v(vdd)"])
-        figures = measure(time, columns["v(trig)"], columns["v(far)"], columns["v(vdd)"])
+        time, columns = read_wrdata(os.path.join(folder, data), COLUMNS)
+        figures = measure(time, *(columns[name] for name in COLUMNS))
     except MeasureError as error:
         fail(str(error))
     for name, value in figures.items():
