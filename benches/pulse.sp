@@ -1,9 +1,7 @@
-Theta-Comb pulse testbench: width of one full-scale pulse of tap 1
+Theta-Comb pulse testbench: one full-scale pulse of tap 1 and the quiet response at code 0
 .include ../cells/theta_comb.spice
 .include ../cells/tc_tap.spice
 .include board.inc
-
-.param t0=1n tp=10n
 
 * supplies and reference
 vsup vdd 0 {vdd}
@@ -11,30 +9,33 @@ vref refsup 0 {vdd}
 iref refsup iref 100u
 rref refsup iref 1meg
 
-* one trigger, 100 ps edges through 50 ohm
-vtrig trigsrc 0 pulse(0 {vdd} {t0} 100p 100p 4.9n)
+* two triggers, 100 ps edges through 50 ohm
+* The first fires with every code at 0, the second with tap 1 at 63.
+vtrig trigsrc 0 pwl(0 0 1n 0 1.1n {vdd} 2.5n {vdd} 2.6n 0 4n 0 4.1n {vdd} 5.5n {vdd} 5.6n 0)
 rtrig trigsrc trig 50
 vring ringsrc 0 0
 rring ringsrc ring_en 1k
 
 * generator and load
+* vline senses the line current at out, for the share of the unit current that reaches the load.
 xdut vdd 0 trig ring_en iref out ring_out
 + code1_0 code1_1 code1_2 code1_3 code1_4 code1_5
 + code2_0 code2_1 code2_2 code2_3 code2_4 code2_5
 + code3_0 code3_1 code3_2 code3_3 code3_4 code3_5
 + code4_0 code4_1 code4_2 code4_3 code4_4 code4_5 theta_comb
-xline out far line50
+vline out line_in 0
+xline line_in far line50
 rfar far vdd 50
 cring ring_out 0 5f
 
-* tap 1 at 63, the others idle
-vone one 0 {vdd}
-rc1_0 one code1_0 1k
-rc1_1 one code1_1 1k
-rc1_2 one code1_2 1k
-rc1_3 one code1_3 1k
-rc1_4 one code1_4 1k
-rc1_5 one code1_5 1k
+* tap 1 goes from 0 to 63 between the triggers, the others stay idle
+vcode code 0 pwl(0 0 3.3n 0 3.4n {vdd})
+rc1_0 code code1_0 1k
+rc1_1 code code1_1 1k
+rc1_2 code code1_2 1k
+rc1_3 code code1_3 1k
+rc1_4 code code1_4 1k
+rc1_5 code code1_5 1k
 vzero zero 0 0
 rc2_0 zero code2_0 1k
 rc2_1 zero code2_1 1k
@@ -55,25 +56,88 @@ rc4_3 zero code4_3 1k
 rc4_4 zero code4_4 1k
 rc4_5 zero code4_5 1k
 
-.save v(trig) v(far) v(xdut.xtap1.xarray.xunit0.x)
-.tran 2p 4n 0 5p
+* bench-side replicas
+* A copy of the termination carries a known current, so the termination current at out can be
+* computed from v(out) at this corner. A unit cell held on from the generator's own bias lines gives
+* the DC unit current and the cascode's Vdsat, which a device probe cannot give from an extracted array.
+xterm_copy vdd term_probe tc_term
+iterm_copy term_probe 0 1m
+vunit_out vdd unit_out 0
+xunit_on vdd 0 unit_out vdd 0 vdd xdut.vbn xdut.vcn xdut.vsw tc_unit
+
+.save v(vdd) v(trig) v(far) v(out) v(term_probe) i(vline) i(vunit_out)
+.save v(xdut.xtap1.xarray.xunit0.x) v(xdut.xtap1.xarray.xunit0.tail)
+.save v(xdut.xtap1.xarray.xunit0.dump) v(xdut.xtap1.xarray.xunit0.killg)
+.tran 5p 6.5n 0 20p
 
 .control
+set num_threads=1
 run
-meas tran base avg v(far) from=0.3n to=0.95n
-meas tran vpeak min v(far) from=1n to=4n
-meas tran tpeak min_at v(far) from=1n to=4n
+let mid = v(vdd)[0] / 2
+
+* code 0: far-end excursion when every kill line fires
+meas tran quiet_base avg v(far) from=0.3n to=0.95n
+meas tran quiet_max max v(far) from=1n to=3.3n
+meas tran quiet_min min v(far) from=1n to=3.3n
+let quiet_mv = max(quiet_max - quiet_base, quiet_base - quiet_min) * 1e3
+print quiet_mv
+
+* full-scale pulse at the far end
+meas tran base avg v(far) from=3.5n to=3.95n
+meas tran vpeak min v(far) from=4n to=5.4n
+meas tran tpeak min_at v(far) from=4n to=5.4n
 let half = (base + vpeak) / 2
-meas tran tlead when v(far)=$&half fall=1 from=1n
+meas tran tlead when v(far)=$&half fall=1 from=4n
 meas tran ttrail when v(far)=$&half rise=1 from=$&tpeak
 let fwhm_ps = (ttrail - tlead) * 1e12
 let peak_mv = (base - vpeak) * 1e3
 print fwhm_ps peak_mv
 
-* tail node swing of one cell
-meas tran x_rest avg v(xdut.xtap1.xarray.xunit0.x) from=0.3n to=0.95n
-meas tran x_low min v(xdut.xtap1.xarray.xunit0.x) from=1n to=4n
+* tail node of the single cell
+meas tran x_rest avg v(xdut.xtap1.xarray.xunit0.x) from=3.5n to=3.95n
+meas tran x_low min v(xdut.xtap1.xarray.xunit0.x) from=4n to=5.4n
+meas tran t_x_low min_at v(xdut.xtap1.xarray.xunit0.x) from=4n to=5.4n
 let x_swing_v = x_rest - x_low
 print x_swing_v
+
+* dump-to-kill interval and conduction window
+* The interval runs from the dump gate's 50% fall to the kill gate's 50% rise in the same cell, and
+* the window is what is left of it once x has fallen 90% of its swing.
+meas tran t_dump when v(xdut.xtap1.xarray.xunit0.dump)=$&mid fall=1 from=4n
+meas tran t_kill when v(xdut.xtap1.xarray.xunit0.killg)=$&mid rise=1 from=4n
+let x_ninety = x_rest - 0.9 * x_swing_v
+meas tran t_x_fall when v(xdut.xtap1.xarray.xunit0.x)=$&x_ninety fall=1 from=$&t_dump
+let interval_ps = (t_kill - t_dump) * 1e12
+let window_ps = (t_kill - t_x_fall) * 1e12
+print interval_ps window_ps
+
+* turn-off, kill gate 50% to out back at half
+meas tran out_base avg v(out) from=3.5n to=3.95n
+meas tran out_low min v(out) from=4n to=5.4n
+meas tran t_out_low min_at v(out) from=4n to=5.4n
+let out_half = (out_base + out_low) / 2
+meas tran t_out_back when v(out)=$&out_half rise=1 from=$&t_out_low
+let turnoff_ps = (t_out_back - t_kill) * 1e12
+print turnoff_ps
+
+* share of 63 unit currents that reaches out at the top of the pulse
+* i(vline) is negative while the line feeds out.
+* out sits at its extremum there, so its capacitance carries no current.
+meas tran term_v avg v(term_probe) from=3.5n to=3.95n
+let term_ohm = (v(vdd)[0] - term_v) / 1m
+meas tran line_rest avg i(vline) from=3.5n to=3.95n
+meas tran line_top find i(vline) at=$&t_out_low
+let array_rest = (v(vdd)[0] - out_base) / term_ohm - line_rest
+let array_top = (v(vdd)[0] - out_low) / term_ohm - line_top
+meas tran unit_a avg i(vunit_out) from=3.5n to=3.95n
+let share_pct = 100 * (array_top - array_rest) / (63 * unit_a)
+let unit_ua = unit_a * 1e6
+print term_ohm unit_ua share_pct
+
+* cascode margin at the lowest x
+meas tran tail_at_low find v(xdut.xtap1.xarray.xunit0.tail) at=$&t_x_low
+let cas_vdsat = @m.xunit_on.xcascode.msky130_fd_pr__nfet_01v8[vdsat]
+let cas_margin_mv = (x_low - tail_at_low - cas_vdsat) * 1e3
+print cas_margin_mv
 .endc
 .end
