@@ -68,7 +68,7 @@ xunit_on vdd 0 unit_out vdd 0 vdd xdut.vbn xdut.vcn xdut.vsw tc_unit
 .save v(vdd) v(trig) v(far) v(out) v(term_probe) i(vline) i(vunit_out)
 .save v(xdut.xtap1.xarray.xunit0.x) v(xdut.xtap1.xarray.xunit0.tail)
 .save v(xdut.xtap1.xarray.xunit0.dump) v(xdut.xtap1.xarray.xunit0.killg)
-.tran 5p 6.5n 0 20p
+.tran 5p 7n 0 20p
 
 .control
 set num_threads=1
@@ -92,6 +92,12 @@ meas tran ttrail when v(far)=$&half rise=1 from=$&tpeak
 let fwhm_ps = (ttrail - tlead) * 1e12
 let peak_mv = (base - vpeak) * 1e3
 print fwhm_ps peak_mv
+
+* far-end excursion after the falling trigger edge, which must fire nothing
+meas tran fall_max max v(far) from=5.6n to=7n
+meas tran fall_min min v(far) from=5.6n to=7n
+let fall_mv = max(fall_max - base, base - fall_min) * 1e3
+print fall_mv
 
 * tail node of the single cell
 meas tran x_rest avg v(xdut.xtap1.xarray.xunit0.x) from=3.5n to=3.95n
