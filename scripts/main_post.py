@@ -42,10 +42,12 @@ def measure(time, trig, far, vdd):
             good &= SPACING[0] <= times[tap] - times[tap - 1] <= SPACING[1]
         fired += bool(good)
 
+    # A bit's weight is its pulse less the code-0 response, as a DAC bit weight is defined, so that
+    # feedthrough common to every trigger is judged once, by quiet_mv.
     bit_errors = 0
     for bit, index in enumerate(BITS):
         expected = 2**bit / 63
-        found = pm.fit_weights(bases, pulses[index])
+        found = pm.fit_weights(bases, pulses[index] - pulses[QUIET])
         bit_errors += int(np.sum(np.abs(found / expected - 1) > BIT_TOLERANCE))
 
     after_fall = [pm.from_edge(pm.pulse_at(time, far, edge, 2e-9)) for edge in falls]

@@ -106,6 +106,21 @@ def test_main_finds_swapped_code_bits():
     assert figures["pulses"] == 4
 
 
+def test_main_bit_weights_take_the_code_zero_response_off():
+    time, trig, far, vdd = waveform(main_shots())
+    for number in range(12):
+        far -= 1.5e-3 * shape(time, FIRST + number * PERIOD + 0.4e-9, 400e-12)
+    figures = main_post.measure(time, trig, far, vdd)
+    assert figures["code_bit_errors"] == 0
+    assert figures["quiet_mv"] == pytest.approx(1.5, rel=0.02)
+
+
+def test_main_bit_weights_see_a_step_in_one_slot_only():
+    time, trig, far, vdd = waveform(main_shots())
+    far -= 1.5e-3 * shape(time, FIRST + 6 * PERIOD + 0.4e-9, 400e-12)
+    assert main_post.measure(time, trig, far, vdd)["code_bit_errors"] >= 1
+
+
 def test_main_counts_nothing_on_the_falling_edge():
     figures = main_post.measure(*waveform(main_shots(), on_fall=True))
     assert figures["pulses"] == 0
