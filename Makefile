@@ -6,7 +6,7 @@ RTL_BUILD := build/rtl
 RUN := build/run
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl unit test run clean
+.PHONY: all setup rtl layout layout-plot unit test run clean
 
 all: rtl
 
@@ -19,12 +19,19 @@ $(RTL_BUILD)/tc_ring_counter.vvp: rtl/tc_ring_counter.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -o $@ $<
 
+# drawn array, for signoff/tc_array.toml
+layout: setup
+	$(PYTHON) layout/tc_array.py
+
+layout-plot: layout
+	$(PYTHON) layout/plot_layout.py build/gds/tc_array.gds doc/plots/tc_array_layout.png
+
 # measurement scripts
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
 # unit tests, then every signoff configuration, whole
-test: unit rtl
+test: unit rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

@@ -1,0 +1,457 @@
+"""Draws tc_array, one tap's 63 unit cells and a dummy, into build/gds/tc_array.gds."""
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# Placement, top row first. Digits are the code bit a cell listens to, D is the dummy.
+# Every group is mirrored about both centre lines, so its centroid is the array's centre.
+PLACEMENT = """
+5 5 4 5 5 4 5 5
+5 5 3 4 4 3 5 5
+4 3 2 5 5 2 3 4
+5 4 5 0 1 5 4 5
+5 4 5 1 D 5 4 5
+4 3 2 5 5 2 3 4
+5 5 3 4 4 3 5 5
+5 5 4 5 5 4 5 5
+"""
+
+# Device sizes in um as (W, L, fingers); the fingers share W.
+TAIL = (24.0, 1.0, 4)
+CASCODE = (4.0, 0.15, 1)
+DUMP = (2.0, 0.15, 1)
+OUTPUT = (2.0, 0.15, 1)
+KILL = (4.0, 0.15, 2)
+NAND_N = (1.0, 0.15)        # the four NMOS of both NAND2s
+NAND_P = (0.42, 0.15)       # the four PMOS of both NAND2s
+KINV_N = (1.0, 0.15, 1)
+KINV_P = (2.0, 0.15, 1)
+
+# First instance of each group in cells/tc_array.spice, for the dump-gate labels
+FIRST_UNIT = {0: 0, 1: 1, 2: 3, 3: 7, 4: 15, 5: 31}
+
+OUTPUT_PATH = Path("build/gds/tc_array.gds")
+
+# Layers, from the kit's sky130A.lyp
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+NPC = (95, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+MET2_LABEL = (69, 5)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+MET3_PIN = (70, 16)
+MET3_LABEL = (70, 5)
+BOUNDARY = (235, 4)
+
+# Rule values in um, from sky130A_mr.drc and Magic's sky130A.tech
+GRID = 0.005
+DIFF_SPACE = 0.27           # difftap.3
+GATE_ENDCAP = 0.13          # poly.8
+LICON_SIZE = 0.17           # licon.1
+LICON_SPACE = 0.17          # licon.2
+LICON_GATE = 0.055          # licon.11
+LICON_DIFF_END = 0.06       # licon.5c
+LICON_TAP_END = 0.12        # licon.7
+LICON_POLY = 0.05           # licon.8
+LICON_POLY_END = 0.08       # licon.8a
+PC_TO_DIFF = 0.235          # licon.9 with psdm.5a, the larger of the p and n values
+GATE_CONTACT_DROP = 0.4     # PC_TO_DIFF and room for the li of the diffusion contacts above
+NPC_ENCLOSURE = 0.1         # npc around a poly contact
+LI_END = 0.08               # li.5
+MCON_SIZE = 0.17            # ct.1
+MCON_SPACE = 0.19           # ct.2
+M1_MCON_END = 0.06          # met1.5
+VIA1_SIZE = 0.15            # via.1a
+VIA1_SPACE = 0.17           # via.2
+M1_VIA1 = 0.055             # via.4a
+M1_VIA1_END = 0.085         # via.5a, and m2.5 on met2
+VIA2_SIZE = 0.2             # via2.1a
+VIA2_SPACE = 0.2            # via2.2
+M2_VIA2_END = 0.085         # via2.5
+NWELL_PDIFF = 0.18          # diff/tap.8
+NWELL_NDIFF = 0.34          # diff/tap.9
+NWELL_PTAP = 0.13           # diff/tap.11
+IMPLANT_DIFF = 0.125        # nsd/psd enclosure of diff
+
+# Cell plan
+SD_INNER = 0.35             # contacted diffusion between gates, wide enough for a gate contact per gate
+SD_END = 0.27               # diffusion beyond an end gate
+STRIP_GAP = 0.4
+FEED_SPACE = 0.19
+TAP_WIDTH = 0.29
+TAP_EDGE = 0.2              # ptap from the cell's left side
+WELL_EDGE = 0.05            # nwell from the cell's right side, so NWELL_PTAP holds across the join
+DUMMY_GAP = 0.35            # dummy poly beside the tail's end fingers
+STRIPE = 0.26               # met1 riser, one via wide
+TRACK = 0.3
+TRACK_SPACE = 0.2
+GATE_ZONE = 0.6             # from the last gate track to the diffusion, for the gate contacts
+ROW_TO_TRACK = 0.35
+SUPPLY_TRACK = 1.0
+CELL_MARGIN = 0.1
+
+# met2 tracks: below the devices the gate nets, above them the diffusion nets. The trigger and kill
+# lines each run between two supply tracks, so that neither couples into the other or into vsw.
+LOWER_TRACKS = ["b5", "b4", "b3", "b2", "b1", "b0", "vbn", "vcn", "vsw", "vss_low", "trig", "vdd_low",
+                "kill", "vss_shield", "dump_low", "killb_low", "killg_low"]
+UPPER_TRACKS = ["x", "tail", "dump", "killb", "killg", "out", "vdd", "vss"]
+LOCAL = {"x", "tail", "dump", "killb", "killg", "dump_low", "killb_low", "killg_low"}
+# more space below these, to keep the load of the output, trigger and kill lines down
+WIDE_GAP = {"out": 0.4, "vdd": 0.4, "trig": 0.4, "vdd_low": 0.4, "kill": 0.4, "vss_shield": 0.4}
+FEEDS = ["dump", "killb", "killg"]
+
+# central channel of met3 spines, left to right
+SPINES = ["vss", "b5", "b4", "b3", "vbn", "vcn", "trig", "kill", "vsw", "out", "b2", "b1", "b0", "vdd"]
+SPINE = 0.6
+SUPPLY_SPINE = 1.6
+SPINE_SPACE = 0.4
+PORTS = ["vdd", "vss", "out", "trig", "kill", "b0", "b1", "b2", "b3", "b4", "b5", "vbn", "vcn", "vsw"]
+
+
+def nm(value):
+    """um to database units, on the 5 nm grid."""
+    return int(round(value / GRID)) * 5
+
+
+class Canvas:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        left, right = sorted((nm(x1), nm(x2)))
+        bottom, top = sorted((nm(y1), nm(y2)))
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.Box(left, bottom, right, top))
+
+    def square(self, layer, x, y, size):
+        """A cut of exactly size, its corner on the grid."""
+        left, bottom = nm(x - size / 2), nm(y - size / 2)
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.Box(left, bottom, left + nm(size), bottom + nm(size)))
+
+    def text(self, layer, string, x, y):
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.Text(string, nm(x), nm(y)))
+
+
+def column(bottom, top, size, space, end):
+    """Centres of cuts in a column from bottom to top, each at least end inside."""
+    room = top - bottom - 2 * end
+    count = max(1, int((room - size) / (size + space) + 1e-9) + 1)
+    first = (bottom + top) / 2 - (count - 1) * (size + space) / 2
+    return [first + n * (size + space) for n in range(count)]
+
+
+class Unit:
+    """One unit cell. Devices stand in a row with vertical gates; met1 risers take each gate down and
+    each diffusion contact up to its met2 track."""
+
+    def __init__(self, layout, name, dummy=False):
+        self.canvas = Canvas(layout, name)
+        self.dummy = dummy
+        self.risers = []        # (x, y from, net, up)
+        self.bit_risers = []
+        self.npc = db.Region()
+        self.plan_tracks()
+
+    def plan_tracks(self):
+        self.track_y, self.track_w = {}, {}
+        edge = CELL_MARGIN
+        for net in LOWER_TRACKS:
+            edge = self.track(net, edge + WIDE_GAP.get(net, 0), TRACK)
+        self.row_bottom = edge - TRACK_SPACE + GATE_ZONE
+        self.row_height = max(TAIL[0] / TAIL[2], CASCODE[0] / CASCODE[2], DUMP[0] / DUMP[2], OUTPUT[0] / OUTPUT[2],
+                              KILL[0] / KILL[2], NAND_N[0], NAND_P[0], KINV_N[0] / KINV_N[2], KINV_P[0] / KINV_P[2])
+        edge = self.row_bottom + self.row_height + ROW_TO_TRACK
+        for net in UPPER_TRACKS:
+            edge = self.track(net, edge + WIDE_GAP.get(net, 0), SUPPLY_TRACK if net in ("vdd", "vss") else TRACK)
+        self.height = edge - TRACK_SPACE + CELL_MARGIN
+
+    def track(self, net, bottom, width):
+        """Places a track from bottom; returns where the next one may start."""
+        self.track_y[net], self.track_w[net] = bottom + width / 2, width
+        return bottom + width + TRACK_SPACE
+
+    def net(self, kind, name, gate=False):
+        """In the dummy every terminal goes to the supply of its device's body."""
+        if self.dummy:
+            return ("vss" if kind == "n" else "vdd") + ("_low" if gate else "")
+        return name
+
+    # devices
+    def strip(self, kind, x0, width, gates, contacts, dummies=False):
+        """A diffusion strip from x0: gates [(net, L)], contacts [net or None] between and beside them.
+        Returns the right edge."""
+        c, y0 = self.canvas, self.row_bottom
+        ends = [x0]
+        for n, (gate, length) in enumerate(gates):
+            ends.append(ends[-1] + (SD_END if n == 0 else SD_INNER))
+            ends.append(ends[-1] + length)
+        right = ends[-1] + SD_END
+        c.box(DIFF, x0, y0, right, y0 + width)
+
+        # diffusion contacts
+        for n, net in enumerate(contacts):
+            if net is None and not self.dummy:
+                continue
+            if n == 0:
+                x = ends[1] - LICON_GATE - LICON_SIZE / 2
+            elif n == len(gates):
+                x = ends[-1] + LICON_GATE + LICON_SIZE / 2
+            else:
+                x = (ends[2 * n] + ends[2 * n + 1]) / 2
+            start = self.diffusion_contact(x, y0, y0 + width, LICON_DIFF_END)
+            self.risers.append((x, start, self.net(kind, net), True))
+
+        # gates, each with its own contact below the diffusion
+        for n, (gate, length) in enumerate(gates):
+            centre = (ends[2 * n + 1] + ends[2 * n + 2]) / 2
+            self.gate(centre, length, width, self.net(kind, gate, gate=True))
+
+        if dummies:
+            length = gates[0][1]
+            for centre in (x0 - DUMMY_GAP - length / 2, right + DUMMY_GAP + length / 2):
+                self.gate(centre, length, width, "vss_low")
+        return right
+
+    def diffusion_contact(self, x, bottom, top, end):
+        c = self.canvas
+        cuts = column(bottom, top, LICON_SIZE, LICON_SPACE, end)
+        for y in cuts:
+            c.square(LICON, x, y, LICON_SIZE)
+        li_bottom, li_top = cuts[0] - LICON_SIZE / 2 - LI_END, cuts[-1] + LICON_SIZE / 2 + LI_END
+        c.box(LI, x - LICON_SIZE / 2, li_bottom, x + LICON_SIZE / 2, li_top)
+        mcons = column(li_bottom, li_top, MCON_SIZE, MCON_SPACE, 0)
+        for y in mcons:
+            c.square(MCON, x, y, MCON_SIZE)
+        return mcons[0] - MCON_SIZE / 2 - M1_MCON_END
+
+    def gate(self, centre, length, width, net):
+        c, y0 = self.canvas, self.row_bottom
+        cut = y0 - GATE_CONTACT_DROP
+        pad = max(length, LICON_SIZE + 2 * LICON_POLY)
+        pad_bottom = cut - LICON_SIZE / 2 - LICON_POLY_END
+        c.box(POLY, centre - length / 2, pad_bottom, centre + length / 2, y0 + width + GATE_ENDCAP)
+        c.box(POLY, centre - pad / 2, pad_bottom, centre + pad / 2, cut + LICON_SIZE / 2 + LICON_POLY_END)
+        c.square(LICON, centre, cut, LICON_SIZE)
+        half = LICON_SIZE / 2 + NPC_ENCLOSURE
+        self.npc.insert(db.Box(nm(centre - half), nm(cut - half), nm(centre + half), nm(cut + half)))
+        c.box(LI, centre - LICON_SIZE / 2, cut - LICON_SIZE / 2 - LI_END - 0.02,
+              centre + LICON_SIZE / 2, cut + LICON_SIZE / 2 + LI_END + 0.02)
+        c.square(MCON, centre, cut, MCON_SIZE)
+        riser = (centre, cut + MCON_SIZE / 2 + M1_MCON_END, net, False)
+        (self.bit_risers if net == "bit" else self.risers).append(riser)
+
+    def tap(self, kind, x0):
+        c, y0 = self.canvas, self.row_bottom
+        right = x0 + TAP_WIDTH
+        c.box(TAP, x0, y0, right, y0 + self.row_height)
+        start = self.diffusion_contact((x0 + right) / 2, y0, y0 + self.row_height, LICON_TAP_END)
+        self.risers.append(((x0 + right) / 2, start, "vss" if kind == "p" else "vdd", True))
+        return right
+
+    # the row, left to right
+    def draw(self):
+        c = self.canvas
+        ptap_left = TAP_EDGE
+        ptap_right = self.tap("p", ptap_left)
+        x = ptap_right + 0.2 + TAIL[1] + DUMMY_GAP
+        tail_left = x
+
+        fingers = TAIL[2]
+        x = self.strip("n", x, TAIL[0] / fingers, [("vbn", TAIL[1])] * fingers,
+                       ["vss" if n % 2 == 0 else "tail" for n in range(fingers + 1)], dummies=True)
+        x += DUMMY_GAP + TAIL[1] + STRIP_GAP
+        x = self.device("n", x, CASCODE, "x", "vcn", "tail") + STRIP_GAP
+        x = self.device("n", x, OUTPUT, "out", "vsw", "x") + STRIP_GAP
+        x = self.device("n", x, DUMP, "vdd", "dump_low", "x") + STRIP_GAP
+        x = self.device("n", x, KILL, "vdd", "killg_low", "x") + STRIP_GAP
+
+        # feedthroughs from the diffusion tracks down to the gate tracks
+        feed_x = {}
+        for net in FEEDS:
+            feed_x[net] = x + STRIPE / 2
+            x += STRIPE + FEED_SPACE
+        x += STRIP_GAP - FEED_SPACE
+
+        x = self.strip("n", x, NAND_N[0], [("trig", NAND_N[1]), ("bit", NAND_N[1]), ("bit", NAND_N[1]), ("kill", NAND_N[1])],
+                       ["dump", None, "vss", None, "killb"]) + STRIP_GAP
+        x = self.device("n", x, KINV_N, "killg", "killb_low", "vss")
+        nmos_right = x
+
+        # a second ptap keeps every ndiff within the latch-up distance of one
+        x += DIFF_SPACE
+        x = self.tap("p", x)
+        x += NWELL_PTAP + NWELL_PDIFF
+        pmos_left = x
+        x = self.device("p", x, KINV_P, "killg", "killb_low", "vdd") + STRIP_GAP
+        x = self.strip("p", x, NAND_P[0], [("trig", NAND_P[1]), ("bit", NAND_P[1]), ("bit", NAND_P[1]), ("kill", NAND_P[1])],
+                       ["vdd", "dump", "vdd", "killb", "vdd"]) + DIFF_SPACE
+        ntap_left = x
+        x = self.tap("n", x)
+        well_right = x + NWELL_PDIFF
+        self.width = well_right + WELL_EDGE
+
+        # wells and implants
+        y0, y1 = self.row_bottom, self.row_bottom + self.row_height
+        c.box(NWELL, pmos_left - NWELL_PDIFF, y0 - NWELL_PDIFF, well_right, y1 + NWELL_PDIFF)
+        implant_bottom, implant_top = y0 - IMPLANT_DIFF, y1 + IMPLANT_DIFF
+        split_n = (ptap_right + tail_left) / 2
+        split_np = nmos_right + DIFF_SPACE / 2
+        split_p = ntap_left - DIFF_SPACE / 2
+        c.box(PSDM, 0, implant_bottom, split_n, implant_top)
+        c.box(NSDM, split_n, implant_bottom, split_np, implant_top)
+        c.box(PSDM, split_np, implant_bottom, split_p, implant_top)
+        c.box(NSDM, split_p, implant_bottom, self.width, implant_top)
+
+        # npc closer than its spacing rule is merged
+        closing = nm(0.14)
+        c.cell.shapes(c.layout.layer(*NPC)).insert(self.npc.sized(closing).sized(-closing))
+
+        self.route(feed_x)
+        c.box(BOUNDARY, 0, 0, self.width, self.height)
+        return self
+
+    def device(self, kind, x0, size, drain, gate, source):
+        width, length, fingers = size
+        contacts = [source if n % 2 == 0 else drain for n in range(fingers + 1)]
+        return self.strip(kind, x0, width / fingers, [(gate, length)] * fingers, contacts)
+
+    # met1 risers and met2 tracks
+    def route(self, feed_x):
+        c = self.canvas
+        reach = {}
+        for x, start, net, up in self.risers:
+            self.riser(x, start, net, up)
+            reach.setdefault(net, []).append(x)
+        if not self.dummy:
+            for x, start, _, up in self.bit_risers:
+                c.box(MET1, x - STRIPE / 2, self.track_y["b5"] - TRACK / 2 - 0.05, x + STRIPE / 2, start)
+            for net, x in feed_x.items():
+                low, high = self.track_y[net + "_low"], self.track_y[net]
+                c.box(MET1, x - STRIPE / 2, low - VIA1_SIZE / 2 - M1_VIA1_END, x + STRIPE / 2, high + VIA1_SIZE / 2 + M1_VIA1_END)
+                for track in (net + "_low", net):
+                    c.square(VIA1, x, self.track_y[track], VIA1_SIZE)
+                    reach.setdefault(track, []).append(x)
+
+        self.dump_label_x = min(reach.get("dump", [0]))
+        for net in LOWER_TRACKS + UPPER_TRACKS:
+            y, width = self.track_y[net], self.track_w[net]
+            if net not in LOCAL:
+                c.box(MET2, 0, y - width / 2, self.width, y + width / 2)
+            elif reach.get(net) and not self.dummy:
+                left, right = min(reach[net]), max(reach[net])
+                end = VIA1_SIZE / 2 + M1_VIA1_END
+                c.box(MET2, left - end, y - width / 2, right + end, y + width / 2)
+
+    def riser(self, x, start, net, up):
+        c = self.canvas
+        y, width = self.track_y[net], self.track_w[net]
+        cuts = column(y - width / 2, y + width / 2, VIA1_SIZE, VIA1_SPACE, 0.06)
+        if up:
+            c.box(MET1, x - STRIPE / 2, start, x + STRIPE / 2, cuts[-1] + VIA1_SIZE / 2 + M1_VIA1_END)
+        else:
+            c.box(MET1, x - STRIPE / 2, cuts[0] - VIA1_SIZE / 2 - M1_VIA1_END, x + STRIPE / 2, start)
+        for cut in cuts:
+            c.square(VIA1, x, cut, VIA1_SIZE)
+
+
+def read_placement():
+    rows = [line.split() for line in PLACEMENT.strip().splitlines()]
+    if len(rows) != 8 or any(len(row) != 8 for row in rows) or sum(row.count("D") for row in rows) != 1:
+        sys.exit("the placement must be 8 by 8 with one dummy")
+    return rows
+
+
+def channel_plan(unit):
+    """x of each spine's centre, from the channel's left side, and the channel's width."""
+    centres, x = {}, SPINE_SPACE
+    for net in SPINES:
+        width = SUPPLY_SPINE if net in ("vdd", "vss") else SPINE
+        centres[net] = x + width / 2
+        x += width + SPINE_SPACE
+    return centres, x
+
+
+def via2_stack(canvas, x, y, width, height):
+    """via2 cuts filling a met2 and met3 crossing of width by height."""
+    for cut_x in column(x - width / 2, x + width / 2, VIA2_SIZE, VIA2_SPACE, 0.09):
+        for cut_y in column(y - height / 2, y + height / 2, VIA2_SIZE, VIA2_SPACE, 0.06):
+            canvas.square(VIA2, cut_x, cut_y, VIA2_SIZE)
+
+
+def main():
+    rows = read_placement()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = Canvas(layout, "tc_array")
+
+    unit = Unit(layout, "tc_unit").draw()
+    dummy = Unit(layout, "tc_unit_dummy", dummy=True).draw()
+    variants = {"D": dummy.canvas.cell}
+    for group in range(6):
+        cell = layout.create_cell(f"tc_unit_b{group}")
+        cell.insert(db.CellInstArray(unit.canvas.cell.cell_index(), db.Trans()))
+        variant = Canvas.__new__(Canvas)
+        variant.layout, variant.cell = layout, cell
+        for x, _, _, _ in unit.bit_risers:
+            variant.square(VIA1, x, unit.track_y[f"b{group}"], VIA1_SIZE)
+        variants[str(group)] = cell
+
+    centres, channel = channel_plan(unit)
+    column_x = [n * unit.width + (channel if n >= 4 else 0) for n in range(8)]
+    row_y = [(7 - n) * unit.height for n in range(8)]
+    width, height = column_x[7] + unit.width, 8 * unit.height
+
+    # units, and a label on each dump gate for the probes of the spread bench
+    taken = {group: 0 for group in range(6)}
+    for r, row in enumerate(rows):
+        for n, mark in enumerate(row):
+            top.cell.insert(db.CellInstArray(variants[mark].cell_index(), db.Trans(nm(column_x[n]), nm(row_y[r]))))
+            if mark != "D":
+                group = int(mark)
+                name = f"xunit{FIRST_UNIT[group] + taken[group]}_dump"
+                taken[group] += 1
+                top.text(MET2_LABEL, name, column_x[n] + unit.dump_label_x, row_y[r] + unit.track_y["dump"])
+
+    # channel: met2 carries every shared track across, met3 spines join the rows
+    left = column_x[3] + unit.width
+    for r in range(8):
+        for net in LOWER_TRACKS + UPPER_TRACKS:
+            if net not in LOCAL:
+                y, track = row_y[r] + unit.track_y[net], unit.track_w[net]
+                top.box(MET2, left, y - track / 2, left + channel, y + track / 2)
+    for net, centre in centres.items():
+        spine = SUPPLY_SPINE if net in ("vdd", "vss") else SPINE
+        x = left + centre
+        top.box(MET3, x - spine / 2, 0, x + spine / 2, height)
+        top.box(MET3_PIN, x - spine / 2, height / 2 - 1, x + spine / 2, height / 2 + 1)
+        top.text(MET3_LABEL, net, x, height / 2)
+        for r in range(8):
+            for track in unit.track_y:
+                if track.split("_")[0] == net and track not in LOCAL:
+                    via2_stack(top, x, row_y[r] + unit.track_y[track], spine, unit.track_w[track])
+
+    top.box(BOUNDARY, 0, 0, width, height)
+    OUTPUT_PATH.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(OUTPUT_PATH))
+    print(f"tc_array: {width:.2f} x {height:.2f} um, {width * height:.0f} um2, unit {unit.width:.2f} x {unit.height:.2f} um")
+    for group in range(6):
+        cells = [(r, n) for r, row in enumerate(rows) for n, mark in enumerate(row) if mark == str(group)]
+        row_mean = sum(r for r, _ in cells) / len(cells)
+        column_mean = sum(n for _, n in cells) / len(cells)
+        print(f"group {group}: {len(cells)} cells, centroid at row {row_mean:.2f}, column {column_mean:.2f}")
+
+
+if __name__ == "__main__":
+    main()
