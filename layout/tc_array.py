@@ -112,12 +112,11 @@ LOCAL = {"x", "tail", "dump", "killb", "killg", "dump_low", "killb_low", "killg_
 WIDE_GAP = {"out": 0.4, "vdd": 0.4, "trig": 0.4, "vdd_low": 0.4, "kill": 0.4, "vss_shield": 0.4}
 FEEDS = ["dump", "killb", "killg"]
 
-# central channel of met3 spines, left to right
+# central channel of met3 spines, one for each port, left to right
 SPINES = ["vss", "b5", "b4", "b3", "vbn", "vcn", "trig", "kill", "vsw", "out", "b2", "b1", "b0", "vdd"]
 SPINE = 0.6
 SUPPLY_SPINE = 1.6
 SPINE_SPACE = 0.4
-PORTS = ["vdd", "vss", "out", "trig", "kill", "b0", "b1", "b2", "b3", "b4", "b5", "vbn", "vcn", "vsw"]
 
 
 def nm(value):
