@@ -43,7 +43,7 @@ Icarus Verilog 13, the SKY130 kit under `$PDK_ROOT` and the `signoff` command in
 | Command | What it does |
 |---|---|
 | `make run` | installs the Python packages, runs the main testbench at tt, prints its figures (pulses among them) and draws the far-end waveform to `build/run/main_far_end.png`, with trigger 6 alone in `build/run/main_far_end_all_taps.png` |
-| `make test` | installs the Python packages, runs the unit tests of the measurement scripts, then `signoff run` on every configuration in `signoff/` |
+| `make test` | installs the Python packages, runs the unit tests of the measurement scripts, draws the array (`make layout`), then `signoff run` on every configuration in `signoff/` |
 
 `signoff` is the project's sign-off tool and the project needs it. It runs the testbenches over the
 corners and mismatch samples and holds each figure to the Theta-Comb specification. Its last line is
@@ -91,6 +91,68 @@ Rows of our own:
 | Steering margin vdd - vsw | at least 0.25 V | 0.369 V | ss_hot 1.62 V | met |
 | Tail and cascode Vds past Vdsat | at least 0 | 20.7 mV, 28.7 mV | ss_cold 1.62 V, ss_hot 1.62 V | met |
 
+## Layout
+
+One tap's array, tc_array, is drawn by `layout/tc_array.py`, a klayout.db script run by `make layout`
+(it writes `build/gds/tc_array.gds`, which is never committed). Its 63 unit cells and one dummy stand in an
+8 by 8 grid. The placement map at the top of the script gives each grid position its code bit, and each
+group is mirrored about both centre lines, so its centroid is the array's centre. Bit 0 and the dummy
+share the central four positions with the two cells of bit 1.
+
+| Row of the map | | | | | | | |
+|---|---|---|---|---|---|---|---|
+| 5 | 5 | 4 | 5 | 5 | 4 | 5 | 5 |
+| 5 | 5 | 3 | 4 | 4 | 3 | 5 | 5 |
+| 4 | 3 | 2 | 5 | 5 | 2 | 3 | 4 |
+| 5 | 4 | 5 | 0 | 1 | 5 | 4 | 5 |
+| 5 | 4 | 5 | 1 | D | 5 | 4 | 5 |
+| 4 | 3 | 2 | 5 | 5 | 2 | 3 | 4 |
+| 5 | 5 | 3 | 4 | 4 | 3 | 5 | 5 |
+| 5 | 5 | 4 | 5 | 5 | 4 | 5 | 5 |
+
+A unit cell holds its 15 transistors in one row with vertical gates, NMOS on the left and the PMOS of
+the two NAND2s and the kill inverter in an n-well on the right, with a substrate tap at each end of the
+NMOS and a well tap at the right. Every gate contact drops on met1 to a met2 track below the row, and
+every diffusion contact rises to a met2 track above it. The shared lines (out, vbn, vcn, vsw, trig,
+kill, b0 to b5, vdd, vss) run as tracks through every cell of a row, and a cell reaches its own bit
+line through one via on each of its four bit gates. A channel of met3 spines down the middle of the
+array joins the rows, and every port is labelled on its spine at mid-height, so the trigger and kill
+lines are driven from the array's centre and reach every cell by the same path. Each of the two runs
+between two supply tracks, so that neither couples into the other or into vsw. The tail's four
+fingers have a dummy poly finger on each side, tied to vss, in every cell. The dummy unit is drawn like
+the others, with every terminal of an NMOS on vss and of a PMOS on vdd, so LVS drops it.
+
+Device sizes are named constants at the top of the script, and the whole cell is placed from them.
+A copy with the cascode, output, kill, NAND2 and inverter widths doubled (and the tail in six
+fingers, the schematic's tail in two) was also clean in both DRC decks and matched in LVS.
+
+`signoff run signoff/tc_array.toml` judges the drawn array on its own: DRC in the kit's KLayout deck
+and in Magic's full rules, LVS by Magic and netgen, and the spread of the 63 dump-gate 50% falls at
+code 63 (benches/spread.sp) on the extracted array. That bench drives the trigger and kill lines
+through copies of the front end's line drivers, takes its bias from tc_bias and terminates out in
+tc_term. A planted fault (tests/faults/array_groups_swapped.patch) swaps groups 3 and 4 in one
+quadrant of the map, which LVS must refuse.
+
+| Figure | Value | Where |
+|---|---|---|
+| Area | 208.6 by 184.4 um, 38,458 um2 (unit cell 24.0 by 23.1 um) | `make layout` |
+| DRC, KLayout and Magic | 0 errors | signoff run |
+| LVS | 945 devices and 14 ports match | signoff run |
+| Dump-edge spread, limit 3 ps | 0.32 to 1.42 ps, worst at ss_cold | signoff run, capacitance-only extraction |
+| Wiring capacitance | 6,256 fF in all, trig 439 fF, kill 399 fF, out 399 fF | `signoff extract signoff/tc_array.toml` |
+| Run time | 1.5 minutes of wall time, 4 CPU minutes, with the fault | signoff run on 8 cores |
+
+The spread row runs on signoff's default extraction, which gives the wires capacitance and no
+resistance, so each line is one node. One run at tt with parasitics = "rc" gave 5.6 ps, with the late
+cells at the right-hand ends of three rows. In that netlist signoff puts each net's wire capacitance on
+four nodes of its resistor network, so about a quarter of the trigger line's wire sits at the far end
+of a few rows. That run is on the open list. The drawn trigger and kill lines each carry about 440 fF of
+wire, against the 45 fF that tc_tap still assumes.
+
+![Drawn array](doc/plots/tc_array_layout.png)
+
+The picture is drawn by `layout/plot_layout.py` (`make layout-plot`).
+
 ## Files
 
 | Path | Contents |
@@ -100,5 +162,6 @@ Rows of our own:
 | `rtl/tc_ring_counter.sv` | ring-period counter for production test |
 | `scripts/` | post-processing of the main and amp testbenches, and the far-end plot |
 | `tests/` | unit tests of the scripts, with their inputs in `tests/cases/` |
-| `signoff/` | the signoff configuration, the locked limits and the open list |
+| `signoff/` | the signoff configurations (the whole generator, and the drawn array on its own), the locked limits and the open list |
+| `layout/` | the script that draws tc_array, and the one that draws its picture |
 | `doc/` | design review, design notes |
