@@ -38,7 +38,7 @@ rb5 one b5 1k
 xdut vdd 0 out trig kill b0 b1 b2 b3 b4 b5 vbn vcn vsw tc_array
 xterm vdd out tc_term
 
-.save v(vdd) v(trig) v(xdut.xunit0.dump) v(xdut.xunit1.dump) v(xdut.xunit2.dump) v(xdut.xunit3.dump)
+.save v(vdd) v(xdut.xunit0.dump) v(xdut.xunit1.dump) v(xdut.xunit2.dump) v(xdut.xunit3.dump)
 + v(xdut.xunit4.dump) v(xdut.xunit5.dump) v(xdut.xunit6.dump) v(xdut.xunit7.dump) v(xdut.xunit8.dump) v(xdut.xunit9.dump)
 + v(xdut.xunit10.dump) v(xdut.xunit11.dump) v(xdut.xunit12.dump) v(xdut.xunit13.dump) v(xdut.xunit14.dump) v(xdut.xunit15.dump)
 + v(xdut.xunit16.dump) v(xdut.xunit17.dump) v(xdut.xunit18.dump) v(xdut.xunit19.dump) v(xdut.xunit20.dump) v(xdut.xunit21.dump)
