@@ -6,6 +6,11 @@ RTL_BUILD := build/rtl
 RUN := build/run
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# A whole-generator run holds 3 to 4 GB, because every kit transistor gets its own model card, so
+# signoff gets one job per 5 GB of free memory and never more than the cores.
+JOBS ?= $(shell cores=$$(nproc); memory=$$(awk '/MemAvailable/ {print int($$2 / 5000000)}' /proc/meminfo); \
+	[ "$$memory" -ge 1 ] || memory=1; [ "$$memory" -lt "$$cores" ] && cores=$$memory; echo $$cores)
+
 .PHONY: all setup rtl layout layout-plot unit test run clean
 
 all: rtl
@@ -33,7 +38,7 @@ unit: setup
 # unit tests, then every signoff configuration, whole
 test: unit rtl layout
 	@status=0; for config in $(CONFIGS); do \
-	    $(SIGNOFF) run $$config || status=1; \
+	    $(SIGNOFF) run -j $(JOBS) $$config || status=1; \
 	done; exit $$status
 
 # main bench at typical, with a plot of the far-end waveform
