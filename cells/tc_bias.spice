@@ -13,23 +13,37 @@ xp_vsn vsn vsp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xn_diode vsn vsn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fixed starver interface
 
 * local pmos mirror
-* The starver diode needs 1.4 V of Vsg, which leaves the vcn and vsw sources in triode at 1.62 V,
-* so those two branches get their own wider diode.
+* The starver diode needs 1.4 V of Vsg, which leaves the vcn source in triode at 1.62 V, so that
+* branch gets its own wider diode.
 xsink_local local iref vss vss sky130_fd_pr__nfet_01v8 w=10.08 l=1 ad=2.92 as=2.92 pd=20.74 ps=20.74 $ tail density at 20 uA
 xp_local local local vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low Vsg for headroom
 
 * cascode gate
 xp_vcn vcn local vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of the local diode
-xcn_top vcn vcn cn_mid vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ unit cascode at 20 uA, matches its body effect
-xcn_bottom cn_mid vcn vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ triode, sets the tail Vds 20 to 50 mV past its edge
+xcn_top vcn vcn cn_mid vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ unit cascode at 20 uA, matches its body effect
+xcn_bottom cn_mid vcn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ triode, sets the tail Vds 20 to 50 mV past its edge
 
-* switch gate replica
-* The replica tail pair is sized for 25 uA but gets 20 uA, so its cascode sits just inside its edge
-* and rep follows the real saturation edge. The narrow, long output replica adds the headroom margin.
-xp_vsw vsw local vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of the local diode
-xsw_output vsw vsw rep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.34 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak output replica, margin about 75 mV
-xsw_cascode rep vcn rep_mid vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ unit cascode at 25 uA
-xsw_tail rep_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=1 ad=3.65 as=3.65 pd=25.78 ps=25.78 $ unit tail at 25 uA
+* switch gate replica of a cell at rest
+* The dump replica carries the unit current with its gate at vdd, and the diode-connected output
+* replica on the same source takes the trickle. A cell at rest then leaks the trickle's share of I_u
+* whatever the process, temperature and body effect, and X swings by Vgs(I_u) less Vgs(trickle).
+xsw_tail rep_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ unit tail
+xsw_cascode rep vcn rep_mid vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ unit cascode
+xsw_dump vdd vdd rep vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=7.16 ps=3.58 $ unit dump, gate at vdd
+xsw_output vsw vsw rep vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=5.16 ps=2.58 $ unit output as a diode
+
+* trickle source
+* Series and parallel copies of one small PMOS set the ratio, so the trickle tracks the unit
+* current over temperature better than a single long device would.
+xsink_trickle trickle iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail density, I_u/24
+xp_trickle_1 trickle trickle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, one of three
+xp_trickle_2 trickle trickle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, two of three
+xp_trickle_3 trickle trickle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, three of three
+xp_feed_1 feed_1 trickle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series copy
+xp_feed_2 feed_2 trickle feed_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series copy
+xp_feed_3 feed_3 trickle feed_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series copy
+xp_feed_4 feed_4 trickle feed_3 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series copy
+xp_feed_5 vsw trickle feed_4 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ five in series against three in parallel, I_u/360
 
 * decoupling
 xcap_vbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=87 l=87 $ 15 pF
@@ -40,8 +54,9 @@ xcap_vcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
 xcap_vcn_1 vss vcn vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ MOS capacitor, about 6.6 pF
 xcap_vcn_2 vss vcn vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ as above
 xcap_vcn_3 vss vcn vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ as above
-xcap_vsw_1 vss vsw vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ MOS capacitor, vsw keeps it inverted
-xcap_vsw_2 vss vsw vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ as above
+* vsw is fed only by the trickle, so its capacitor goes to vdd. vsw then follows the supply, and at
+* power-up it starts at vdd and settles through the diode instead of charging at 0.1 uA for 200 us.
+xcap_vsw vdd vsw sky130_fd_pr__cap_mim_m3_1 w=84 l=84 $ 14 pF, keeps the code-63 dip near 3 mV
 xcap_vsn vsn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
 xcap_vsp vdd vsp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, to vdd so vsp follows the supply
 
