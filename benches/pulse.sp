@@ -108,11 +108,12 @@ print x_swing_v
 
 * dump-to-kill interval and conduction window
 * The interval runs from the dump gate's 50% fall to the kill gate's 50% rise in the same cell, and
-* the window is what is left of it once x has fallen 90% of its swing.
+* the window is what is left of it once x has fallen 90% of its swing. x can reach its 90% point
+* before the dump gate reaches mid-rail, so that crossing is searched from the trigger edge.
 meas tran t_dump when v(xdut.xtap1.xarray.xunit0.dump)=$&mid fall=1 from=4n
 meas tran t_kill when v(xdut.xtap1.xarray.xunit0.killg)=$&mid rise=1 from=4n
 let x_ninety = x_rest - 0.9 * x_swing_v
-meas tran t_x_fall when v(xdut.xtap1.xarray.xunit0.x)=$&x_ninety fall=1 from=$&t_dump
+meas tran t_x_fall when v(xdut.xtap1.xarray.xunit0.x)=$&x_ninety fall=1 from=4n
 let interval_ps = (t_kill - t_dump) * 1e12
 let window_ps = (t_kill - t_x_fall) * 1e12
 print interval_ps window_ps
