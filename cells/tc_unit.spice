@@ -10,7 +10,7 @@ xcascode x vcn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=0.87 as=1.74 pd=6.
 * C_X, and halving them halves the x fall at ss_hot.
 xdump vdd dump x vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=7.16 ps=3.58 $ W 3 lifts x at rest for the tail pair at 1.62 V, replicated in the vsw bias
 xoutput out vsw x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=5.16 ps=2.58 $ replicated in the vsw bias
-xkill vdd killg x vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=9.16 ps=4.58 $ twice the output so it takes the current fast
+xkill vdd killg x vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=7.16 ps=3.58 $ wider than the output for a fast turn-off, no wider so its channel charge kicks x less
 
 * dump gate NAND
 * In an idle cell the trigger edge couples into the dump gate and then shares charge with the stack,
@@ -27,7 +27,9 @@ xkand_pt killb kill vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 xkand_pb killb bit vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the inverter hides the bump on killb
 xkand_nt killb kill kstack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the dump NAND
 xkand_nb kstack bit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the dump NAND
+* A fast falling kill gate kicks x well below its rest level once the dump is back, and the output
+* of every cell that fired then leaks a burst into out. The weak pull-down halves that burst.
 xkinv_p killg killb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rising edge on the kill gate
-xkinv_n killg killb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2:1 for a mid-rail trip
+xkinv_n killg killb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, only the rising edge is timed
 
 .ends tc_unit
