@@ -1,7 +1,7 @@
 # Design notes
 
-Design failures met while building the first cut, each with its cause and the fix. All figures come
-from schematic simulations at tt unless a corner is named.
+Design failures met while building the generator, each with its cause and the fix. All figures come
+from schematic simulations at tt unless a corner is named or the extracted array is said.
 
 ## Bias
 
@@ -99,3 +99,67 @@ leak. The single-cell pulse of bit 0 is only about 1.1 mV there, so four code-bi
 **X margin of 111.7 mV at ss_cold and 1.98 V.** X rises about 45 mV from 1.62 to 1.98 V through the
 channel-length modulation of the PMOS sources of the vcn and vsw branches. Cascoding those sources
 should hold X within the 50 to 100 mV window.
+
+## Repair of the unit cell and its bias
+
+These came up while closing the corners on the schematic. Figures are from `signoff sim` of the bias and
+pulse testbenches at the locked corners at both supply ends, and from a throwaway configuration with
+the crossings as its corners.
+
+**Idle cells stepping when the kill line fires.** In the first cut the kill line switched the kill
+device of every cell, so about 250 idle cells stepped their rest leak at 125 C (1.07 mV at code 0 at
+ss_hot). Each cell now drives its kill gate through a NAND with its bit and an inverter. The NAND's
+line inputs match the dump NAND's, so the trigger and kill lines carry the same load.
+
+**Trigger edge moving the rest leak of idle cells.** With vsw from the replica, quiet_mv was 0.72 mV at
+tt and 1.09 mV at 1.98 V even with the kill gated. In a cell whose bit is 0 the rising trigger line
+couples into the dump gate through the NAND's trigger devices, and the NMOS then shares charge with the
+floating stack node. The gate moved by +41 and -54 mV, X followed it, and the output leak followed X
+exponentially. A 4 um bit PMOS holds the idle dump gate within about 10 mV, and quiet_mv is now 0.07 to
+0.14 mV.
+
+**Trickle from one narrow, long PMOS.** A 0.42/3.3 copy of the local 16/1 diode gave 2.5 times the
+intended trickle, so the rest leak was about 1%. A 0.42/11 copy gave the right current, but the leak
+then halved from cold to hot. The trickle now comes from one 1/2 PMOS used three times in parallel as
+the diode and five times in series as the source. The leak is 0.22 to 0.43% over every corner and
+crossing.
+
+**X fall set by junctions.** At ss_hot the X fall from the dump gate's midpoint to 90% took 55 to
+62 ps. At 125 C with cap high the drain and source junctions on X are most of C_X. Each device on X is
+now two fingers around a shared X diffusion, which brought the fall to 20 to 28 ps in a one-cell
+probe. In the pulse testbench X now falls within 14 ps of the interval at every corner.
+
+**Tail pair headroom at ss_hot and 1.62 V.** With the replica in place and the old sizes, X with the
+output on sat at 0.345 V there and the cascode had 9 mV past its Vdsat. The dump went from 2 to 3 um,
+which lifts X at rest, the cascode from 4 to 6 um with the vcn replica scaled to match, and a wider
+triode device under the vcn replica lowers the tail Vds by about 20 mV. The cascode margin at X's
+lowest is now 74.6 mV at that corner.
+
+**Falling kill gate kicking X.** Once the trigger falls, the dump of a cell that fired is back on and its
+kill gate falls. The fast fall and the kill device's channel charge kicked X 60 to 90 mV below rest,
+and every output that fired leaked a short burst (fall_mv 2.5 mV at ff_cold, against 0.09 mV in the
+first cut). A 3 um kill device and a weak 0.42/0.3 pull-down on the kill gate halved the burst. The
+rest comes from the soft dump gate, which only the 0.42 um trigger PMOS restores. The falling row
+holds it at 2 mV, about 3% of the full-scale peak.
+
+**Window measure failing at tt.** The pulse testbench searched X's 90% crossing from the dump gate's
+midpoint. Once C_X was small, X got there first and the measure failed. The search now starts at the
+trigger edge.
+
+**vsw start-up.** vsw is fed only by a 0.1 uA trickle, so with its decoupling to vss it would take
+about 200 us to charge after power-up. The 14 pF MIM capacitor now goes to vdd, so vsw starts at vdd
+and settles through the diode in about 20 us (tt transient).
+
+**Steering margin row retired.** With vsw from the replica, vdd - vsw is the output's Vgs at the unit
+current less its Vgs at the trickle, which is the X swing. It carries no margin of its own and read
+0.22 V at ff_cold against the old 0.25 V floor. The rest leak (bias_leak, 0.15 to 0.6%) and the
+x_swing row now carry what it stood for.
+
+**Share above 100% at the fast corners.** The pulse testbench's share of the unit current reached
+106 to 123% at ff_cold. X undershoots when the dump gate falls fast, and the output then carries the
+tail current and C_X's recharge together. The 95% floor bites only at the slow corners and at ff with
+125 C and 1.62 V (96.5%), which is now a row.
+
+**Memory of a whole-generator run.** The kit's continuous models give every transistor its own model
+card, so one run of the generator holds 3 to 4 GB. Eight at once ran this 24 GB machine out of memory.
+The Makefile now gives signoff one job per 5 GB of free memory.
