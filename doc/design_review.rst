@@ -55,11 +55,13 @@ R10 to R19.
      - medium
      - vsw from a replica that holds X 50 to 100 mV above the tail pair's saturation edge. Tail
        pair sized for 0.17 V each at 125 C. Steering margin 0.25 V.
-     - bias bench at every corner and both supply ends (x_margin_mv, steer_margin_v, tail_sat_mv,
+     - bias bench at every corner and both supply ends (x_margin_mv, leak_pct, tail_sat_mv,
        cas_sat_mv), rows of our own. The 100 mV ceiling that x_margin_mv first had served the old
        replica, which held X low to widen the steering margin. Once vsw is set by the rest-leak
        ratio (R15), X rises with the supply by design and the leak is judged directly, so that
-       ceiling gave way to the cascode_margin and quiet rows. The 50 mV floor stays.
+       ceiling gave way to the cascode_margin and quiet rows. The 50 mV floor stays. The steering
+       margin vdd - vsw is then the X swing itself, so its 0.25 V row gave way to bias_leak (the
+       rest leak, 0.15 to 0.6% of the unit current) and x_swing.
    * - R6
      - A synchronous 10-bit counter misses setup at ss_cold and ss_hot, because the ring period
        stays near 1.5 ns while the slow library needs 1.6 to 2.1 ns. A prescaler halves the
