@@ -53,6 +53,10 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 MET3_PIN = (70, 16)
 MET3_LABEL = (70, 5)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+MET4_PIN = (71, 16)
+MET4_LABEL = (71, 5)
 BOUNDARY = (235, 4)
 
 # Rule values in um, from sky130A_mr.drc and Magic's sky130A.tech
@@ -77,9 +81,15 @@ VIA1_SIZE = 0.15            # via.1a
 VIA1_SPACE = 0.17           # via.2
 M1_VIA1 = 0.055             # via.4a
 M1_VIA1_END = 0.085         # via.5a, and m2.5 on met2
+M2_SPACE = 0.14             # m2.2
 VIA2_SIZE = 0.2             # via2.1a
 VIA2_SPACE = 0.2            # via2.2
 M2_VIA2_END = 0.085         # via2.5
+M3_VIA2 = 0.065             # m3.4
+M3_AREA = 0.24              # m3.6
+VIA3_SIZE = 0.2             # via3.1
+M3_VIA3_END = 0.09          # via3.5
+M4_VIA3 = 0.065             # m4.3
 NWELL_PDIFF = 0.18          # diff/tap.8
 NWELL_NDIFF = 0.34          # diff/tap.9
 NWELL_PTAP = 0.13           # diff/tap.11
@@ -102,21 +112,37 @@ ROW_TO_TRACK = 0.35
 SUPPLY_TRACK = 1.0
 CELL_MARGIN = 0.1
 
-# met2 tracks: below the devices the gate nets, above them the diffusion nets. The trigger and kill
-# lines each run between two supply tracks, so that neither couples into the other or into vsw.
+# Tracks below the devices carry the gate nets, those above them the diffusion nets. The trigger and
+# kill lines are met3 only, for their low resistance, and each runs between two guards drawn on both
+# met2 and met3, so that neither couples into the other or into vsw.
 LOWER_TRACKS = ["b5", "b4", "b3", "b2", "b1", "b0", "vbn", "vcn", "vsw", "vss_low", "trig", "vdd_low",
                 "kill", "vss_shield", "dump_low", "killb_low", "killg_low"]
-UPPER_TRACKS = ["x", "tail", "dump", "killb", "killg", "out", "vdd", "vss"]
+UPPER_TRACKS = ["x", "tail", "dump", "killb", "killg", "vdd", "vss"]
 LOCAL = {"x", "tail", "dump", "killb", "killg", "dump_low", "killb_low", "killg_low"}
-# more space below these, to keep the load of the output, trigger and kill lines down
-WIDE_GAP = {"out": 0.4, "vdd": 0.4, "trig": 0.4, "vdd_low": 0.4, "kill": 0.4, "vss_shield": 0.4}
+TRIGGER_LINES = {"trig", "kill"}
+GUARDS = {"vss_low", "vdd_low", "vss_shield"}
+TRIGGER_TRACK = 0.6
+GUARD_TRACK = 0.34          # wide enough for a via2 in met3
+TRIGGER_GAP = 1.5           # between a trigger line and its guards
+GUARD_VIA_INSET = 0.5       # guard via2 from each cell side
+WIDE_GAP = {"trig": TRIGGER_GAP - TRACK_SPACE, "vdd_low": TRIGGER_GAP - TRACK_SPACE,
+            "kill": TRIGGER_GAP - TRACK_SPACE, "vss_shield": TRIGGER_GAP - TRACK_SPACE}
 FEEDS = ["dump", "killb", "killg"]
 
-# central channel of met3 spines, one for each port, left to right
-SPINES = ["vss", "b5", "b4", "b3", "vbn", "vcn", "trig", "kill", "vsw", "out", "b2", "b1", "b0", "vdd"]
-SPINE = 0.6
-SUPPLY_SPINE = 1.6
+# The output is met4 alone, one line along each row over the devices with a via stack down to each
+# output drain, and a spine in the channel. Nothing else runs on met4.
+OUT_LINE = 0.34             # covers via3 with M4_VIA3
+TRIGGER_CROSSING = 1.0      # met2 of the trigger and kill lines across the channel
+TRIGGER_STEP = 0.6          # trigger and kill risers step this far away from the bit risers
+TRIGGER_STUB = 0.6          # met2 under the trigger and kill lines at each cell side, for the via2
+
+# central channel of spines, left to right, with their widths. The trigger and kill spines have a
+# supply spine on each side and more space. out is met4 over an empty slot.
+SPINES = [("vss", 1.6), ("b5", 0.6), ("b4", 0.6), ("b3", 0.6), ("vbn", 0.6), ("vcn", 0.6), ("vsw", 0.6),
+          ("vdd", 0.6), ("trig", 1.2), ("vss", 0.6), ("kill", 1.2), ("vdd", 0.6), ("out", 1.0),
+          ("b2", 0.6), ("b1", 0.6), ("b0", 0.6), ("vdd", 1.6)]
 SPINE_SPACE = 0.4
+TRIGGER_SPINE_SPACE = 0.8
 
 
 def nm(value):
@@ -153,21 +179,25 @@ def column(bottom, top, size, space, end):
 
 class Unit:
     """One unit cell. Devices stand in a row with vertical gates; met1 risers take each gate down and
-    each diffusion contact up to its met2 track."""
+    each diffusion contact up to its track, and the output drain up to met4."""
 
-    def __init__(self, layout, name, dummy=False):
+    def __init__(self, layout, name, dummy=False, swapped=False):
         self.canvas = Canvas(layout, name)
         self.dummy = dummy
+        self.lower_tracks = [{"trig": "kill", "kill": "trig"}.get(net, net) if swapped else net for net in LOWER_TRACKS]
         self.risers = []        # (x, y from, net, up)
         self.bit_risers = []
+        self.contact_top = {}
+        self.out_drops = []
         self.npc = db.Region()
         self.plan_tracks()
 
     def plan_tracks(self):
         self.track_y, self.track_w = {}, {}
         edge = CELL_MARGIN
-        for net in LOWER_TRACKS:
-            edge = self.track(net, edge + WIDE_GAP.get(net, 0), TRACK)
+        for net in self.lower_tracks:
+            width = TRIGGER_TRACK if net in TRIGGER_LINES else GUARD_TRACK if net in GUARDS else TRACK
+            edge = self.track(net, edge + WIDE_GAP.get(net, 0), width)
         self.row_bottom = edge - TRACK_SPACE + GATE_ZONE
         self.row_height = max(TAIL[0] / TAIL[2], CASCODE[0] / CASCODE[2], DUMP[0] / DUMP[2], OUTPUT[0] / OUTPUT[2],
                               KILL[0] / KILL[2], NAND_N[0], NAND_P[0], KINV_N[0] / KINV_N[2], KINV_P[0] / KINV_P[2])
@@ -233,6 +263,7 @@ class Unit:
         mcons = column(li_bottom, li_top, MCON_SIZE, MCON_SPACE, 0)
         for y in mcons:
             c.square(MCON, x, y, MCON_SIZE)
+        self.contact_top[x] = mcons[-1] + MCON_SIZE / 2 + M1_MCON_END
         return mcons[0] - MCON_SIZE / 2 - M1_MCON_END
 
     def gate(self, centre, length, width, net):
@@ -326,12 +357,17 @@ class Unit:
         contacts = [source if n % 2 == 0 else drain for n in range(fingers + 1)]
         return self.strip(kind, x0, width / fingers, [(gate, length)] * fingers, contacts)
 
-    # met1 risers and met2 tracks
+    # met1 risers, tracks and the output drops
     def route(self, feed_x):
         c = self.canvas
         reach = {}
         for x, start, net, up in self.risers:
-            self.riser(x, start, net, up)
+            if net == "out":
+                self.out_drop(x, start)
+            elif net in TRIGGER_LINES:
+                self.trigger_riser(x, start, net)
+            else:
+                self.riser(x, start, net, up)
             reach.setdefault(net, []).append(x)
         if not self.dummy:
             for x, start, _, up in self.bit_risers:
@@ -344,25 +380,86 @@ class Unit:
                     reach.setdefault(track, []).append(x)
 
         self.dump_label_x = min(reach.get("dump", [0]))
-        for net in LOWER_TRACKS + UPPER_TRACKS:
+        for net in self.lower_tracks + UPPER_TRACKS:
             y, width = self.track_y[net], self.track_w[net]
-            if net not in LOCAL:
+            if net in TRIGGER_LINES:
+                self.trigger_line(y, width)
+            elif net not in LOCAL:
                 c.box(MET2, 0, y - width / 2, self.width, y + width / 2)
             elif reach.get(net) and not self.dummy:
                 left, right = min(reach[net]), max(reach[net])
                 end = VIA1_SIZE / 2 + M1_VIA1_END
                 c.box(MET2, left - end, y - width / 2, right + end, y + width / 2)
+            if net in GUARDS:
+                c.box(MET3, 0, y - width / 2, self.width, y + width / 2)
+                for x in (GUARD_VIA_INSET, self.width / 2, self.width - GUARD_VIA_INSET):
+                    c.square(VIA2, x, y, VIA2_SIZE)
+
+    def trigger_line(self, y, width):
+        """met3 from side to side, with a met2 stub and via2 at each side for the channel crossing."""
+        c = self.canvas
+        c.box(MET3, 0, y - width / 2, self.width, y + width / 2)
+        for left in (0, self.width - TRIGGER_STUB):
+            c.box(MET2, left, y - width / 2, left + TRIGGER_STUB, y + width / 2)
+            c.square(VIA2, left + TRIGGER_STUB / 2, y, VIA2_SIZE)
+
+    def trigger_via(self, x, y):
+        """via2 from a riser to its trigger line. Near a cell side the pad joins the side's stub, and the
+        stub's via2 serves where the two cuts would be too close."""
+        c = self.canvas
+        pad = VIA2_SIZE / 2 + M2_VIA2_END
+        left, right = x - pad, x + pad
+        reach = TRIGGER_STUB + M2_SPACE
+        if left < reach:
+            left = 0
+        if right > self.width - reach:
+            right = self.width
+        c.box(MET2, left, y - pad, right, y + pad)
+        stub_vias = (TRIGGER_STUB / 2, self.width - TRIGGER_STUB / 2)
+        if all(abs(x - via) >= VIA2_SIZE + VIA2_SPACE for via in stub_vias):
+            c.square(VIA2, x, y, VIA2_SIZE)
 
     def riser(self, x, start, net, up):
         c = self.canvas
         y, width = self.track_y[net], self.track_w[net]
-        cuts = column(y - width / 2, y + width / 2, VIA1_SIZE, VIA1_SPACE, 0.06)
+        if net in TRIGGER_LINES:
+            cuts = [y]
+            self.trigger_via(x, y)
+        else:
+            cuts = column(y - width / 2, y + width / 2, VIA1_SIZE, VIA1_SPACE, 0.06)
         if up:
             c.box(MET1, x - STRIPE / 2, start, x + STRIPE / 2, cuts[-1] + VIA1_SIZE / 2 + M1_VIA1_END)
         else:
             c.box(MET1, x - STRIPE / 2, cuts[0] - VIA1_SIZE / 2 - M1_VIA1_END, x + STRIPE / 2, start)
         for cut in cuts:
             c.square(VIA1, x, cut, VIA1_SIZE)
+
+    def trigger_riser(self, x, start, net):
+        """Steps away from the neighbouring bit riser under the top guard, then on down to the line."""
+        c = self.canvas
+        step_y = self.track_y["vss_shield"]
+        offset = -TRIGGER_STEP if net == "trig" else TRIGGER_STEP
+        c.box(MET1, x - STRIPE / 2, step_y - STRIPE / 2, x + STRIPE / 2, start)
+        c.box(MET1, min(x, x + offset) - STRIPE / 2, step_y - STRIPE / 2, max(x, x + offset) + STRIPE / 2, step_y + STRIPE / 2)
+        self.riser(x + offset, step_y + STRIPE / 2, net, False)
+
+    def out_drop(self, x, start):
+        """A stack from the drain contact's met1 to the row's met4 line, at the contact's middle."""
+        c = self.canvas
+        top = self.contact_top[x]
+        y = (start + top) / 2
+        c.box(MET1, x - STRIPE / 2, start, x + STRIPE / 2, top)
+        c.square(VIA1, x, y, VIA1_SIZE)
+        pad = VIA2_SIZE / 2 + M2_VIA2_END
+        c.box(MET2, x - pad, y - pad, x + pad, y + pad)
+        c.square(VIA2, x, y, VIA2_SIZE)
+        width = VIA3_SIZE + 2 * max(M3_VIA2, M3_VIA3_END)
+        height = max(width, (int(M3_AREA / width / GRID) + 1) * GRID)
+        c.box(MET3, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        c.square(VIA3, x, y, VIA3_SIZE)
+        c.box(MET4, x - height / 2, y - OUT_LINE / 2, x + height / 2, y + OUT_LINE / 2)
+        self.out_drops.append(x)
+        self.out_y = y
 
 
 def read_placement():
@@ -372,14 +469,15 @@ def read_placement():
     return rows
 
 
-def channel_plan(unit):
-    """x of each spine's centre, from the channel's left side, and the channel's width."""
-    centres, x = {}, SPINE_SPACE
-    for net in SPINES:
-        width = SUPPLY_SPINE if net in ("vdd", "vss") else SPINE
-        centres[net] = x + width / 2
-        x += width + SPINE_SPACE
-    return centres, x
+def channel_plan():
+    """(net, x of its centre from the channel's left side, width) for each spine, and the channel's width."""
+    spines, x = [], 0
+    for n, (net, width) in enumerate(SPINES):
+        beside = {net} | ({SPINES[n - 1][0]} if n else set())
+        x += TRIGGER_SPINE_SPACE if beside & TRIGGER_LINES else SPINE_SPACE
+        spines.append((net, x + width / 2, width))
+        x += width
+    return spines, x + SPINE_SPACE
 
 
 def via2_stack(canvas, x, y, width, height):
@@ -395,19 +493,30 @@ def main():
     layout.dbu = 0.001
     top = Canvas(layout, "tc_array")
 
-    unit = Unit(layout, "tc_unit").draw()
-    dummy = Unit(layout, "tc_unit_dummy", dummy=True).draw()
-    variants = {"D": dummy.canvas.cell}
-    for group in range(6):
-        cell = layout.create_cell(f"tc_unit_b{group}")
-        cell.insert(db.CellInstArray(unit.canvas.cell.cell_index(), db.Trans()))
-        variant = Canvas.__new__(Canvas)
-        variant.layout, variant.cell = layout, cell
-        for x, _, _, _ in unit.bit_risers:
-            variant.square(VIA1, x, unit.track_y[f"b{group}"], VIA1_SIZE)
-        variants[str(group)] = cell
+    # Alternate rows swap the trigger and kill tracks, so that both lines carry the same riser length
+    # and the same load in all.
+    units = [Unit(layout, "tc_unit").draw(), Unit(layout, "tc_unit_swapped", swapped=True).draw()]
+    unit = units[0]
+    variants = {}
 
-    centres, channel = channel_plan(unit)
+    def variant(mark, swapped):
+        if (mark, swapped) in variants:
+            return variants[mark, swapped]
+        suffix = "_swapped" if swapped else ""
+        if mark == "D":
+            cell = Unit(layout, "tc_unit_dummy" + suffix, dummy=True, swapped=swapped).draw().canvas.cell
+        else:
+            base = units[swapped]
+            cell = layout.create_cell(f"tc_unit_b{mark}{suffix}")
+            cell.insert(db.CellInstArray(base.canvas.cell.cell_index(), db.Trans()))
+            for x, _, _, _ in base.bit_risers:
+                y = base.track_y[f"b{mark}"]
+                left, bottom = nm(x - VIA1_SIZE / 2), nm(y - VIA1_SIZE / 2)
+                cell.shapes(layout.layer(*VIA1)).insert(db.Box(left, bottom, left + nm(VIA1_SIZE), bottom + nm(VIA1_SIZE)))
+        variants[mark, swapped] = cell
+        return cell
+
+    spines, channel = channel_plan()
     column_x = [n * unit.width + (channel if n >= 4 else 0) for n in range(8)]
     row_y = [(7 - n) * unit.height for n in range(8)]
     width, height = column_x[7] + unit.width, 8 * unit.height
@@ -416,7 +525,8 @@ def main():
     taken = {group: 0 for group in range(6)}
     for r, row in enumerate(rows):
         for n, mark in enumerate(row):
-            top.cell.insert(db.CellInstArray(variants[mark].cell_index(), db.Trans(nm(column_x[n]), nm(row_y[r]))))
+            cell = variant(mark, r % 2 == 1)
+            top.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(nm(column_x[n]), nm(row_y[r]))))
             if mark != "D":
                 group = int(mark)
                 name = f"xunit{FIRST_UNIT[group] + taken[group]}_dump"
@@ -428,18 +538,36 @@ def main():
     for r in range(8):
         for net in LOWER_TRACKS + UPPER_TRACKS:
             if net not in LOCAL:
-                y, track = row_y[r] + unit.track_y[net], unit.track_w[net]
+                y, track = row_y[r] + units[r % 2].track_y[net], unit.track_w[net]
+                if net in TRIGGER_LINES:
+                    track = TRIGGER_CROSSING
                 top.box(MET2, left, y - track / 2, left + channel, y + track / 2)
-    for net, centre in centres.items():
-        spine = SUPPLY_SPINE if net in ("vdd", "vss") else SPINE
+    labelled = set()
+    for net, centre, spine in spines:
         x = left + centre
+        if net == "out":
+            continue
         top.box(MET3, x - spine / 2, 0, x + spine / 2, height)
-        top.box(MET3_PIN, x - spine / 2, height / 2 - 1, x + spine / 2, height / 2 + 1)
-        top.text(MET3_LABEL, net, x, height / 2)
+        if net not in labelled:
+            top.box(MET3_PIN, x - spine / 2, height / 2 - 1, x + spine / 2, height / 2 + 1)
+            top.text(MET3_LABEL, net, x, height / 2)
+            labelled.add(net)
         for r in range(8):
-            for track in unit.track_y:
+            for track, y in units[r % 2].track_y.items():
                 if track.split("_")[0] == net and track not in LOCAL:
-                    via2_stack(top, x, row_y[r] + unit.track_y[track], spine, unit.track_w[track])
+                    crossing = TRIGGER_CROSSING if track in TRIGGER_LINES else unit.track_w[track]
+                    via2_stack(top, x, row_y[r] + y, spine, crossing)
+
+    # output: a met4 line along each row and a met4 spine over its empty slot in the channel
+    out_x = left + next(centre for net, centre, _ in spines if net == "out")
+    for r, row in enumerate(rows):
+        drops = [column_x[n] + x for n, mark in enumerate(row) if mark != "D" for x in unit.out_drops]
+        y = row_y[r] + unit.out_y
+        top.box(MET4, min(drops + [out_x]) - OUT_LINE / 2, y - OUT_LINE / 2, max(drops + [out_x]) + OUT_LINE / 2, y + OUT_LINE / 2)
+    bottom, spine_top = row_y[7] + unit.out_y, row_y[0] + unit.out_y
+    top.box(MET4, out_x - OUT_LINE / 2, bottom - OUT_LINE / 2, out_x + OUT_LINE / 2, spine_top + OUT_LINE / 2)
+    top.box(MET4_PIN, out_x - OUT_LINE / 2, height / 2 - 1, out_x + OUT_LINE / 2, height / 2 + 1)
+    top.text(MET4_LABEL, "out", out_x, height / 2)
 
     top.box(BOUNDARY, 0, 0, width, height)
     OUTPUT_PATH.parent.mkdir(parents=True, exist_ok=True)
