@@ -134,7 +134,7 @@ FEEDS = ["dump", "killb", "killg"]
 OUT_LINE = 0.34             # covers via3 with M4_VIA3
 TRIGGER_CROSSING = 1.0      # met2 of the trigger and kill lines across the channel
 TRIGGER_STEP = 0.6          # trigger and kill risers step this far away from the bit risers
-TRIGGER_STUB = 0.6          # met2 under the trigger and kill lines at each cell side, for the via2
+TRIGGER_STUB = 1.4          # met2 under the trigger and kill lines at each cell side, for a via2 array
 
 # central channel of spines, left to right, with their widths. The trigger and kill spines have a
 # supply spine on each side and more space. out is met4 over an empty slot.
@@ -395,13 +395,22 @@ class Unit:
                 for x in (GUARD_VIA_INSET, self.width / 2, self.width - GUARD_VIA_INSET):
                     c.square(VIA2, x, y, VIA2_SIZE)
 
+    def stub_vias(self, y, width):
+        """Cuts of the via2 arrays in the met2 stubs at both sides of a trigger line."""
+        cuts = []
+        for left in (0, self.width - TRIGGER_STUB):
+            for x in column(left, left + TRIGGER_STUB, VIA2_SIZE, VIA2_SPACE, M2_VIA2_END):
+                cuts += [(x, cut) for cut in column(y - width / 2, y + width / 2, VIA2_SIZE, VIA2_SPACE, M3_VIA2)]
+        return cuts
+
     def trigger_line(self, y, width):
-        """met3 from side to side, with a met2 stub and via2 at each side for the channel crossing."""
+        """met3 from side to side, with a met2 stub and via2 array at each side for the channel crossing."""
         c = self.canvas
         c.box(MET3, 0, y - width / 2, self.width, y + width / 2)
         for left in (0, self.width - TRIGGER_STUB):
             c.box(MET2, left, y - width / 2, left + TRIGGER_STUB, y + width / 2)
-            c.square(VIA2, left + TRIGGER_STUB / 2, y, VIA2_SIZE)
+        for x, cut in self.stub_vias(y, width):
+            c.square(VIA2, x, cut, VIA2_SIZE)
 
     def trigger_via(self, x, y):
         """via2 from a riser to its trigger line. Near a cell side the pad joins the side's stub, and the
@@ -415,8 +424,8 @@ class Unit:
         if right > self.width - reach:
             right = self.width
         c.box(MET2, left, y - pad, right, y + pad)
-        stub_vias = (TRIGGER_STUB / 2, self.width - TRIGGER_STUB / 2)
-        if all(abs(x - via) >= VIA2_SIZE + VIA2_SPACE for via in stub_vias):
+        stub_vias = self.stub_vias(y, TRIGGER_TRACK)
+        if all(max(abs(x - via_x), abs(y - via_y)) >= VIA2_SIZE + VIA2_SPACE for via_x, via_y in stub_vias):
             c.square(VIA2, x, y, VIA2_SIZE)
 
     def riser(self, x, start, net, up):
