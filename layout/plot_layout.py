@@ -8,7 +8,7 @@ import klayout.lay as lay
 # layers shown, lowest first, with a fill colour for each
 SHOWN = [("nwell", 64, 20, 0xd8d8f0), ("diff", 65, 20, 0x3fa34d), ("tap", 65, 44, 0x8ccf7e),
          ("poly", 66, 20, 0xd0342c), ("li1", 67, 20, 0x9b59b6), ("met1", 68, 20, 0x5dade2),
-         ("met2", 69, 20, 0xe1a32a), ("met3", 70, 20, 0x17a589)]
+         ("met2", 69, 20, 0xe1a32a), ("met3", 70, 20, 0x17a589), ("met4", 71, 20, 0x1f3a93)]
 
 
 def main(gds, png, width=1400):
