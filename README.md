@@ -112,19 +112,30 @@ share the central four positions with the two cells of bit 1.
 
 A unit cell holds its 15 transistors in one row with vertical gates, NMOS on the left and the PMOS of
 the two NAND2s and the kill inverter in an n-well on the right, with a substrate tap at each end of the
-NMOS and a well tap at the right. Every gate contact drops on met1 to a met2 track below the row, and
-every diffusion contact rises to a met2 track above it. The shared lines (out, vbn, vcn, vsw, trig,
-kill, b0 to b5, vdd, vss) run as tracks through every cell of a row, and a cell reaches its own bit
-line through one via on each of its four bit gates. A channel of met3 spines down the middle of the
-array joins the rows, and every port is labelled on its spine at mid-height, so the trigger and kill
-lines are driven from the array's centre and reach every cell by the same path. Each of the two runs
-between two supply tracks, so that neither couples into the other or into vsw. The tail's four
-fingers have a dummy poly finger on each side, tied to vss, in every cell. The dummy unit is drawn like
-the others, with every terminal of an NMOS on vss and of a PMOS on vdd, so LVS drops it.
+NMOS and a well tap at the right. Every gate contact drops on met1 to a track below the row, and every
+diffusion contact rises to a met2 track above it. The bias, bit and supply lines (vbn, vcn, vsw, b0 to
+b5, vdd, vss) run as met2 tracks through every cell of a row, and a cell reaches its own bit line
+through one via on each of its four bit gates. The tail's four fingers have a dummy poly finger on each
+side, tied to vss, in every cell.
+
+The trigger and kill lines are met3 tracks 0.6 um wide. Each runs between two guards drawn on both met2
+and met3 (vss, vdd and vss, 1.5 um away), so that neither couples into the other or into vsw. Their
+risers step 0.6 um away from the neighbouring bit risers before they drop to the line. The lower of the
+two lines has the longer risers, so alternate rows swap them and both lines carry the same load. The
+output runs on met4 alone, away from every other line: a met4 line along each row over the devices,
+with a via stack down to each output drain.
+
+A channel down the middle of the array joins the rows. Every shared met2 track crosses it, and it
+holds a met3 spine for every port but out, whose met4 spine runs over an empty slot. The trigger and
+kill spines are 1.2 um wide, with a supply spine on each side. Every port is labelled at mid-height on
+its spine, so the trigger and kill lines are driven from the array's centre and reach every cell by the
+same path. The dummy unit is drawn like the others, with every terminal of an NMOS on vss and of a PMOS
+on vdd, so LVS drops it.
 
 Device sizes are named constants at the top of the script, and the whole cell is placed from them.
-A copy with the cascode, output, kill, NAND2 and inverter widths doubled (and the tail in six
-fingers, the schematic's tail in two) was also clean in both DRC decks and matched in LVS.
+A copy with the tail, cascode, dump, output, kill, NAND2 and inverter widths doubled (the tail 48 um in
+six fingers) was also clean in both DRC decks and matched a schematic copy with the same widths in LVS
+(`signoff run COPY --only drc,lvs`).
 
 `signoff run signoff/tc_array.toml` judges the drawn array on its own: DRC in the kit's KLayout deck
 and in Magic's full rules, LVS by Magic and netgen, and the spread of the 63 dump-gate 50% falls at
@@ -133,21 +144,52 @@ through copies of the front end's line drivers, takes its bias from tc_bias and 
 tc_term. A planted fault (tests/faults/array_groups_swapped.patch) swaps groups 3 and 4 in one
 quadrant of the map, which LVS must refuse.
 
-| Figure | Value | Where |
+| Figure | Value | Command |
 |---|---|---|
-| Area | 208.6 by 184.4 um, 38,458 um2 (unit cell 24.0 by 23.1 um) | `make layout` |
-| DRC, KLayout and Magic | 0 errors | signoff run |
-| LVS | 945 devices and 14 ports match | signoff run |
-| Dump-edge spread, limit 3 ps | 0.32 to 1.42 ps, worst at ss_cold | signoff run, capacitance-only extraction |
-| Wiring capacitance | 6,256 fF in all, trig 439 fF, kill 399 fF, out 399 fF | `signoff extract signoff/tc_array.toml` |
-| Run time | 1.5 minutes of wall time, 4 CPU minutes, with the fault | signoff run on 8 cores |
+| Area | 214.8 by 208.6 um, 44,790 um2 (unit cell 24.0 by 26.1 um) | `make layout` |
+| DRC, KLayout and Magic | 0 errors | `signoff run signoff/tc_array.toml` |
+| LVS | 945 devices and 14 ports match, and the planted fault is caught | `signoff run signoff/tc_array.toml` |
+| Dump-edge spread, limit 3 ps, capacitance only | 0.97 ps at tt, 1.70 ps at ss_cold, 0.53 ps at ff_cold | `signoff run signoff/tc_array.toml` |
+| Dump-edge spread with wire resistance, tt | 2.21 ps | the rc probe below |
+| Run time | 1.7 minutes of wall time, 4.3 CPU minutes, with the fault | `signoff run signoff/tc_array.toml` on 8 cores, beside one other run |
+
+The wiring capacitance is summed over every coupling of each net in the extracted netlist, by
+`signoff extract signoff/tc_array.toml` and then `python3 layout/net_caps.py`. The earlier layout, with
+out and the trigger and kill lines on met2 tracks, is given for comparison.
+
+| Net or pair | Earlier layout (fF) | This layout (fF) |
+|---|---|---|
+| out | 399 | 218 |
+| trig | 439 | 456 |
+| kill | 399 | 455 |
+| trig to kill | 26.0 | 14.6 |
+| trig to vsw | 6.2 | 6.8 |
+| kill to vsw | 21.5 | 4.2 |
+| All nets (figure tc_array.wiring_fF) | 6,256 | 6,732 |
+
+Out is still above the aim of about 150 fF per array. Its met4 lines
+and spine are about 1.7 mm long, which at Magic's met4 coefficients for area and fringe comes to about
+130 fF on its own. The 63 drain stacks and the coupling to each cell's node x, whose contact sits next
+to the output drain, make up most of the rest. A shorter out needs a different placement pitch or
+output drains gathered in fewer places, which is a change to the cell and the map, not to the routing.
 
 The spread row runs on signoff's default extraction, which gives the wires capacitance and no
-resistance, so each line is one node. One run at tt with parasitics = "rc" gave 5.6 ps, with the late
-cells at the right-hand ends of three rows. In that netlist signoff puts each net's wire capacitance on
-four nodes of its resistor network, so about a quarter of the trigger line's wire sits at the far end
-of a few rows. That run is on the open list. The drawn trigger and kill lines each carry about 440 fF of
-wire, against the 45 fF that tc_tap still assumes.
+resistance, so each line is one node. For the rc probe, a copy of signoff/tc_array.toml under /tmp
+with parasitics = "rc" in [library] and one corner was run with `signoff run COPY --only pex,spec`.
+Its spec check fails only because one corner is not a corner set, and the spread is read from the
+bench's log (build/signoff/COPY/spec/spread/CORNER/run.log). In that netlist signoff puts each net's
+wire capacitance on four nodes of its resistor network, so about a quarter of the trigger line's wire
+sits at one far node. Solving the resistor networks of the two rc netlists puts the farthest of those
+nodes about 13 ohm from the port, against about 40 ohm before.
+
+| rc probe | Earlier layout | This layout |
+|---|---|---|
+| tt | 5.61 ps, late cells at the right-hand ends of three rows | 2.21 ps, latest at the left-hand end of the bottom row |
+| ss_cold | not run | no value, ngspice had not finished within the bench's 10 minutes |
+| ff_cold | not run | not run |
+
+The drawn trigger and kill lines each carry about 455 fF of wire, against the 45 fF that tc_tap still
+assumes.
 
 ![Drawn array](doc/plots/tc_array_layout.png)
 
@@ -163,5 +205,5 @@ The picture is drawn by `layout/plot_layout.py` (`make layout-plot`).
 | `scripts/` | post-processing of the main and amp testbenches, and the far-end plot |
 | `tests/` | unit tests of the scripts, with their inputs in `tests/cases/` |
 | `signoff/` | the signoff configurations (the whole generator, and the drawn array on its own), the locked limits and the open list |
-| `layout/` | the script that draws tc_array, and the one that draws its picture |
+| `layout/` | the script that draws tc_array, the one that draws its picture, and one that sums the wire capacitance of each net of an extracted netlist |
 | `doc/` | design review, design notes |
