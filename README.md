@@ -150,7 +150,7 @@ quadrant of the map, which LVS must refuse.
 | DRC, KLayout and Magic | 0 errors | `signoff run signoff/tc_array.toml` |
 | LVS | 945 devices and 14 ports match, and the planted fault is caught | `signoff run signoff/tc_array.toml` |
 | Dump-edge spread, limit 3 ps, capacitance only | 0.97 ps at tt, 1.70 ps at ss_cold, 0.53 ps at ff_cold | `signoff run signoff/tc_array.toml` |
-| Dump-edge spread with wire resistance, tt | 2.21 ps | the rc probe below |
+| Dump-edge spread with wire resistance | 2.21 ps at tt, 2.49 ps at ss_cold, ff_cold not run | the rc probe below |
 | Run time | 1.7 minutes of wall time, 4.3 CPU minutes, with the fault | `signoff run signoff/tc_array.toml` on 8 cores, beside one other run |
 
 The wiring capacitance is summed over every coupling of each net in the extracted netlist, by
@@ -185,7 +185,7 @@ nodes about 13 ohm from the port, against about 40 ohm before.
 | rc probe | Earlier layout | This layout |
 |---|---|---|
 | tt | 5.61 ps, late cells at the right-hand ends of three rows | 2.21 ps, latest at the left-hand end of the bottom row |
-| ss_cold | not run | no value, ngspice had not finished within the bench's 10 minutes |
+| ss_cold | not run | 2.49 ps, with patience = 2 in the copy, since the first run passed the bench's 10 minutes |
 | ff_cold | not run | not run |
 
 The drawn trigger and kill lines each carry about 455 fF of wire, against the 45 fF that tc_tap still
