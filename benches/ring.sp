@@ -1,9 +1,9 @@
 Theta-Comb ring testbench: tap delay from the ring-mode count against the transient tap delay
 
 * k is the closing path's delay in stages, fixed for every corner. We took it from the tt run of this
-* deck on the schematic cells: ring period 1682.1 ps over twice the 144.33 ps transient tap delay, less 4.
+* deck on the schematic cells: ring period 1710.9 ps over twice the 147.9 ps transient tap delay, less 4.
 * Take it again whenever tc_delay changes.
-.param k=1.827
+.param k=1.784
 .param window=320n
 
 * supplies and reference

@@ -16,7 +16,7 @@ xtdrv_n trig trig_pre vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61
 * kill timer
 * The ramp starts from the tap node itself, so the input buffer's delay on the trigger path cancels part of
 * the timer's own gate delays over corners, and the vsn current into the capacitor sets the rest.
-xreset ramp tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ slow reset keeps the kill line's fall well behind the dump gate's recovery
+xreset ramp tap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ back at vdd within 0.4 ns at ss_cold, yet slow enough that the kill line falls after the dump gate recovers
 xswitch ramp tap starve vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ in triode under the starver current, light on the tap
 xstarve starve vsn vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 12x the vsn diode, 240 uA
 xramp_cap ramp vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ about 50 fF, sets the interval with the starver
