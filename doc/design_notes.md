@@ -163,3 +163,39 @@ tail current and C_X's recharge together. The 95% floor bites only at the slow c
 **Memory of a whole-generator run.** The kit's continuous models give every transistor its own model
 card, so one run of the generator holds 3 to 4 GB. Eight at once ran this 24 GB machine out of memory.
 The Makefile now gives signoff one job per 5 GB of free memory.
+
+## Kill timer in the tap front end
+
+**Interval longer than the plan's.** The plan asked for 120 ps typical and 100 to 150 ps at the kill
+line, on the assumption that out takes 60 to 96 ps to fall after the kill line. With a kill device
+driven by its own inverter in every cell, out is back at half 8 to 28 ps after the kill gate, so the
+width is now close to the conduction window and a 120 ps interval would have cost peak at ff. We
+measure the interval at one cell, from the dump gate's 50% fall to the kill gate's 50% rise, and chose
+it by simulation for width and peak margin: 153 ps at tt and 134 to 198 ps over the locked corners and
+both supply ends. The interval row holds it between 120 and 210 ps.
+
+**Timer started from the buffered edge.** The first timer ran an NMOS-starved ramp from the buffered
+edge into a plain 2:1 inverter. Its interval spread from 105 to 214 ps, because the switch turn-on
+and the inverter's delay were most of it. The inverter was slowest at ss_cold and 1.62 V, where
+abs(Vtp) leaves its PMOS barely on as the ramp passes. The ramp now starts from the tap node, so the
+input buffer's delay on the trigger path cancels much of the timer's gate delay, and the comparator is
+an 8 um NMOS sense device with a PMOS load switched by in_bar. It trips near Vtn plus 0.2 V and pulls
+up with full Vsg.
+
+**Ramp not reset before the next trigger.** With a 0.84 um reset device the ramp was not back at vdd
+inside the pulse testbench's 1.5 ns low time at ss, so the second pulse's interval came out 138 ps
+instead of about 180 ps. The reset device is now 2 um, which brings the ramp to half within about
+0.3 ns of the tap's fall at ss_cold. The kill line still falls after the dump gate recovers, by 86 ps
+at ff_cold and 1.98 V.
+
+**MIM corner against the width and peak corners.** The kit's MIM capacitance moves about 15% each way,
+and the locked corners pair cap high with ss and cap low with ff. That stretches the interval at ss,
+where the width is judged, and shortens it at ff, where the peak is judged. The capacitor was trimmed
+from 4.8 to 4.6 um, which took ss_hot at 1.62 V from 211 to 198 ps, since the ff_cold peak is not
+limited by the window. A MOS capacitor would remove this corner, but a first try with an NMOS
+capacitor gave far less capacitance on the ramp than its area predicts, so the MIM stays.
+
+**Tap delay above its 200 ps budget at ss and 1.62 V.** The timer's switch and reset gates add load
+on every tap, about 5% more delay, so the tap delay reads up to 223.5 ps at ss_cold and 1.62 V. That is
+inside the 90 to 300 ps row but over the 200 ps that the ring-count quantization budget assumed. The
+ring error stays inside 5% (ring testbench).
