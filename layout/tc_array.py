@@ -32,6 +32,9 @@ KINV_P = (2.0, 0.15, 1)
 # First instance of each group in cells/tc_array.spice, for the dump-gate labels
 FIRST_UNIT = {0: 0, 1: 1, 2: 3, 3: 7, 4: 15, 5: 31}
 
+# Nets of unit 0 labelled for the probes of benches/pulse.sp, beside every cell's dump
+PROBED = ["x", "tail", "killg"]
+
 OUTPUT_PATH = Path("build/gds/tc_array.gds")
 
 # Layers, from the kit's sky130A.lyp
@@ -379,7 +382,7 @@ class Unit:
                     c.square(VIA1, x, self.track_y[track], VIA1_SIZE)
                     reach.setdefault(track, []).append(x)
 
-        self.dump_label_x = min(reach.get("dump", [0]))
+        self.label_x = {net: min(reach.get(net, [0])) for net in ["dump"] + PROBED}
         for net in self.lower_tracks + UPPER_TRACKS:
             y, width = self.track_y[net], self.track_w[net]
             if net in TRIGGER_LINES:
@@ -530,17 +533,19 @@ def main():
     row_y = [(7 - n) * unit.height for n in range(8)]
     width, height = column_x[7] + unit.width, 8 * unit.height
 
-    # units, and a label on each dump gate for the probes of the spread bench
+    # units, with the dump-gate labels for the spread bench and unit 0's for the pulse bench
     taken = {group: 0 for group in range(6)}
     for r, row in enumerate(rows):
         for n, mark in enumerate(row):
             cell = variant(mark, r % 2 == 1)
             top.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(nm(column_x[n]), nm(row_y[r]))))
-            if mark != "D":
-                group = int(mark)
-                name = f"xunit{FIRST_UNIT[group] + taken[group]}_dump"
-                taken[group] += 1
-                top.text(MET2_LABEL, name, column_x[n] + unit.dump_label_x, row_y[r] + unit.track_y["dump"])
+            if mark == "D":
+                continue
+            group = int(mark)
+            index = FIRST_UNIT[group] + taken[group]
+            taken[group] += 1
+            for net in ["dump"] + (PROBED if index == 0 else []):
+                top.text(MET2_LABEL, f"xunit{index}_{net}", column_x[n] + unit.label_x[net], row_y[r] + unit.track_y[net])
 
     # channel: met2 carries every shared track across, met3 spines join the rows
     left = column_x[3] + unit.width
