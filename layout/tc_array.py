@@ -18,15 +18,19 @@ PLACEMENT = """
 5 5 4 5 5 4 5 5
 """
 
-# Device sizes in um as (W, L, fingers); the fingers share W.
+# Device sizes in um as (W, L, fingers); the fingers share W. The four devices on x are drawn in two
+# fingers around one shared x diffusion, since their junctions set most of C_X.
 TAIL = (24.0, 1.0, 4)
-CASCODE = (4.0, 0.15, 1)
-DUMP = (2.0, 0.15, 1)
-OUTPUT = (2.0, 0.15, 1)
-KILL = (4.0, 0.15, 2)
-NAND_N = (1.0, 0.15)        # the four NMOS of both NAND2s
-NAND_P = (0.42, 0.15)       # the four PMOS of both NAND2s
-KINV_N = (1.0, 0.15, 1)
+CASCODE = (6.0, 0.15, 2)
+DUMP = (3.0, 0.15, 2)
+OUTPUT = (2.0, 0.15, 2)
+KILL = (3.0, 0.15, 2)
+NAND_N = (1.0, 0.15)        # the four NMOS of both NAND2s, in one strip
+NAND_PT = (0.42, 0.15, 1)
+NAND_PB = (4.0, 0.15, 2)    # two fingers around a shared dump diffusion
+KAND_PT = (0.42, 0.15)      # the kill NAND's two PMOS share one strip and its width
+KAND_PB = (0.42, 0.15)
+KINV_N = (0.42, 0.3, 1)
 KINV_P = (2.0, 0.15, 1)
 
 # First instance of each group in cells/tc_array.spice, for the dump-gate labels
@@ -202,8 +206,8 @@ class Unit:
             width = TRIGGER_TRACK if net in TRIGGER_LINES else GUARD_TRACK if net in GUARDS else TRACK
             edge = self.track(net, edge + WIDE_GAP.get(net, 0), width)
         self.row_bottom = edge - TRACK_SPACE + GATE_ZONE
-        self.row_height = max(TAIL[0] / TAIL[2], CASCODE[0] / CASCODE[2], DUMP[0] / DUMP[2], OUTPUT[0] / OUTPUT[2],
-                              KILL[0] / KILL[2], NAND_N[0], NAND_P[0], KINV_N[0] / KINV_N[2], KINV_P[0] / KINV_P[2])
+        fingered = [TAIL, CASCODE, DUMP, OUTPUT, KILL, NAND_PT, NAND_PB, KINV_N, KINV_P]
+        self.row_height = max([width / fingers for width, _, fingers in fingered] + [NAND_N[0], KAND_PT[0]])
         edge = self.row_bottom + self.row_height + ROW_TO_TRACK
         for net in UPPER_TRACKS:
             edge = self.track(net, edge + WIDE_GAP.get(net, 0), SUPPLY_TRACK if net in ("vdd", "vss") else TRACK)
@@ -305,10 +309,10 @@ class Unit:
         x = self.strip("n", x, TAIL[0] / fingers, [("vbn", TAIL[1])] * fingers,
                        ["vss" if n % 2 == 0 else "tail" for n in range(fingers + 1)], dummies=True)
         x += DUMMY_GAP + TAIL[1] + STRIP_GAP
-        x = self.device("n", x, CASCODE, "x", "vcn", "tail") + STRIP_GAP
-        x = self.device("n", x, OUTPUT, "out", "vsw", "x") + STRIP_GAP
-        x = self.device("n", x, DUMP, "vdd", "dump_low", "x") + STRIP_GAP
-        x = self.device("n", x, KILL, "vdd", "killg_low", "x") + STRIP_GAP
+        x = self.device("n", x, CASCODE, "vcn", "tail", "x") + STRIP_GAP
+        x = self.device("n", x, OUTPUT, "vsw", "out", "x") + STRIP_GAP
+        x = self.device("n", x, DUMP, "dump_low", "vdd", "x") + STRIP_GAP
+        x = self.device("n", x, KILL, "killg_low", "vdd", "x") + STRIP_GAP
 
         # feedthroughs from the diffusion tracks down to the gate tracks
         feed_x = {}
@@ -319,7 +323,7 @@ class Unit:
 
         x = self.strip("n", x, NAND_N[0], [("trig", NAND_N[1]), ("bit", NAND_N[1]), ("bit", NAND_N[1]), ("kill", NAND_N[1])],
                        ["dump", None, "vss", None, "killb"]) + STRIP_GAP
-        x = self.device("n", x, KINV_N, "killg", "killb_low", "vss")
+        x = self.device("n", x, KINV_N, "killb_low", "vss", "killg")
         nmos_right = x
 
         # a second ptap keeps every ndiff within the latch-up distance of one
@@ -327,9 +331,12 @@ class Unit:
         x = self.tap("p", x)
         x += NWELL_PTAP + NWELL_PDIFF
         pmos_left = x
-        x = self.device("p", x, KINV_P, "killg", "killb_low", "vdd") + STRIP_GAP
-        x = self.strip("p", x, NAND_P[0], [("trig", NAND_P[1]), ("bit", NAND_P[1]), ("bit", NAND_P[1]), ("kill", NAND_P[1])],
-                       ["vdd", "dump", "vdd", "killb", "vdd"]) + DIFF_SPACE
+        x = self.device("p", x, KINV_P, "killb_low", "vdd", "killg") + STRIP_GAP
+
+        # The trigger risers step left and the kill risers right, away from the bit gates beside them.
+        x = self.device("p", x, NAND_PT, "trig", "vdd", "dump") + STRIP_GAP
+        x = self.device("p", x, NAND_PB, "bit", "vdd", "dump") + STRIP_GAP
+        x = self.strip("p", x, KAND_PT[0], [("bit", KAND_PB[1]), ("kill", KAND_PT[1])], ["vdd", "killb", "vdd"]) + DIFF_SPACE
         ntap_left = x
         x = self.tap("n", x)
         well_right = x + NWELL_PDIFF
@@ -355,9 +362,11 @@ class Unit:
         c.box(BOUNDARY, 0, 0, self.width, self.height)
         return self
 
-    def device(self, kind, x0, size, drain, gate, source):
+    def device(self, kind, x0, size, gate, outer, inner):
+        """Fingers from x0 with outer on both ends and inner on every second diffusion between them.
+        A single finger has outer on its left."""
         width, length, fingers = size
-        contacts = [source if n % 2 == 0 else drain for n in range(fingers + 1)]
+        contacts = [outer if n % 2 == 0 else inner for n in range(fingers + 1)]
         return self.strip(kind, x0, width / fingers, [(gate, length)] * fingers, contacts)
 
     # met1 risers, tracks and the output drops
@@ -474,6 +483,11 @@ class Unit:
         self.out_y = y
 
 
+def check_sizes():
+    if KAND_PT[0] != KAND_PB[0]:
+        sys.exit("the kill NAND's PMOS share one strip and must have the same width")
+
+
 def read_placement():
     rows = [line.split() for line in PLACEMENT.strip().splitlines()]
     if len(rows) != 8 or any(len(row) != 8 for row in rows) or sum(row.count("D") for row in rows) != 1:
@@ -500,6 +514,7 @@ def via2_stack(canvas, x, y, width, height):
 
 
 def main():
+    check_sizes()
     rows = read_placement()
     layout = db.Layout()
     layout.dbu = 0.001
