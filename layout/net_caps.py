@@ -1,13 +1,30 @@
-"""Wire capacitance of each port net of an extracted netlist, and the coupling between named pairs."""
+"""Wire capacitance of each port net of an extracted netlist, the coupling between named pairs, and the
+junction capacitance of the drains and sources on each net."""
 
 import sys
 from collections import Counter
 
 PAIRS = [("trig", "kill"), ("trig", "vsw"), ("kill", "vsw"), ("out", "vsw"), ("out", "trig"), ("out", "kill")]
 
+# Zero-bias junction coefficients of the kit's tt models in fF/um2, fF/um and fF/um (cjs, cjsws, cjswgs).
+# With permod = 1 the perimeter pd or ps includes the gate edge, which takes cjswgs instead of cjsws.
+JUNCTION = {"sky130_fd_pr__nfet_01v8": (1.3397, 0.03674, 0.2382),
+            "sky130_fd_pr__pfet_01v8": (0.7380, 0.09889, 0.2392)}
+
+
+SCALE = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def number(text):
+    """A SPICE number with its scale suffix."""
+    for suffix, scale in SCALE.items():
+        if text.lower().endswith(suffix):
+            return float(text[:-len(suffix)]) * scale
+    return float(text)
+
 
 def read(path):
-    ports, total, pair = [], Counter(), Counter()
+    ports, total, pair, junction = [], Counter(), Counter(), Counter()
     for line in open(path):
         words = line.split()
         if words[:1] == [".subckt"] and not ports:
@@ -19,18 +36,25 @@ def read(path):
             total[first] += value
             total[second] += value
             pair[frozenset((first, second))] += value
-    return ports, total, pair
+        elif len(words) >= 6 and words[0].lower().startswith("x") and words[5] in JUNCTION:
+            area, side, edge = JUNCTION[words[5]]
+            size = dict(word.split("=") for word in words[6:] if "=" in word)
+            width = number(size["w"])
+            for net, a, p in ((words[1], "ad", "pd"), (words[3], "as", "ps")):
+                net = net.split("__")[0]
+                junction[net] += number(size[a]) * area + (number(size[p]) - width) * side + width * edge
+    return ports, total, pair, junction
 
 
-def main(path):
-    ports, total, pair = read(path)
-    print(f"{'net':8} {'fF':>8}")
-    for net in ports:
-        print(f"{net:8} {total[net]:8.1f}")
+def main(path, named):
+    ports, total, pair, junction = read(path)
+    print(f"{'net':14} {'wire fF':>8} {'junction fF':>12}")
+    for net in ports + named:
+        print(f"{net:14} {total[net]:8.1f} {junction[net]:12.1f}")
     print()
     for first, second in PAIRS:
         print(f"{first + ' to ' + second:16} {pair[frozenset((first, second))]:6.2f} fF")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/extracted/tc_array.spice")
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/extracted/tc_array.spice", sys.argv[2:])
