@@ -112,18 +112,21 @@ share the central four positions with the two cells of bit 1.
 
 A unit cell holds its 15 transistors in one row with vertical gates, NMOS on the left and the PMOS of
 the two NAND2s and the kill inverter in an n-well on the right, with a substrate tap at each end of the
-NMOS and a well tap at the right. Every gate contact drops on met1 to a track below the row, and every
-diffusion contact rises to a met2 track above it. The bias, bit and supply lines (vbn, vcn, vsw, b0 to
-b5, vdd, vss) run as met2 tracks through every cell of a row, and a cell reaches its own bit line
-through one via on each of its four bit gates. The tail's four fingers have a dummy poly finger on each
-side, tied to vss, in every cell.
+NMOS and a well tap at the right. The cascode, output, dump and kill devices are each drawn as two
+fingers around one shared x diffusion, with their other terminal on the two outer diffusions, since
+those junctions set most of C_X. The dump NAND's bit PMOS is drawn the same way around a shared dump
+diffusion. Every gate contact drops on met1 to a track below the row, and every diffusion contact rises
+to a met2 track above it. The bias, bit and supply lines (vbn, vcn, vsw, b0 to b5, vdd, vss) run as met2
+tracks through every cell of a row, and a cell reaches its own bit line through one via on each of its
+five bit gates. The tail's four fingers have a dummy poly finger on each side, tied to vss, in every
+cell.
 
 The trigger and kill lines are met3 tracks 0.6 um wide. Each runs between two guards drawn on both met2
 and met3 (vss, vdd and vss, 1.5 um away), so that neither couples into the other or into vsw. Their
 risers step 0.6 um away from the neighbouring bit risers before they drop to the line. The lower of the
 two lines has the longer risers, so alternate rows swap them and both lines carry the same load. The
 output runs on met4 alone, away from every other line: a met4 line along each row over the devices,
-with a via stack down to each output drain.
+with a via stack down to each of the two output drains of a cell.
 
 A channel down the middle of the array joins the rows. Every shared met2 track crosses it, and it
 holds a met3 spine for every port but out, whose met4 spine runs over an empty slot. The trigger and
@@ -132,10 +135,18 @@ its spine, so the trigger and kill lines are driven from the array's centre and 
 same path. The dummy unit is drawn like the others, with every terminal of an NMOS on vss and of a PMOS
 on vdd, so LVS drops it.
 
+Each cell's dump gate carries a met2 label, xunitN_dump, for the spread bench's probes. Unit 0 also
+carries xunit0_x, xunit0_tail and xunit0_killg, the nodes that benches/pulse.sp probes. An extraction
+without these labels already named the three nets after the schematic, from the match, and the labels
+keep those names in the extracted netlist whatever the match does. The extraction by
+`signoff extract signoff/tc_array.toml` holds all four names, on the devices they belong to, and LVS
+still matches.
+
 Device sizes are named constants at the top of the script, and the whole cell is placed from them.
-A copy with the tail, cascode, dump, output, kill, NAND2 and inverter widths doubled (the tail 48 um in
-six fingers) was also clean in both DRC decks and matched a schematic copy with the same widths in LVS
-(`signoff run COPY --only drc,lvs`).
+They follow cells/tc_unit.spice, whose comments give the reasons. With the earlier sizes, a copy with
+the tail, cascode, dump, output, kill, NAND2 and inverter widths doubled (the tail 48 um in six fingers)
+was also clean in both DRC decks and matched a schematic copy with the same widths in LVS
+(`signoff run COPY --only drc,lvs`). That copy was not redrawn at the present sizes.
 
 `signoff run signoff/tc_array.toml` judges the drawn array on its own: DRC in the kit's KLayout deck
 and in Magic's full rules, LVS by Magic and netgen, and the spread of the 63 dump-gate 50% falls at
@@ -146,32 +157,46 @@ quadrant of the map, which LVS must refuse.
 
 | Figure | Value | Command |
 |---|---|---|
-| Area | 214.8 by 208.6 um, 44,790 um2 (unit cell 24.0 by 26.1 um) | `make layout` |
+| Area | 241.4 by 208.6 um, 50,346 um2 (unit cell 27.35 by 26.07 um) | `make layout` |
 | DRC, KLayout and Magic | 0 errors | `signoff run signoff/tc_array.toml` |
 | LVS | 945 devices and 14 ports match, and the planted fault is caught | `signoff run signoff/tc_array.toml` |
-| Dump-edge spread, limit 3 ps, capacitance only | 0.97 ps at tt, 1.70 ps at ss_cold, 0.53 ps at ff_cold | `signoff run signoff/tc_array.toml` |
-| Dump-edge spread with wire resistance | 2.21 ps at tt, 2.49 ps at ss_cold, ff_cold not run | the rc probe below |
-| Run time | 1.7 minutes of wall time, 4.3 CPU minutes, with the fault | `signoff run signoff/tc_array.toml` on 8 cores, beside one other run |
+| Dump-edge spread, limit 3 ps, capacitance only | 0.92 ps at tt, 1.61 ps at ss_cold, 0.49 ps at ff_cold | `signoff run signoff/tc_array.toml` |
+| Dump-edge spread with wire resistance | 3.12 ps at tt, ss_cold and ff_cold not run at these sizes | the rc probe below |
+| Run time | 4.0 minutes of wall time, 5.9 CPU minutes, with the fault | `signoff run -j 2 signoff/tc_array.toml`, beside other runs on the 8 cores |
 
 The wiring capacitance is summed over every coupling of each net in the extracted netlist, by
-`signoff extract signoff/tc_array.toml` and then `python3 layout/net_caps.py`. The earlier layout, with
-out and the trigger and kill lines on met2 tracks, is given for comparison.
+`signoff extract signoff/tc_array.toml` and then
+`python3 layout/net_caps.py build/extracted/tc_array.spice xunit0_x xunit0_tail xunit0_killg`.
+The same script sums the junction capacitance of the drains and sources on each net from their extracted
+areas and perimeters, at zero bias with the kit's tt coefficients, so it overstates the junction of a
+biased node such as x. Two earlier layouts are given for comparison: the first drawn, with out and the
+trigger and kill lines on met2 tracks, and the present routing at the earlier sizes (cascode 4 um and
+dump 2 um in one finger, kill 4 um in two fingers with x outside, all NAND PMOS 0.42 um, the kill
+inverter's NMOS 1/0.15). The earlier sizes were extracted against cells/tc_unit.spice of commit
+2b205c5, named in a copy of the configuration.
 
-| Net or pair | Earlier layout (fF) | This layout (fF) |
-|---|---|---|
-| out | 399 | 218 |
-| trig | 439 | 456 |
-| kill | 399 | 455 |
-| trig to kill | 26.0 | 14.6 |
-| trig to vsw | 6.2 | 6.8 |
-| kill to vsw | 21.5 | 4.2 |
-| All nets (figure tc_array.wiring_fF) | 6,256 | 6,732 |
+| Net or pair | First layout, wire (fF) | Earlier sizes, wire (fF) | This layout, wire (fF) | Earlier sizes, junction (fF) | This layout, junction (fF) |
+|---|---|---|---|---|---|
+| out | 399 | 218 | 241 | 82 | 83 |
+| trig | 439 | 456 | 475 | 0 | 0 |
+| kill | 399 | 455 | 482 | 0 | 0 |
+| x of unit 0 | not read | 6.5 | 6.7 | 7.7 | 6.7 |
+| tail of unit 0 | not read | 5.0 | 6.5 | 14.0 | 15.3 |
+| kill gate of unit 0 | not read | 8.1 | 7.8 | 1.8 | 1.4 |
+| trig to kill | 26.0 | 14.6 | 14.5 | | |
+| trig to vsw | 6.2 | 6.8 | 8.1 | | |
+| kill to vsw | 21.5 | 4.2 | 5.7 | | |
+| All nets (figure tc_array.wiring_fF) | 6,256 | 6,732 | 7,567 | | |
 
-Out is still above the aim of about 150 fF per array. Its met4 lines
-and spine are about 1.7 mm long, which at Magic's met4 coefficients for area and fringe comes to about
-130 fF on its own. The 63 drain stacks and the coupling to each cell's node x, whose contact sits next
-to the output drain, make up most of the rest. A shorter out needs a different placement pitch or
-output drains gathered in fewer places, which is a change to the cell and the map, not to the routing.
+The junction on x fell by 1 fF, although the four devices on it now have 14 um of width against 12,
+because each now puts x on one inner diffusion, where x was on an end diffusion before, or on both ends
+of the kill device. The wire on trig and kill grew by about 5%, since the unit cell is 3.3 um wider and
+each row about 27 um longer.
+
+Out is still above the aim of about 150 fF per array. Its met4 lines and spine grew with the rows, and
+each cell now has two output drains, so there are 126 drain stacks, each beside the cell's x contact.
+A shorter out needs a different placement pitch or output drains gathered in fewer places, which is a
+change to the cell and the map, not to the routing.
 
 The spread row runs on signoff's default extraction, which gives the wires capacitance and no
 resistance, so each line is one node. For the rc probe, a copy of signoff/tc_array.toml under /tmp
@@ -182,13 +207,16 @@ wire capacitance on four nodes of its resistor network, so about a quarter of th
 sits at one far node. Solving the resistor networks of the two rc netlists puts the farthest of those
 nodes about 13 ohm from the port, against about 40 ohm before.
 
-| rc probe | Earlier layout | This layout |
-|---|---|---|
-| tt | 5.61 ps, late cells at the right-hand ends of three rows | 2.21 ps, latest at the left-hand end of the bottom row |
-| ss_cold | not run | 2.49 ps, with patience = 2 in the copy, since the first run passed the bench's 10 minutes |
-| ff_cold | not run | not run |
+| rc probe | First layout | Earlier sizes | This layout |
+|---|---|---|---|
+| tt | 5.61 ps, late cells at the right-hand ends of three rows | 2.21 ps, latest at the left-hand end of the bottom row | 3.12 ps, in 596 s of the bench's 600 |
+| ss_cold | not run | 2.49 ps, with patience = 2 in the copy, since the first run passed the bench's 10 minutes | not run |
+| ff_cold | not run | not run | not run |
 
-The drawn trigger and kill lines each carry about 455 fF of wire, against the 45 fF that tc_tap still
+At the present sizes the rc probe at tt is above the 3 ps that the capacitance-only row allows. Which
+cells are late was not read, and the rise from 2.21 ps has not been traced yet.
+
+The drawn trigger and kill lines each carry about 480 fF of wire, against the 45 fF that tc_tap still
 assumes.
 
 ![Drawn array](doc/plots/tc_array_layout.png)
