@@ -28,8 +28,9 @@ xkand_pb killb bit vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xkand_nt killb kill kstack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the dump NAND
 xkand_nb kstack bit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the dump NAND
 * A fast falling kill gate kicks x well below its rest level once the dump is back, and the output
-* of every cell that fired then leaks a burst into out. The weak pull-down halves that burst.
+* of every cell that fired then leaks a burst into out. The long pull-down spreads the fall over about
+* 1 ns, which the dump absorbs.
 xkinv_p killg killb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rising edge on the kill gate
-xkinv_n killg killb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, only the rising edge is timed
+xkinv_n killg killb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ the kill gate falls over about 1 ns, so its charge leaves x while the dump holds it
 
 .ends tc_unit

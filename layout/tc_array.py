@@ -30,7 +30,7 @@ NAND_PT = (0.42, 0.15, 1)
 NAND_PB = (4.0, 0.15, 2)    # two fingers around a shared dump diffusion
 KAND_PT = (0.42, 0.15)      # the kill NAND's two PMOS share one strip and its width
 KAND_PB = (0.42, 0.15)
-KINV_N = (0.42, 0.3, 1)
+KINV_N = (0.42, 2.0, 1)
 KINV_P = (2.0, 0.15, 1)
 
 # First instance of each group in cells/tc_array.spice, for the dump-gate labels
