@@ -66,8 +66,8 @@ vunit_out vdd unit_out 0
 xunit_on vdd 0 unit_out vdd 0 vdd xdut.vbn xdut.vcn xdut.vsw tc_unit
 
 .save v(vdd) v(trig) v(far) v(out) v(term_probe) i(vline) i(vunit_out)
-.save v(xdut.xtap1.xarray.xunit0.x) v(xdut.xtap1.xarray.xunit0.tail)
-.save v(xdut.xtap1.xarray.xunit0.dump) v(xdut.xtap1.xarray.xunit0.killg)
+.save v(xdut.xtap1.xarray.xunit0_x) v(xdut.xtap1.xarray.xunit0_tail)
+.save v(xdut.xtap1.xarray.xunit0_dump) v(xdut.xtap1.xarray.xunit0_killg)
 .tran 5p 7n 0 20p
 
 .control
@@ -100,9 +100,9 @@ let fall_mv = max(fall_max - base, base - fall_min) * 1e3
 print fall_mv
 
 * tail node of the single cell
-meas tran x_rest avg v(xdut.xtap1.xarray.xunit0.x) from=3.5n to=3.95n
-meas tran x_low min v(xdut.xtap1.xarray.xunit0.x) from=4n to=5.4n
-meas tran t_x_low min_at v(xdut.xtap1.xarray.xunit0.x) from=4n to=5.4n
+meas tran x_rest avg v(xdut.xtap1.xarray.xunit0_x) from=3.5n to=3.95n
+meas tran x_low min v(xdut.xtap1.xarray.xunit0_x) from=4n to=5.4n
+meas tran t_x_low min_at v(xdut.xtap1.xarray.xunit0_x) from=4n to=5.4n
 let x_swing_v = x_rest - x_low
 print x_swing_v
 
@@ -110,10 +110,10 @@ print x_swing_v
 * The interval runs from the dump gate's 50% fall to the kill gate's 50% rise in the same cell, and
 * the window is what is left of it once x has fallen 90% of its swing. x can reach its 90% point
 * before the dump gate reaches mid-rail, so that crossing is searched from the trigger edge.
-meas tran t_dump when v(xdut.xtap1.xarray.xunit0.dump)=$&mid fall=1 from=4n
-meas tran t_kill when v(xdut.xtap1.xarray.xunit0.killg)=$&mid rise=1 from=4n
+meas tran t_dump when v(xdut.xtap1.xarray.xunit0_dump)=$&mid fall=1 from=4n
+meas tran t_kill when v(xdut.xtap1.xarray.xunit0_killg)=$&mid rise=1 from=4n
 let x_ninety = x_rest - 0.9 * x_swing_v
-meas tran t_x_fall when v(xdut.xtap1.xarray.xunit0.x)=$&x_ninety fall=1 from=4n
+meas tran t_x_fall when v(xdut.xtap1.xarray.xunit0_x)=$&x_ninety fall=1 from=4n
 let interval_ps = (t_kill - t_dump) * 1e12
 let window_ps = (t_kill - t_x_fall) * 1e12
 print interval_ps window_ps
@@ -142,7 +142,7 @@ let unit_ua = unit_a * 1e6
 print term_ohm unit_ua share_pct
 
 * cascode margin at the lowest x
-meas tran tail_at_low find v(xdut.xtap1.xarray.xunit0.tail) at=$&t_x_low
+meas tran tail_at_low find v(xdut.xtap1.xarray.xunit0_tail) at=$&t_x_low
 let cas_vdsat = @m.xunit_on.xcascode.msky130_fd_pr__nfet_01v8[vdsat]
 let cas_margin_mv = (x_low - tail_at_low - cas_vdsat) * 1e3
 print cas_margin_mv
