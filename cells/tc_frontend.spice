@@ -8,10 +8,10 @@ xbuf_p edge in_bar vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd
 xbuf_n edge in_bar vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ as above
 
 * trigger line driver
-xtpre_p trig_pre edge vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ fanout 4 into the driver
-xtpre_n trig_pre edge vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.65 as=0.65 pd=5.08 ps=5.08 $ as above
-xtdrv_p trig trig_pre vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ fast edge, so the Miller load of the switching NANDs moves it little
-xtdrv_n trig trig_pre vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ as above
+xtpre_p trig_pre edge vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ fanout 2 from the buffer, 5 into the driver
+xtpre_n trig_pre edge vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ as above
+xtdrv_p trig trig_pre vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ about 100 ps edges into the drawn line, near 0.5 pF of wire and 63 NAND inputs
+xtdrv_n trig trig_pre vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as above
 
 * kill timer
 * The ramp starts from the tap node itself, so the input buffer's delay on the trigger path cancels part of
@@ -24,9 +24,9 @@ xsense timed ramp vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=
 xload timed in_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full Vsg from in_bar, a fast edge at ss_cold and 1.62 V
 
 * kill line driver, a copy of the trigger driver
-xkpre_p kill_pre timed vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ matched
-xkpre_n kill_pre timed vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.65 as=0.65 pd=5.08 ps=5.08 $ matched
-xkdrv_p kill kill_pre vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ matched
-xkdrv_n kill kill_pre vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ matched
+xkpre_p kill_pre timed vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ matched
+xkpre_n kill_pre timed vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ matched
+xkdrv_p kill kill_pre vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matched
+xkdrv_n kill kill_pre vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matched
 
 .ends tc_frontend
