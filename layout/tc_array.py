@@ -136,17 +136,22 @@ WIDE_GAP = {"trig": TRIGGER_GAP - TRACK_SPACE, "vdd_low": TRIGGER_GAP - TRACK_SP
             "kill": TRIGGER_GAP - TRACK_SPACE, "vss_shield": TRIGGER_GAP - TRACK_SPACE}
 FEEDS = ["dump", "killb", "killg"]
 
-# The output is met4 alone, one line along each row over the devices with a via stack down to each
-# output drain, and a spine in the channel. Nothing else runs on met4.
+# The output is met4 alone. A met3 bar joins a cell's two output drains, and one met4 riser climbs from
+# it to a line along the row near the top of the devices, far above the trigger and kill gates. The
+# half rows meet a met4 spine at each outer side of the array, and the top row's line joins the two
+# spines across the channel, so out crosses no trigger or kill line or spine. Nothing else runs on met4.
 OUT_LINE = 0.34             # covers via3 with M4_VIA3
+OUT_LINE_HEIGHT = 0.92      # of the row's height, above the diffusion
+OUT_SPINE = 1.0
+OUT_SPINE_GAP = 3.0         # keeps each spine clear of the trigger and kill line ends at the cells' sides
 TRIGGER_CROSSING = 1.0      # met2 of the trigger and kill lines across the channel
 TRIGGER_STEP = 0.6          # trigger and kill risers step this far away from the bit risers
 TRIGGER_STUB = 1.4          # met2 under the trigger and kill lines at each cell side, for a via2 array
 
 # central channel of spines, left to right, with their widths. The trigger and kill spines have a
-# supply spine on each side and more space. out is met4 over an empty slot.
+# supply spine on each side and more space.
 SPINES = [("vss", 1.6), ("b5", 0.6), ("b4", 0.6), ("b3", 0.6), ("vbn", 0.6), ("vcn", 0.6), ("vsw", 0.6),
-          ("vdd", 0.6), ("trig", 1.2), ("vss", 0.6), ("kill", 1.2), ("vdd", 0.6), ("out", 1.0),
+          ("vdd", 0.6), ("trig", 1.2), ("vss", 0.6), ("kill", 1.2), ("vdd", 0.6),
           ("b2", 0.6), ("b1", 0.6), ("b0", 0.6), ("vdd", 1.6)]
 SPINE_SPACE = 0.4
 TRIGGER_SPINE_SPACE = 0.8
@@ -186,7 +191,7 @@ def column(bottom, top, size, space, end):
 
 class Unit:
     """One unit cell. Devices stand in a row with vertical gates; met1 risers take each gate down and
-    each diffusion contact up to its track, and the output drain up to met4."""
+    each diffusion contact up to its track, and the output drains up to met4."""
 
     def __init__(self, layout, name, dummy=False, swapped=False):
         self.canvas = Canvas(layout, name)
@@ -381,6 +386,8 @@ class Unit:
             else:
                 self.riser(x, start, net, up)
             reach.setdefault(net, []).append(x)
+        if self.out_drops:
+            self.out_riser()
         if not self.dummy:
             for x, start, _, up in self.bit_risers:
                 c.box(MET1, x - STRIPE / 2, self.track_y["b5"] - TRACK / 2 - 0.05, x + STRIPE / 2, start)
@@ -465,7 +472,7 @@ class Unit:
         self.riser(x + offset, step_y + STRIPE / 2, net, False)
 
     def out_drop(self, x, start):
-        """A stack from the drain contact's met1 to the row's met4 line, at the contact's middle."""
+        """A stack from the drain contact's met1 to met3, at the contact's middle."""
         c = self.canvas
         top = self.contact_top[x]
         y = (start + top) / 2
@@ -474,13 +481,18 @@ class Unit:
         pad = VIA2_SIZE / 2 + M2_VIA2_END
         c.box(MET2, x - pad, y - pad, x + pad, y + pad)
         c.square(VIA2, x, y, VIA2_SIZE)
+        self.out_drops.append((x, y))
+
+    def out_riser(self):
+        """A met3 bar joins the output drains, and one met4 riser climbs from its middle to the row's line."""
+        c = self.canvas
+        (left, y), (right, _) = self.out_drops[0], self.out_drops[-1]
         width = VIA3_SIZE + 2 * max(M3_VIA2, M3_VIA3_END)
-        height = max(width, (int(M3_AREA / width / GRID) + 1) * GRID)
-        c.box(MET3, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-        c.square(VIA3, x, y, VIA3_SIZE)
-        c.box(MET4, x - height / 2, y - OUT_LINE / 2, x + height / 2, y + OUT_LINE / 2)
-        self.out_drops.append(x)
-        self.out_y = y
+        c.box(MET3, left - width / 2, y - width / 2, right + width / 2, y + width / 2)
+        self.out_x = (left + right) / 2
+        self.out_y = self.row_bottom + self.row_height * OUT_LINE_HEIGHT
+        c.square(VIA3, self.out_x, y, VIA3_SIZE)
+        c.box(MET4, self.out_x - OUT_LINE / 2, y - width / 2, self.out_x + OUT_LINE / 2, self.out_y + OUT_LINE / 2)
 
 
 def check_sizes():
@@ -544,9 +556,10 @@ def main():
         return cell
 
     spines, channel = channel_plan()
-    column_x = [n * unit.width + (channel if n >= 4 else 0) for n in range(8)]
+    side = OUT_SPINE + OUT_SPINE_GAP
+    column_x = [side + n * unit.width + (channel if n >= 4 else 0) for n in range(8)]
     row_y = [(7 - n) * unit.height for n in range(8)]
-    width, height = column_x[7] + unit.width, 8 * unit.height
+    width, height = column_x[7] + unit.width + side, 8 * unit.height
 
     # units, with the dump-gate labels for the spread bench and unit 0's for the pulse bench
     taken = {group: 0 for group in range(6)}
@@ -571,12 +584,16 @@ def main():
                 if net in TRIGGER_LINES:
                     track = TRIGGER_CROSSING
                 top.box(MET2, left, y - track / 2, left + channel, y + track / 2)
+    # The trigger and kill spines end at the top row's lines, below the out line that crosses the channel.
+    trigger_y = [row_y[r] + units[r % 2].track_y[net] for r in range(8) for net in TRIGGER_LINES]
+    trigger_bottom, trigger_top = min(trigger_y) - TRIGGER_CROSSING / 2, max(trigger_y) + TRIGGER_CROSSING / 2
     labelled = set()
     for net, centre, spine in spines:
         x = left + centre
-        if net == "out":
-            continue
-        top.box(MET3, x - spine / 2, 0, x + spine / 2, height)
+        if net in TRIGGER_LINES:
+            top.box(MET3, x - spine / 2, trigger_bottom, x + spine / 2, trigger_top)
+        else:
+            top.box(MET3, x - spine / 2, 0, x + spine / 2, height)
         if net not in labelled:
             top.box(MET3_PIN, x - spine / 2, height / 2 - 1, x + spine / 2, height / 2 + 1)
             top.text(MET3_LABEL, net, x, height / 2)
@@ -587,16 +604,20 @@ def main():
                     crossing = TRIGGER_CROSSING if track in TRIGGER_LINES else unit.track_w[track]
                     via2_stack(top, x, row_y[r] + y, spine, crossing)
 
-    # output: a met4 line along each row and a met4 spine over its empty slot in the channel
-    out_x = left + next(centre for net, centre, _ in spines if net == "out")
+    # output: a met4 line along each half row to its side's spine, and the top row's line across
+    spine_x = [OUT_SPINE / 2, width - OUT_SPINE / 2]
     for r, row in enumerate(rows):
-        drops = [column_x[n] + x for n, mark in enumerate(row) if mark != "D" for x in unit.out_drops]
+        drops = [column_x[n] + unit.out_x for n, mark in enumerate(row) if mark != "D"]
         y = row_y[r] + unit.out_y
-        top.box(MET4, min(drops + [out_x]) - OUT_LINE / 2, y - OUT_LINE / 2, max(drops + [out_x]) + OUT_LINE / 2, y + OUT_LINE / 2)
+        halves = [(spine_x[0], spine_x[1])] if r == 0 else [(spine_x[0], max(x for x in drops if x < left)),
+                                                            (min(x for x in drops if x > left), spine_x[1])]
+        for start, end in halves:
+            top.box(MET4, start - OUT_LINE / 2, y - OUT_LINE / 2, end + OUT_LINE / 2, y + OUT_LINE / 2)
     bottom, spine_top = row_y[7] + unit.out_y, row_y[0] + unit.out_y
-    top.box(MET4, out_x - OUT_LINE / 2, bottom - OUT_LINE / 2, out_x + OUT_LINE / 2, spine_top + OUT_LINE / 2)
-    top.box(MET4_PIN, out_x - OUT_LINE / 2, height / 2 - 1, out_x + OUT_LINE / 2, height / 2 + 1)
-    top.text(MET4_LABEL, "out", out_x, height / 2)
+    for x in spine_x:
+        top.box(MET4, x - OUT_SPINE / 2, bottom - OUT_LINE / 2, x + OUT_SPINE / 2, spine_top + OUT_LINE / 2)
+        top.box(MET4_PIN, x - OUT_SPINE / 2, height / 2 - 1, x + OUT_SPINE / 2, height / 2 + 1)
+        top.text(MET4_LABEL, "out", x, height / 2)
 
     top.box(BOUNDARY, 0, 0, width, height)
     OUTPUT_PATH.parent.mkdir(parents=True, exist_ok=True)
