@@ -124,15 +124,21 @@ cell.
 The trigger and kill lines are met3 tracks 0.6 um wide. Each runs between two guards drawn on both met2
 and met3 (vss, vdd and vss, 1.5 um away), so that neither couples into the other or into vsw. Their
 risers step 0.6 um away from the neighbouring bit risers before they drop to the line. The lower of the
-two lines has the longer risers, so alternate rows swap them and both lines carry the same load. The
-output runs on met4 alone, away from every other line: a met4 line along each row over the devices,
-with a via stack down to each of the two output drains of a cell.
+two lines has the longer risers, so alternate rows swap them and both lines carry the same load.
+
+The output runs on met4 alone. In each cell a met3 bar joins the two output drains, and one met4 riser
+climbs from its middle to a met4 line along the row, near the top of the devices (0.92 of the row's
+height, `OUT_LINE_HEIGHT`). The trigger and kill gates end about 1 um above the bottom of the row, so
+the line passes well above them.
 
 A channel down the middle of the array joins the rows. Every shared met2 track crosses it, and it
-holds a met3 spine for every port but out, whose met4 spine runs over an empty slot. The trigger and
-kill spines are 1.2 um wide, with a supply spine on each side. Every port is labelled at mid-height on
-its spine, so the trigger and kill lines are driven from the array's centre and reach every cell by the
-same path. The dummy unit is drawn like the others, with every terminal of an NMOS on vss and of a PMOS
+holds a met3 spine for every port but out. The trigger and kill spines are 1.2 um wide, with a supply
+spine on each side, and they end at the top row's lines. Out has no spine in the channel. Each half
+row's met4 line runs outwards to a 1 um met4 spine at the array's outer side, 5 um clear of the cells
+(`OUT_SPINE_GAP`), and the top row's line crosses the channel above the ends of the trigger and kill
+spines to join the two. So out crosses no trigger or kill line, riser or spine anywhere. Every port is
+labelled at mid-height on its spine, and out on both of its spines. The trigger and kill lines are
+thus driven from the array's centre and reach every cell by the same path. The dummy unit is drawn like the others, with every terminal of an NMOS on vss and of a PMOS
 on vdd, so LVS drops it.
 
 Each cell's dump gate carries a met2 label, xunitN_dump, for the spread bench's probes. Unit 0 also
