@@ -138,8 +138,8 @@ row's met4 line runs outwards to a 1 um met4 spine at the array's outer side, 5 
 (`OUT_SPINE_GAP`), and the top row's line crosses the channel above the ends of the trigger and kill
 spines to join the two. So out crosses no trigger or kill line, riser or spine anywhere. Every port is
 labelled at mid-height on its spine, and out on both of its spines. The trigger and kill lines are
-thus driven from the array's centre and reach every cell by the same path. The dummy unit is drawn like the others, with every terminal of an NMOS on vss and of a PMOS
-on vdd, so LVS drops it.
+thus driven from the array's centre and reach every cell by the same path. The dummy unit is drawn
+like the others, with every terminal of an NMOS on vss and of a PMOS on vdd, so LVS drops it.
 
 Each cell's dump gate carries a met2 label, xunitN_dump, for the spread bench's probes. Unit 0 also
 carries xunit0_x, xunit0_tail and xunit0_killg, the nodes that benches/pulse.sp probes. An extraction
@@ -163,46 +163,87 @@ quadrant of the map, which LVS must refuse.
 
 | Figure | Value | Command |
 |---|---|---|
-| Area | 241.4 by 208.6 um, 50,346 um2 (unit cell 27.35 by 26.07 um) | `make layout` |
+| Area | 265.6 by 208.6 um, 55,394 um2 (unit cell 29.05 by 26.07 um) | `make layout` |
 | DRC, KLayout and Magic | 0 errors | `signoff run signoff/tc_array.toml` |
 | LVS | 945 devices and 14 ports match, and the planted fault is caught | `signoff run signoff/tc_array.toml` |
-| Dump-edge spread, limit 3 ps, capacitance only | 0.92 ps at tt, 1.61 ps at ss_cold, 0.49 ps at ff_cold | `signoff run signoff/tc_array.toml` |
-| Dump-edge spread with wire resistance | 3.12 ps at tt, ss_cold and ff_cold not run at these sizes | the rc probe below |
-| Run time | 4.0 minutes of wall time, 5.9 CPU minutes, with the fault | `signoff run -j 2 signoff/tc_array.toml`, beside other runs on the 8 cores |
+| Dump-edge spread, limit 3 ps, capacitance only | 0.74 ps at tt, 1.36 ps at ss_cold, 0.41 ps at ff_cold | `signoff run signoff/tc_array.toml` |
+| Dump-edge spread with wire resistance | 3.12 ps at tt, on an earlier drawing, not rerun | the rc probe below |
+| Run time | 3.0 minutes of wall time with the fault, CPU time not read | `signoff run -j 2 signoff/tc_array.toml`, beside no other heavy job |
+
+The out spines moved from the channel to the array's outer sides, which made it 10.6 um wider. The
+drawing before that move, at commit 65d036f, was 255.0 by 208.6 um (53,183 um2, `make layout`), and
+its spread was 0.93 ps at tt, 1.62 ps at ss_cold and 0.49 ps at ff_cold. That spread comes from
+`signoff run COPY --only pex,spec` on a copy of that commit under /tmp, and the copy's DRC and LVS were
+not run.
+
+### Out against the trigger and kill lines
+
+The trigger and kill lines swing rail to rail in every tap at every code, so whatever they couple into
+out reaches the far end even at code 0. Each row's out line used to run over the trigger and kill gates
+at the bottom of the row, and out's spine in the channel crossed every row's trigger and kill crossing
+while every row's out line crossed the trigger and kill spines. The present routing keeps out clear of
+all of them, as described above. The figures below are sums of the extracted capacitors between each
+pair, from `signoff extract signoff/tc_array.toml` and then `python3 layout/net_caps.py`.
+
+| Net or pair | Out in the channel, 65d036f (fF) | This layout (fF) |
+|---|---|---|
+| out to trig | 3.73 | 0.25 |
+| out to kill | 4.33 | 0.29 |
+| out to vsw | 5.36 | 4.46 |
+| out, wire in all | 249.2 | 271.5 |
+| trig, wire in all | 487.4 | 477.8 |
+| kill, wire in all | 494.0 | 483.9 |
+| trig to kill | 13.57 | 13.50 |
+| trig to vsw | 8.06 | 7.98 |
+| kill to vsw | 5.70 | 5.63 |
+| All nets (figure tc_array.wiring_fF) | 7,798 | 7,803 |
+
+Most of what is left lies in the cells. Magic runs on a single labelled cell under /tmp put about
+4 aF per cell on each pair, between the row's out line and the trigger and kill gates far below it, and
+between out's riser and the upper of the two lines. With the line at mid-height of the devices, the
+same runs gave 8 aF to trig and 17 aF to kill. Out's spines see the ends of the trigger and kill lines
+at the cells' sides. Moving them from 1 um to 3 um from the cells took 0.20 fF off out to trig and
+0.26 fF off out to kill, and from 3 um to 5 um another 0.06 and 0.08 fF, at 4 um of width each time.
+
+Out grew by 22 fF. The met4 risers up to the raised line fringe onto vss, and raising the line from
+0.75 to 0.92 of the row's height alone added 8 fF. One riser per cell, instead of one on each output
+drain, saves about 5 fF. The figure tc_array.wiring_fF is taken from the reports of the two signoff
+runs above.
 
 The wiring capacitance is summed over every coupling of each net in the extracted netlist, by
 `signoff extract signoff/tc_array.toml` and then
 `python3 layout/net_caps.py build/extracted/tc_array.spice xunit0_x xunit0_tail xunit0_killg`.
 The same script sums the junction capacitance of the drains and sources on each net from their extracted
 areas and perimeters, at zero bias with the kit's tt coefficients, so it overstates the junction of a
-biased node such as x. Two earlier layouts are given for comparison: the first drawn, with out and the
-trigger and kill lines on met2 tracks, and the present routing at the earlier sizes (cascode 4 um and
-dump 2 um in one finger, kill 4 um in two fingers with x outside, all NAND PMOS 0.42 um, the kill
-inverter's NMOS 1/0.15). The earlier sizes were extracted against cells/tc_unit.spice of commit
-2b205c5, named in a copy of the configuration.
+biased node such as x. The settled sizes at commit 3df5a35 had the kill inverter's short pull-down,
+and the long one since made the unit cell 1.7 um wider. Two earlier layouts are also given for
+comparison: the first drawn, with out and the trigger and kill lines on met2 tracks, and the routing
+of 3df5a35 at the earlier sizes (cascode 4 um and dump 2 um in one finger, kill 4 um in two fingers
+with x outside, all NAND PMOS 0.42 um, the kill inverter's NMOS 1/0.15). The earlier sizes were
+extracted against cells/tc_unit.spice of commit 2b205c5, named in a copy of the configuration.
 
-| Net or pair | First layout, wire (fF) | Earlier sizes, wire (fF) | This layout, wire (fF) | Earlier sizes, junction (fF) | This layout, junction (fF) |
-|---|---|---|---|---|---|
-| out | 399 | 218 | 241 | 82 | 83 |
-| trig | 439 | 456 | 475 | 0 | 0 |
-| kill | 399 | 455 | 482 | 0 | 0 |
-| x of unit 0 | not read | 6.5 | 6.7 | 7.7 | 6.7 |
-| tail of unit 0 | not read | 5.0 | 6.5 | 14.0 | 15.3 |
-| kill gate of unit 0 | not read | 8.1 | 7.8 | 1.8 | 1.4 |
-| trig to kill | 26.0 | 14.6 | 14.5 | | |
-| trig to vsw | 6.2 | 6.8 | 8.1 | | |
-| kill to vsw | 21.5 | 4.2 | 5.7 | | |
-| All nets (figure tc_array.wiring_fF) | 6,256 | 6,732 | 7,567 | | |
+| Net or pair | First layout, wire (fF) | Earlier sizes, wire (fF) | Settled sizes at 3df5a35, wire (fF) | This layout, wire (fF) | Earlier sizes, junction (fF) | Settled sizes and this layout, junction (fF) |
+|---|---|---|---|---|---|---|
+| out | 399 | 218 | 241 | 272 | 82 | 83 |
+| trig | 439 | 456 | 475 | 478 | 0 | 0 |
+| kill | 399 | 455 | 482 | 484 | 0 | 0 |
+| x of unit 0 | not read | 6.5 | 6.7 | 6.8 | 7.7 | 6.7 |
+| tail of unit 0 | not read | 5.0 | 6.5 | 6.5 | 14.0 | 15.3 |
+| kill gate of unit 0 | not read | 8.1 | 7.8 | 7.7 | 1.8 | 1.4 |
+| trig to kill | 26.0 | 14.6 | 14.5 | 13.5 | | |
+| trig to vsw | 6.2 | 6.8 | 8.1 | 8.0 | | |
+| kill to vsw | 21.5 | 4.2 | 5.7 | 5.6 | | |
+| All nets (figure tc_array.wiring_fF) | 6,256 | 6,732 | 7,567 | 7,803 | | |
 
 The junction on x fell by 1 fF, although the four devices on it now have 14 um of width against 12,
 because each now puts x on one inner diffusion, where x was on an end diffusion before, or on both ends
 of the kill device. The wire on trig and kill grew by about 5%, since the unit cell is 3.3 um wider and
 each row about 27 um longer.
 
-Out is still above the aim of about 150 fF per array. Its met4 lines and spine grew with the rows, and
-each cell now has two output drains, so there are 126 drain stacks, each beside the cell's x contact.
-A shorter out needs a different placement pitch or output drains gathered in fewer places, which is a
-change to the cell and the map, not to the routing.
+Out is still above the aim of about 150 fF per array. Its met4 lines grew with the rows, it now has a
+spine on each side and a 5 um riser in every cell, and each cell has two output drains beside its x
+contact. A shorter out needs a different placement pitch or output drains gathered in fewer places,
+which is a change to the cell and the map, not to the routing.
 
 The spread row runs on signoff's default extraction, which gives the wires capacitance and no
 resistance, so each line is one node. For the rc probe, a copy of signoff/tc_array.toml under /tmp
