@@ -25,13 +25,13 @@ CASCODE = (6.0, 0.15, 2)
 DUMP = (3.0, 0.15, 2)
 OUTPUT = (2.0, 0.15, 2)
 KILL = (3.0, 0.15, 2)
-NAND_N = (1.0, 0.15)        # the four NMOS of both NAND2s, in one strip
+NAND_N = (2.0, 0.15)        # the four NMOS of both NAND2s, in one strip
 NAND_PT = (0.42, 0.15, 1)
 NAND_PB = (4.0, 0.15, 2)    # two fingers around a shared dump diffusion
 KAND_PT = (0.42, 0.15)      # the kill NAND's two PMOS share one strip and its width
 KAND_PB = (0.42, 0.15)
-KINV_N = (0.42, 2.0, 1)
-KINV_P = (2.0, 0.15, 1)
+KINV_N = (0.42, 1.0, 1)
+KINV_P = (4.0, 0.15, 1)
 
 # First instance of each group in cells/tc_array.spice, for the dump-gate labels
 FIRST_UNIT = {0: 0, 1: 1, 2: 3, 3: 7, 4: 15, 5: 31}

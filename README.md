@@ -8,8 +8,8 @@ code sets the pulse amplitude and leaves the bias alone. The transmitted wavefor
 weighted, delayed basis pulses. For production test, ring_en closes the delay line into a ring
 oscillator, and a small SystemVerilog counter measures its period against the tester's 100 MHz clock.
 
-Every circuit is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8. This is a first cut on
-schematics: corners, mismatch and the drawn array come next.
+Every circuit is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8. One tap's array is drawn by a
+klayout.db script and signed off from its extraction, and the rest is simulated as schematics.
 
 ```
  trig ->[inverting input]->[head NAND]->[stage 1]-t1->[stage 2]-t2->[stage 3]-t3->[stage 4]-t4
@@ -17,9 +17,11 @@ schematics: corners, mismatch and the drawn array come next.
  ring_en ---------------->[closing NAND]<-[starved inverter]<------+------------+------------+
                                                       v            v            v            v
  code1..code4 (static) --------------------------->[tap 1]     [tap 2]      [tap 3]      [tap 4]
-                                   front end: trigger line, starved pair, kill line
-                                   array: 63 unit cells, each with its own NAND2 on its group bit
- iref ->[bias]= vbn vcn vsw vsn vsp (decoupled) = every tap and stage
+                     front end: trigger line driver, kill timer (vsn current into a MIM capacitor),
+                                kill line driver
+                     array (drawn): 63 unit cells, each with a NAND2 (trigger, bit) on its dump gate
+                                and a NAND2 (kill, bit) and inverter on its kill gate
+ iref ->[bias]= vbn vcn vsn vsp, vsw from a replica of the cell at rest (decoupled) = every tap and stage
                                                       +------------+-----+------+------------+
                                           vdd -[50 ohm poly]-----------+ out -> 50 ohm line -> 50 ohm to vdd
  ring_out <-[buffer]<- t4          tc_ring_counter: ring_out, clk_ref -> count[9:0], done
@@ -28,12 +30,20 @@ schematics: corners, mismatch and the drawn array come next.
 ## How a pulse is made
 
 At rest each unit cell's cascoded tail current (47.6 uA, 3 mA over 63 cells) flows through a dump device
-to vdd. A rising edge on the tap's trigger line pulls the cell's NAND2 output low, the dump device turns
-off and the current moves to the output device, whose gate sits on vsw. One dump-to-kill interval later
-(150 ps is the design target) the tap's kill line, delayed by a local starved inverter pair, turns on a
-third device that takes the current away again. Each cell therefore emits one short current pulse on a rising edge only. On the falling edge the
-dump gate comes back one NAND delay after the trigger line falls, well before the kill line falls, so
-the output sees nothing.
+to vdd, and the output device, whose gate sits on vsw, carries a small fixed share of it. vsw comes from a
+replica of a cell at rest: a dump replica at the unit current shares its source with a diode-connected
+output replica fed about 1/300 of the unit current. The output device therefore leaks 0.2 to 0.45% of the
+unit current at rest over process, supply and temperature, and the tail node x swings by the output
+device's Vgs at the unit current less its Vgs at that trickle, about 0.3 V at every supply.
+
+A rising edge on the tap's trigger line pulls the cell's dump gate low through its NAND2, x falls and the
+current moves to the output. The tap's front end also starts a timer on the same edge: the vsn mirror
+current discharges a small MIM capacitor, and a sense device turns the crossing into the kill line's
+rising edge. In every cell whose bit is set, the kill line then drives the kill device's gate high
+through a NAND2 and an inverter, and the kill device, wider than the output device, takes the current
+away within a few tens of picoseconds. A cell whose bit is 0 keeps both gates still, so idle cells do not
+disturb the output when the lines switch. On the falling trigger edge the dump gate comes back before
+the kill gate falls, and the kill gate falls slowly, so x stays put and the output sees nothing.
 
 ## Set-up
 
