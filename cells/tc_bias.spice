@@ -57,6 +57,9 @@ xcap_vcn_3 vss vcn vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=
 * vsw is fed only by the trickle, so its capacitor goes to vdd. vsw then follows the supply, and at
 * power-up it starts at vdd and settles through the diode instead of charging at 0.1 uA for 200 us.
 xcap_vsw vdd vsw sky130_fd_pr__cap_mim_m3_1 w=84 l=84 $ 14 pF, keeps the code-63 dip near 3 mV
+* The trigger and kill lines of four drawn arrays couple about 55 fF into vsw, which only the trickle
+* restores, so vsw gets as much capacitance again.
+xcap_vsw_2 vdd vsw sky130_fd_pr__cap_mim_m3_1 w=84 l=84 $ 14 pF, with the first about 4 mV of line kick
 xcap_vsn vsn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
 xcap_vsp vdd vsp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, to vdd so vsp follows the supply
 

@@ -19,7 +19,7 @@ xtdrv_n trig trig_pre vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.9
 xreset ramp tap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ back at vdd within 0.4 ns at ss_cold, yet slow enough that the kill line falls after the dump gate recovers
 xswitch ramp tap starve vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ in triode under the starver current, light on the tap
 xstarve starve vsn vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 12x the vsn diode, 240 uA
-xramp_cap ramp vss sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1 $ about 36 fF, sets the interval with the starver
+xramp_cap ramp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ about 43 fF, sets the interval with the starver
 xsense timed ramp vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ trips near Vtn plus 0.2 V, so the ramp stays on the saturated starver
 xload timed in_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full Vsg from in_bar, a fast edge at ss_cold and 1.62 V
 
