@@ -6,9 +6,9 @@ RTL_BUILD := build/rtl
 RUN := build/run
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# A whole-generator run holds 3 to 4 GB, because every kit transistor gets its own model card, so
-# signoff gets one job per 5 GB of free memory and never more than the cores.
-JOBS ?= $(shell cores=$$(nproc); memory=$$(awk '/MemAvailable/ {print int($$2 / 5000000)}' /proc/meminfo); \
+# A whole-generator run with the extracted array holds about 4.8 GB, because every kit transistor gets
+# its own model card, so signoff gets one job per 5.5 GB of free memory and never more than the cores.
+JOBS ?= $(shell cores=$$(nproc); memory=$$(awk '/MemAvailable/ {print int($$2 / 5500000)}' /proc/meminfo); \
 	[ "$$memory" -ge 1 ] || memory=1; [ "$$memory" -lt "$$cores" ] && cores=$$memory; echo $$cores)
 
 .PHONY: all setup rtl layout layout-plot unit test run clean

@@ -57,7 +57,8 @@ rc4_4 zero code4_4 1k
 rc4_5 zero code4_5 1k
 
 .save v(trig) v(far) v(vdd) v(xdut.vsw) v(xdut.vbn) v(xdut.xtap1.xarray.xunit3.x)
-.tran 5p 81n 0 20p
+* The edges set the step, and a 100 ps ceiling keeps the idle 9 ns of each period cheap.
+.tran 5p 81n 0 100p
 
 .control
 set wr_singlescale

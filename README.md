@@ -273,8 +273,8 @@ nodes about 13 ohm from the port, against about 40 ohm before.
 At the present sizes the rc probe at tt is above the 3 ps that the capacitance-only row allows. Which
 cells are late was not read, and the rise from 2.21 ps has not been traced yet.
 
-The drawn trigger and kill lines each carry about 480 fF of wire, against the 45 fF that tc_tap still
-assumes.
+The drawn trigger and kill lines each carry about 480 fF of wire. tc_tap no longer adds estimated wire
+loads, since every testbench of the generator now simulates this extraction.
 
 ![Drawn array](doc/plots/tc_array_layout.png)
 

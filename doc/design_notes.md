@@ -161,8 +161,9 @@ tail current and C_X's recharge together. The 95% floor bites only at the slow c
 125 C and 1.62 V (96.5%), which is now a row.
 
 **Memory of a whole-generator run.** The kit's continuous models give every transistor its own model
-card, so one run of the generator holds 3 to 4 GB. Eight at once ran this 24 GB machine out of memory.
-The Makefile now gives signoff one job per 5 GB of free memory.
+card, so one run of the generator holds 3 to 5 GB. Eight at once ran this 24 GB machine out of memory.
+With the extracted array a run holds about 4.8 GB, and the Makefile gives signoff one job per 5.5 GB
+of free memory.
 
 ## Kill timer in the tap front end
 
@@ -199,3 +200,46 @@ capacitor gave far less capacitance on the ramp than its area predicts, so the M
 on every tap, about 5% more delay, so the tap delay reads up to 223.5 ps at ss_cold and 1.62 V. That is
 inside the 90 to 300 ps row but over the 200 ps that the ring-count quantization budget assumed. The
 ring error stays inside 5% (ring testbench).
+
+## The drawn array in the whole generator
+
+These came up when tc_array got its layout key and every testbench began to simulate its extraction
+(capacitance only). Figures are from `signoff sim signoff/theta_comb.toml pulse` at the corner named.
+
+**Trigger and kill lines ten times heavier than estimated.** tc_tap had assumed 45 fF on each line. The
+drawn lines carry about 480 fF of wire each, shielded on both sides, besides 63 NAND inputs. The first
+cut's 18/9 um line drivers then gave edges of about 400 ps, and the FWHM grew from about 150 ps to
+258 ps at tt and 302 ps at tt and 1.62 V. The line drivers are now 48/24 um behind 9/4.5 um, which
+gives about 150 ps edges, and the estimated loads are gone from tc_tap.
+
+**Slow NAND outputs in the cell.** With the heavier lines, the dump and kill NANDs took about 140 ps to
+switch, and the kill path's long-channel inverter load on killb added more. The four NAND pull-downs
+went from 1 to 2 um and the kill inverter's PMOS from 2 to 4 um, and the kill inverter's pull-down went
+from 0.42/2 to 0.42/1, which roughly halves its gate load on killb. In a schematic probe with estimated
+line loads this took 50 ps off the FWHM at ss_hot and 1.62 V.
+
+**Falling edge with a soft dump gate.** On the falling trigger edge only the NAND's trigger PMOS
+restores the dump gate, since the bit PMOS is off in a cell that fired. At 0.42 um, against the
+drawn dump wire and the wider NAND pull-down, the dump gate was still 0.1 V low when the kill gate
+fell, so x dropped 120 mV below rest and every cell that fired leaked a burst (fall_mv 7.8 mV at
+ff_cold and 1.98 V). The trigger PMOS is now 1.5 um, and the kill NAND's PMOS stay at 0.42 um so that
+the kill gate falls later than the dump gate comes back. fall_mv is now 1.3 to 2.1 mV.
+
+**Lines coupling into out.** With every code at 0, the far-end excursion was 1.7 to 3.3 mV at tt.
+The extraction gave 3.7 fF from out to the trigger line and 4.3 fF to the kill line in each array,
+where out's met4 row lines ran over the trigger and kill gates and its spine crossed their spines.
+Out's row lines now run near the top of the devices with one riser a cell, and its spines run down
+both outer sides of the array, so out crosses no trigger or kill wire. The couplings are now 0.25 and
+0.29 fF.
+
+**Lines kicking vsw.** The trigger and kill lines of four arrays also couple about 55 fF into vsw,
+which only the 0.1 uA trickle restores. Each trigger stepped vsw by about 8 mV for microseconds, and
+the rest leak of every cell followed it, so the code-0 excursion stayed near 1 mV at ff_cold. vsw's
+MIM capacitance was doubled to 28 pF. The quiet row is still missed (0.27 to 0.98 mV against
+0.25 mV), see the open list.
+
+**Output capacitance.** Out carries about 270 fF of wire and 83 fF of junction in each array, so about
+1.5 pF with the top-level wire, against the 1 pF output-pole budget. At ss_hot the full-scale pulse
+no longer settles inside its window: the share of the unit current at the top of the pulse is 84 to
+90% against 95%, and out takes 54 to 62 ps to fall to half after the kill gate against 50 ps. The
+far-end peak is still 66 to 76 mV, well above the 50 mV limit.
