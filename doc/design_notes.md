@@ -243,3 +243,38 @@ MIM capacitance was doubled to 28 pF. The quiet row is still missed (0.27 to 0.9
 no longer settles inside its window: the share of the unit current at the top of the pulse is 84 to
 90% against 95%, and out takes 54 to 62 ps to fall to half after the kill gate against 50 ps. The
 far-end peak is still 66 to 76 mV, well above the 50 mV limit.
+
+## Crossings of the specification's ranges
+
+The pulse, bias and delay testbenches were run once, outside CI, at crossings of the specification's
+ranges, each from a throwaway configuration that listed the crossings as its corners: ff at 125 C and
+1.62 V with res and cap low, ss at 125 C and 1.98 V with res and cap high, ss_cold with res and cap low,
+ff_cold with res and cap high, and sf and fs at 1.8 V and 27 C. They ran on the schematic, with the
+repaired cell and bias, before the array was drawn into the generator. The bias and cell figures below
+came with the first-cut front end, and the pulse and delay figures with the kill timer.
+
+| Crossing | X margin (mV) | Rest leak (%) | X swing (V) | Share (%) | Cascode margin (mV) | Quiet (mV) |
+|---|---|---|---|---|---|---|
+| ff, 125 C, 1.62 V, res and cap low | 218 | 0.43 | 0.328 | 96.5 | 158 | 0.069 |
+| ss, 125 C, 1.98 V, res and cap high | 456 | 0.35 | 0.342 | 99.3 | 379 | 0.137 |
+| ss_cold, res and cap low | 243 | 0.22 | 0.259 | 102.8 | 204 | 0.076 |
+| ff_cold, res and cap high | 715 | 0.32 | 0.261 | 120.9 | 602 | 0.140 |
+| sf, 1.8 V, 27 C | 464 | 0.36 | 0.292 | 112.7 | 380 | 0.101 |
+| fs, 1.8 V, 27 C | 377 | 0.29 | 0.282 | 98.7 | 318 | 0.102 |
+
+| Crossing | Interval (ps) | FWHM (ps) | Peak (mV) | Window (ps) | Tap delay (ps) |
+|---|---|---|---|---|---|
+| ff, 125 C, 1.62 V, res and cap low | 151.9 | 114.5 | 50.9 | 101.4 | 152.4 to 153.5 |
+| ss, 125 C, 1.98 V, res and cap high | 192.7 | 110.8 | 63.0 | 106.5 | 148.3 to 149.3 |
+| ss_cold, res and cap low | 148.9 | 109.4 | 52.9 | 100.0 | 222.6 to 223.6 |
+| ff_cold, res and cap high | 202.7 | 77.0 | 51.6 | 95.7 | 107.1 to 108.4 |
+| sf, 1.8 V, 27 C | 176.3 | 102.4 | 57.7 | 109.6 | 151.5 to 153.0 |
+| fs, 1.8 V, 27 C | 134.9 | 73.1 | 39.9 | 66.2 | 145.4 to 146.3 |
+
+The peak and window figures of the second table came with the cell's vsw still fixed against vss, so
+the X swing was 0.45 to 0.76 V there. They are a record of the timer, not of the finished cell. On the
+schematic with both repairs no crossing missed a row. The thinnest figure was the share at ff, 125 C
+and 1.62 V (96.5%), which became the row share_ff_hot, with bias_headroom_ff_hot beside it. ss at 125 C and 1.98 V is the ss_hot
+corner at its upper supply end, which every pulse and bias row already runs. The delay line was ordered
+at every crossing. The crossings were not rerun after the array was drawn into the generator and the
+cell was resized for it, apart from ff at 125 C and 1.62 V, which the two crossing rows run in CI.
