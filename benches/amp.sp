@@ -56,7 +56,7 @@ rc4_3 zero code4_3 1k
 rc4_4 zero code4_4 1k
 rc4_5 zero code4_5 1k
 
-.save v(trig) v(far) v(vdd) v(xdut.vsw) v(xdut.vbn) v(xdut.xtap1.xarray.xunit3.x)
+.save v(trig) v(far) v(vdd) v(xdut.vsw) v(xdut.vbn) v(xdut.xtap1.xarray.xunit0_x)
 * The edges set the step, and a 100 ps ceiling keeps the idle 9 ns of each period cheap.
 .tran 5p 81n 0 100p
 
@@ -77,9 +77,10 @@ let vsw_dip_63_mv = (vsw_rest_63 - vsw_min_63) * 1e3
 let vbn_dip_63_mv = (vbn_rest_63 - vbn_min_63) * 1e3
 print vsw_dip_4_mv vsw_dip_63_mv vbn_dip_63_mv
 
-* lowest tail node of a group-4 cell, which fires at codes 4 and 63
-meas tran x_low_4_v min v(xdut.xtap1.xarray.xunit3.x) from=1n to=4n
-meas tran x_low_63_v min v(xdut.xtap1.xarray.xunit3.x) from=71n to=74n
+* lowest tail node of the single cell, which fires at codes 15 and 63
+* tc_array is simulated from its extraction, whose nets are flat (xunit0_x).
+meas tran x_low_15_v min v(xdut.xtap1.xarray.xunit0_x) from=21n to=24n
+meas tran x_low_63_v min v(xdut.xtap1.xarray.xunit0_x) from=71n to=74n
 wrdata amp_far.txt v(trig) v(far) v(vdd)
 .endc
 .end

@@ -66,6 +66,7 @@ vunit_out vdd unit_out 0
 xunit_on vdd 0 unit_out vdd 0 vdd xdut.vbn xdut.vcn xdut.vsw tc_unit
 
 .save v(vdd) v(trig) v(far) v(out) v(term_probe) i(vline) i(vunit_out)
+* tc_array is simulated from its extraction, whose nets are flat (xunit0_x).
 .save v(xdut.xtap1.xarray.xunit0_x) v(xdut.xtap1.xarray.xunit0_tail)
 .save v(xdut.xtap1.xarray.xunit0_dump) v(xdut.xtap1.xarray.xunit0_killg)
 .tran 5p 7n 0 20p

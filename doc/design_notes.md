@@ -278,3 +278,28 @@ and 1.62 V (96.5%), which became the row share_ff_hot, with bias_headroom_ff_hot
 corner at its upper supply end, which every pulse and bias row already runs. The delay line was ordered
 at every crossing. The crossings were not rerun after the array was drawn into the generator and the
 cell was resized for it, apart from ff at 125 C and 1.62 V, which the two crossing rows run in CI.
+
+## Attempts on the rows still open
+
+Each attempt below was a `signoff sim` of the pulse testbench on the extracted array, at the corners
+named. The best figure of each row stands on the open list.
+
+| Row | Attempt | Change | Figure |
+|---|---|---|---|
+| quiet (0.25 mV) | 1 | array as first drawn into the generator | 1.7 to 3.3 mV at tt |
+| | 2 | out rerouted clear of the trigger and kill lines, faster line drivers | 0.27 mV at ss_hot, 0.93 to 1.09 mV at ff_cold |
+| | 3 | vsw capacitance doubled to 28 pF | 0.27 mV at ss_hot, 0.66 to 0.98 mV at ff_cold |
+| share (95%) | 1 | faster line drivers, 2 um NAND pull-downs | 86.6% at ss_hot and 1.62 V |
+| | 2 | 1.5 um trigger PMOS and kill NAND PMOS | 87.7% at ss_hot and 1.62 V |
+| | 3 | kill NAND PMOS back to 0.42 um | 84.1% at ss_hot and 1.62 V |
+| turnoff (50 ps) | 1 | faster line drivers, 2 um NAND pull-downs | 60.6 ps at ss_hot and 1.62 V |
+| | 2 | 1.5 um trigger PMOS and kill NAND PMOS | 61.0 ps at ss_hot and 1.62 V |
+| | 3 | kill NAND PMOS back to 0.42 um | 61.7 ps at ss_hot and 1.62 V |
+| falling (2 mV) | 1 | faster line drivers, kill-gate pull-down 0.42/1 | 7.8 mV at ff_cold and 1.98 V |
+| | 2 | 1.5 um trigger PMOS and kill NAND PMOS | 3.4 mV at ff_cold, 2.2 mV at ss_hot |
+| | 3 | kill NAND PMOS back to 0.42 um | 1.3 to 1.9 mV at ff_cold, 2.06 mV at ss_hot and 1.98 V |
+
+The share and turn-off rows are held by the output pole rather than by the cell. Out carries about
+1.5 pF with the drawn arrays, so the next step is a placement with the output drains gathered in
+fewer places and a shorter out, not another resize of the cell. The quiet row is held by the lines'
+kick into vsw, which a vsw line shielded from the trigger and kill risers inside the array would cut.
