@@ -34,7 +34,8 @@ R10 to R19.
        gate has the same driver and load. Matched trigger and kill lines.
      - amp bench (linearity_pct_fs, correlation) at every corner; main bench prints falling_mv,
        the largest far-end excursion after a falling edge. The dump-edge spread on the extracted
-       array is pending with the layout.
+       array is the row dump_edge_spread of the tc_array configuration (at most 3 ps at tt,
+       ss_cold and ff_cold).
    * - R3
      - ff_cold at 1.98 V: the tail node must slew about vdd - vsw before the output conducts,
        which eats 50 to 65 ps of an 80 ps window, and the full-scale peak drops to 42 to 49 mV.

@@ -62,44 +62,62 @@ on the open list `signoff/pending`, which CI prints at the end of every run.
 
 ## Results
 
-All figures below come from the schematic (no layout yet), in one whole `signoff run
-signoff/theta_comb.toml` of this first cut on 8 cores (15 minutes of wall time, 100 CPU minutes). The
-worst value over the corners is shown, with the corner where it falls. Rows marked open are on
-`signoff/pending`. CI also plants one fault (five code bits of tap 3 tied low), which reruns the
-main testbench at tt and must bring the pulse count down to 3. A whole `.ci/run` on a clean clone with
-this fault took 30 minutes of wall time and 123 CPU minutes on 8 cores (21 minutes for the rows, then
-8 minutes for the fault, which runs alone).
+The figures below come from `signoff sim signoff/theta_comb.toml BENCH --corner CORNER` runs of each
+testbench at every locked corner and both supply ends on this commit, with tc_array simulated from its
+extraction (capacitance only) and every other block as its schematic. The main testbench's figures come
+from a clean-clone `.ci/run` of the commit before, whose main testbench is the same, stopped once its
+main runs had finished (see below). The worst value over the corners is shown, with the corner where it
+falls. Rows marked open are on `signoff/pending`.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Basis pulses fired per trigger (main.pulses) | 4 | 4 | every corner | met |
-| Supply power, all taps at 63 | at most 50 mW | 23.1 mW | tt | met |
-| Linearity, codes 4 to 63 | at most 2% FS | 1.28% FS | ff_cold | met |
-| Linearity, 6 mismatch samples | at most 2% FS | 0.93% FS | tt, sample 3 | met |
-| Full-scale peak at the far end | at least 50 mV | 29.8 mV | ff_cold | open (54.7 mV at tt) |
-| Correlation with the code-63 pulse | at least 0.95 | 0.954 | ss_hot | met |
-| FWHM at code 63, slow corners | at most 250 ps | 253.7 ps | ss_cold, 1.62 V | open |
-| FWHM at code 63, tt (stretch) | at most 180 ps | 131.8 ps | tt | met |
-| Tap delay | 90 to 300 ps | 100.0 to 208.1 ps | ff_cold 1.98 V, ss_cold 1.62 V | met |
-| Tap delay mismatch sigma, 20 samples | at most 8 ps | 2.83 ps | tt, taps 2 to 3 | met |
-| Ring-mode tap delay against transient | within 5% | -3.17% | ss_cold | met |
-| Model rows, counter logic, route and slack | | not built | | open |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Basis pulses fired per trigger (main.pulses) | 4 | 4 | every corner | extracted array | met |
+| Supply power, all taps at 63 | at most 50 mW | 35.0 mW | tt | extracted array | met |
+| Linearity, codes 4 to 63 | at most 2% FS | 3.38% FS | ff_cold | extracted array | open |
+| Linearity, 6 mismatch samples | at most 2% FS | not run | tt | | open |
+| Full-scale peak at the far end | at least 50 mV | 72.8 mV | ff_cold | extracted array | met |
+| Correlation with the code-63 pulse | at least 0.95 | 0.973 | ff_cold | extracted array | met |
+| FWHM at code 63, slow corners | at most 250 ps | 204.5 ps | ss_cold, 1.62 V | extracted array | met |
+| FWHM at code 63, tt (stretch) | at most 180 ps | 171.9 ps | tt, 1.62 V (1.8 V not run) | extracted array | met |
+| Tap delay | 90 to 300 ps | 106.8 to 222.6 ps | ff_cold 1.98 V, ss_cold 1.62 V | schematic delay line | met |
+| Tap delay mismatch sigma, 20 samples | at most 8 ps | 5.45 ps | ss_cold, taps 2 to 3 | schematic delay line | met |
+| Ring-mode tap delay against transient | within 5% | -3.42% | ss_cold | schematic | met |
+| Model rows, counter logic, route and slack | | not built | | | open |
 
 ![Far-end waveform with all four taps at code 63](doc/plots/main_far_end_all_taps.png)
 
-The plot shows trigger 6 of the main testbench at tt on the schematic, from the same signoff run, where
-all four taps fire at code 63 about 140 ps apart. It was drawn by `scripts/plot_far_end.py`, which
-`make run` calls on a fresh run of the main testbench.
+The plot shows trigger 6 of the main testbench at tt with the extracted array, from the run above, where
+all four taps fire at code 63 about 150 ps apart and their pulses merge. It was drawn by
+`scripts/plot_far_end.py`, which `make run` calls on a fresh run of the main testbench.
 
 Rows of our own:
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| t1 to t4 rise in order (delay.ordered) | 1 | 1 | every corner | met |
-| Code bits off their weight by over 30% | 0 | 4 | ss_hot | open |
-| X above the tail pair's saturation edge | 50 to 100 mV | 64.0 to 111.7 mV | ss_cold 1.98 V | open |
-| Steering margin vdd - vsw | at least 0.25 V | 0.369 V | ss_hot 1.62 V | met |
-| Tail and cascode Vds past Vdsat | at least 0 | 20.7 mV, 28.7 mV | ss_cold 1.62 V, ss_hot 1.62 V | met |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| t1 to t4 rise in order (delay.ordered) | 1 | 1 | every corner | schematic | met |
+| Code bits off their weight by over 30% | 0 | 0 | every corner | extracted array | met |
+| X above the tail pair's saturation edge (bias) | at least 50 mV | 120.2 mV | ss_hot 1.62 V | schematic | met |
+| Rest leak of the output device | 0.15 to 0.6% | 0.22 to 0.43% | ss_cold, ff at 125 C | schematic | met |
+| Tail and cascode Vds past Vdsat (bias) | at least 0 | 20.5 mV, 84.3 mV | ss_cold 1.62 V, ss_hot 1.62 V | schematic | met |
+| Full-scale peak at both supply ends | at least 50 mV | 68.4 mV | ff_cold 1.62 V | extracted array | met |
+| X swing | at most 0.35 V | 0.357 V | ss_hot 1.98 V | extracted array | open |
+| Dump-to-kill interval | 120 to 210 ps | 133.9 to 191.7 ps | ff_cold 1.62 V, ss_hot 1.62 V | extracted array | met |
+| Conduction window | at least 75 ps | 118.6 ps | ff_cold 1.62 V | extracted array | met |
+| Turn-off, kill gate to out at half | at most 50 ps | 59.9 ps | ss_hot 1.62 V | extracted array | open |
+| Share of the unit current at the top of the pulse | at least 95% | 87.7% | ss_hot 1.62 V; 87.6% at ff, 125 C, 1.62 V | extracted array | open |
+| Cascode margin at X's lowest | at least 50 mV | 64.3 mV | ss_hot 1.62 V | extracted array | met |
+| Far-end excursion at code 0 | at most 0.25 mV | 0.97 mV | ff_cold 1.98 V | extracted array | open |
+| Far-end excursion after the falling edge | at most 2 mV | 1.94 mV | ss_hot 1.98 V | extracted array | met |
+| Dump-edge spread over one tap (tc_array configuration) | at most 3 ps | 0.50 ps | ss_cold | extracted array | met |
+
+A whole `.ci/run` of this commit did not finish in the session that made it. A clean-clone run of the
+commit before it was stopped after its main runs, because the amp testbench then still probed a net that
+the extraction does not name. From the per-run costs of this round (main about 10, amp about 10 and pulse
+about 2.6 CPU minutes a run with the extracted array) the whole run comes to about 225 CPU minutes,
+above the 180 CPU-minute budget, and that is on the open list. The planted faults were each run once on
+a patched copy: five code bits of tap 3 tied low bring main.pulses to 3 at tt, a delay stage with its
+NMOS starvers on vsp leaves the tap delay unmeasured at every corner, and two groups swapped in the
+placement map fail LVS.
 
 ## Layout
 
@@ -173,12 +191,12 @@ quadrant of the map, which LVS must refuse.
 
 | Figure | Value | Command |
 |---|---|---|
-| Area | 265.6 by 208.6 um, 55,394 um2 (unit cell 29.05 by 26.07 um) | `make layout` |
+| Area | 257.6 by 208.6 um, 53,725 um2 (unit cell 28.05 by 26.07 um) | `make layout` |
 | DRC, KLayout and Magic | 0 errors | `signoff run signoff/tc_array.toml` |
 | LVS | 945 devices and 14 ports match, and the planted fault is caught | `signoff run signoff/tc_array.toml` |
-| Dump-edge spread, limit 3 ps, capacitance only | 0.74 ps at tt, 1.36 ps at ss_cold, 0.41 ps at ff_cold | `signoff run signoff/tc_array.toml` |
+| Dump-edge spread, limit 3 ps, capacitance only | 0.20 to 0.50 ps, worst at ss_cold, with the 48/24 um line drivers | `signoff run signoff/tc_array.toml` in the clean-clone `.ci/run` of the commit before this one |
 | Dump-edge spread with wire resistance | 3.12 ps at tt, on an earlier drawing, not rerun | the rc probe below |
-| Run time | 3.0 minutes of wall time with the fault, CPU time not read | `signoff run -j 2 signoff/tc_array.toml`, beside no other heavy job |
+| Run time | 2.6 minutes of check time with the fault, CPU time not read | the same run |
 
 The out spines moved from the channel to the array's outer sides, which made it 10.6 um wider. The
 drawing before that move, at commit 65d036f, was 255.0 by 208.6 um (53,183 um2, `make layout`), and
@@ -285,10 +303,10 @@ The picture is drawn by `layout/plot_layout.py` (`make layout-plot`).
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block: tc_unit, tc_array, tc_frontend, tc_delay, tc_bias, tc_term, and the levels above, tc_tap and theta_comb |
-| `benches/` | ngspice testbenches (main, amp, pulse, delay, ring, bias) and the board-side line and code sources |
+| `benches/` | ngspice testbenches (main, amp, pulse, delay, ring, bias, and spread for the drawn array) and the board-side line and code sources |
 | `rtl/tc_ring_counter.sv` | ring-period counter for production test |
 | `scripts/` | post-processing of the main and amp testbenches, and the far-end plot |
 | `tests/` | unit tests of the scripts, with their inputs in `tests/cases/` |
 | `signoff/` | the signoff configurations (the whole generator, and the drawn array on its own), the locked limits and the open list |
 | `layout/` | the script that draws tc_array, the one that draws its picture, and one that sums the wire capacitance of each net of an extracted netlist |
-| `doc/` | design review, design notes |
+| `doc/` | design review, design notes, and the plots that this README shows |

@@ -303,3 +303,11 @@ The share and turn-off rows are held by the output pole rather than by the cell.
 1.5 pF with the drawn arrays, so the next step is a placement with the output drains gathered in
 fewer places and a shorter out, not another resize of the cell. The quiet row is held by the lines'
 kick into vsw, which a vsw line shielded from the trigger and kill risers inside the array would cut.
+
+**Linearity with the extracted array.** The amp testbench with the extracted array gives 2.05 to 3.38%
+FS against the 2% limit (ff_cold worst, tt 2.79%). The peaks per cell at tt are 1.03 mV at code 4 and
+1.07 mV at code 16, but 1.14 mV at code 15 and 1.17 mV at code 31: codes that include bits 0 and 1 are
+high, and code 15 less codes 8 and 4 gives about 1.5 mV for the three cells of bits 0 and 1. Those three
+cells sit at the array's centre beside the dummy, next to the channel that feeds the trigger and kill
+lines, so their own timing or parasitics are the first suspects. The cause was not found in this
+round and no repair was tried, so the linearity rows stand open with these figures.
