@@ -100,6 +100,10 @@ leak. The single-cell pulse of bit 0 is only about 1.1 mV there, so four code-bi
 channel-length modulation of the PMOS sources of the vcn and vsw branches. Cascoding those sources
 should hold X within the 50 to 100 mV window.
 
+The sections below record how each of these was repaired: the kill timer replaced the starved pair,
+the kill gate is gated by the bit, and vsw comes from a replica of the cell at rest, which made the
+100 mV ceiling on X give way to the rest-leak and cascode rows.
+
 ## Repair of the unit cell and its bias
 
 These came up while closing the corners on the schematic. Figures are from `signoff sim` of the bias and
