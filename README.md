@@ -74,7 +74,7 @@ falls. Rows marked open are on `signoff/pending`.
 | Basis pulses fired per trigger (main.pulses) | 4 | 4 | every corner | extracted array | met |
 | Supply power, all taps at 63 | at most 50 mW | 35.0 mW | tt | extracted array | met |
 | Linearity, codes 4 to 63 | at most 2% FS | 3.38% FS | ff_cold | extracted array | open |
-| Linearity, 6 mismatch samples | at most 2% FS | not run | tt | | open |
+| Linearity, 6 mismatch samples | at most 2% FS | 3.19% FS (samples 1 and 2 only) | tt, sample 2 | extracted array | open |
 | Full-scale peak at the far end | at least 50 mV | 72.8 mV | ff_cold | extracted array | met |
 | Correlation with the code-63 pulse | at least 0.95 | 0.973 | ff_cold | extracted array | met |
 | FWHM at code 63, slow corners | at most 250 ps | 204.5 ps | ss_cold, 1.62 V | extracted array | met |
