@@ -3,7 +3,9 @@ Theta-Comb amp testbench: tap 1 through eight codes, the others at 0
 .include ../cells/tc_tap.spice
 .include board.inc
 
-.param t0=1n tp=10n
+* The eight codes are fired 5 ns apart, which is as long as a pulse, its falling-edge excursion and
+* the bit lines need, so that the deck stays short for the six mismatch samples.
+.param t0=1n tp=5n tsw=1.5n
 
 * supplies and reference
 vsup vdd 0 {vdd}
@@ -11,8 +13,8 @@ vref refsup 0 {vdd}
 iref refsup iref 100u
 rref refsup iref 1meg
 
-* trigger, 100 ps edges through 50 ohm
-vtrig trigsrc 0 pulse(0 {vdd} {t0} 100p 100p 4.9n {tp})
+* trigger, 100 ps edges through 50 ohm, high for 2.5 ns
+vtrig trigsrc 0 pulse(0 {vdd} {t0} 100p 100p 2.4n {tp})
 rtrig trigsrc trig 50
 vring ringsrc 0 0
 rring ringsrc ring_en 1k
@@ -27,13 +29,14 @@ xline out far line50
 rfar far vdd 50
 cring ring_out 0 5f
 
-* tap 1 codes 4 8 15 16 31 32 47 63 in slots 0 to 7
-xc1_0 code1_0 codebit e2=1 e4=1 e6=1 e7=1
-xc1_1 code1_1 codebit e2=1 e4=1 e6=1 e7=1
-xc1_2 code1_2 codebit e0=1 e2=1 e4=1 e6=1 e7=1
-xc1_3 code1_3 codebit e1=1 e2=1 e4=1 e6=1 e7=1
-xc1_4 code1_4 codebit e3=1 e4=1 e7=1
-xc1_5 code1_5 codebit e5=1 e6=1 e7=1
+* tap 1 codes 4 8 15 16 31 32 47 63 in slots 0 to 7; each bit settles 1.5 ns before its trigger,
+* after the falling-edge excursion of the slot before
+xc1_0 code1_0 codebit tsw={tsw} e2=1 e4=1 e6=1 e7=1
+xc1_1 code1_1 codebit tsw={tsw} e2=1 e4=1 e6=1 e7=1
+xc1_2 code1_2 codebit tsw={tsw} e0=1 e2=1 e4=1 e6=1 e7=1
+xc1_3 code1_3 codebit tsw={tsw} e1=1 e2=1 e4=1 e6=1 e7=1
+xc1_4 code1_4 codebit tsw={tsw} e3=1 e4=1 e7=1
+xc1_5 code1_5 codebit tsw={tsw} e5=1 e6=1 e7=1
 
 * other taps idle
 vzero zero 0 0
@@ -57,8 +60,8 @@ rc4_4 zero code4_4 1k
 rc4_5 zero code4_5 1k
 
 .save v(trig) v(far) v(vdd) v(xdut.vsw) v(xdut.vbn) v(xdut.xtap1.xarray.xunit0_x)
-* The edges set the step, and a 100 ps ceiling keeps the idle 9 ns of each period cheap.
-.tran 5p 81n 0 100p
+* The edges set the step, and a 100 ps ceiling keeps the idle part of each period cheap.
+.tran 5p 41n 0 100p
 
 .control
 set wr_singlescale
@@ -67,11 +70,11 @@ run
 
 * bias disturbance at code 4 (slot 0) and code 63 (slot 7)
 meas tran vsw_rest_4 avg v(xdut.vsw) from=0.2n to=0.9n
-meas tran vsw_min_4 min v(xdut.vsw) from=1n to=4n
-meas tran vsw_rest_63 avg v(xdut.vsw) from=70.2n to=70.9n
-meas tran vsw_min_63 min v(xdut.vsw) from=71n to=74n
-meas tran vbn_rest_63 avg v(xdut.vbn) from=70.2n to=70.9n
-meas tran vbn_min_63 min v(xdut.vbn) from=71n to=74n
+meas tran vsw_min_4 min v(xdut.vsw) from=1n to=3.4n
+meas tran vsw_rest_63 avg v(xdut.vsw) from=35.2n to=35.9n
+meas tran vsw_min_63 min v(xdut.vsw) from=36n to=38.4n
+meas tran vbn_rest_63 avg v(xdut.vbn) from=35.2n to=35.9n
+meas tran vbn_min_63 min v(xdut.vbn) from=36n to=38.4n
 let vsw_dip_4_mv = (vsw_rest_4 - vsw_min_4) * 1e3
 let vsw_dip_63_mv = (vsw_rest_63 - vsw_min_63) * 1e3
 let vbn_dip_63_mv = (vbn_rest_63 - vbn_min_63) * 1e3
@@ -79,8 +82,8 @@ print vsw_dip_4_mv vsw_dip_63_mv vbn_dip_63_mv
 
 * lowest tail node of the single cell, which fires at codes 15 and 63
 * tc_array is simulated from its extraction, whose nets are flat (xunit0_x).
-meas tran x_low_15_v min v(xdut.xtap1.xarray.xunit0_x) from=21n to=24n
-meas tran x_low_63_v min v(xdut.xtap1.xarray.xunit0_x) from=71n to=74n
+meas tran x_low_15_v min v(xdut.xtap1.xarray.xunit0_x) from=11n to=13.4n
+meas tran x_low_63_v min v(xdut.xtap1.xarray.xunit0_x) from=36n to=38.4n
 wrdata amp_far.txt v(trig) v(far) v(vdd)
 .endc
 .end

@@ -35,19 +35,20 @@ l10 a10 far {lsec}
 c10 far 0 {csec}
 .ends line50
 
-* One code bit through 1 kohm, high in the trigger slots whose flag is 1
-.subckt codebit out e0=0 e1=0 e2=0 e3=0 e4=0 e5=0 e6=0 e7=0 e8=0 e9=0 e10=0 e11=0
-vbit in 0 pwl(0 {e0*vdd} {t0+7.4n} {e0*vdd}
-+ {t0+tp-2.4n} {e1*vdd} {t0+tp+7.4n} {e1*vdd}
-+ {t0+2*tp-2.4n} {e2*vdd} {t0+2*tp+7.4n} {e2*vdd}
-+ {t0+3*tp-2.4n} {e3*vdd} {t0+3*tp+7.4n} {e3*vdd}
-+ {t0+4*tp-2.4n} {e4*vdd} {t0+4*tp+7.4n} {e4*vdd}
-+ {t0+5*tp-2.4n} {e5*vdd} {t0+5*tp+7.4n} {e5*vdd}
-+ {t0+6*tp-2.4n} {e6*vdd} {t0+6*tp+7.4n} {e6*vdd}
-+ {t0+7*tp-2.4n} {e7*vdd} {t0+7*tp+7.4n} {e7*vdd}
-+ {t0+8*tp-2.4n} {e8*vdd} {t0+8*tp+7.4n} {e8*vdd}
-+ {t0+9*tp-2.4n} {e9*vdd} {t0+9*tp+7.4n} {e9*vdd}
-+ {t0+10*tp-2.4n} {e10*vdd} {t0+10*tp+7.4n} {e10*vdd}
-+ {t0+11*tp-2.4n} {e11*vdd} {t0+11*tp+7.4n} {e11*vdd})
+* One code bit through 1 kohm, high in the trigger slots whose flag is 1. Slot k starts at t0 + k*tp,
+* and each bit takes its new value over 200 ps, reaching it tsw ahead of its slot's trigger edge.
+.subckt codebit out e0=0 e1=0 e2=0 e3=0 e4=0 e5=0 e6=0 e7=0 e8=0 e9=0 e10=0 e11=0 tsw=2.4n
+vbit in 0 pwl(0 {e0*vdd} {t0+tp-tsw-0.2n} {e0*vdd}
++ {t0+1*tp-tsw} {e1*vdd} {t0+2*tp-tsw-0.2n} {e1*vdd}
++ {t0+2*tp-tsw} {e2*vdd} {t0+3*tp-tsw-0.2n} {e2*vdd}
++ {t0+3*tp-tsw} {e3*vdd} {t0+4*tp-tsw-0.2n} {e3*vdd}
++ {t0+4*tp-tsw} {e4*vdd} {t0+5*tp-tsw-0.2n} {e4*vdd}
++ {t0+5*tp-tsw} {e5*vdd} {t0+6*tp-tsw-0.2n} {e5*vdd}
++ {t0+6*tp-tsw} {e6*vdd} {t0+7*tp-tsw-0.2n} {e6*vdd}
++ {t0+7*tp-tsw} {e7*vdd} {t0+8*tp-tsw-0.2n} {e7*vdd}
++ {t0+8*tp-tsw} {e8*vdd} {t0+9*tp-tsw-0.2n} {e8*vdd}
++ {t0+9*tp-tsw} {e9*vdd} {t0+10*tp-tsw-0.2n} {e9*vdd}
++ {t0+10*tp-tsw} {e10*vdd} {t0+11*tp-tsw-0.2n} {e10*vdd}
++ {t0+11*tp-tsw} {e11*vdd})
 rbit in out 1k
 .ends codebit

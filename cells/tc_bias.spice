@@ -30,7 +30,7 @@ xcn_bottom cn_mid vcn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd
 xsw_tail rep_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ unit tail
 xsw_cascode rep vcn rep_mid vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ unit cascode
 xsw_dump vdd vdd rep vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=7.16 ps=3.58 $ unit dump, gate at vdd
-xsw_output vsw vsw rep vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=5.16 ps=2.58 $ unit output as a diode
+xsw_output vsw vsw rep vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.377 pd=6.36 ps=3.18 $ unit output as a diode
 
 * trickle source
 * Series and parallel copies of one small PMOS set the ratio, so the trickle tracks the unit

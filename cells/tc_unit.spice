@@ -9,7 +9,7 @@ xcascode x vcn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=0.87 as=1.74 pd=6.
 * Each device on x is drawn as two fingers around a shared x diffusion. The junctions set most of
 * C_X, and halving them halves the x fall at ss_hot.
 xdump vdd dump x vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=7.16 ps=3.58 $ W 3 lifts x at rest for the tail pair at 1.62 V, replicated in the vsw bias
-xoutput out vsw x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=5.16 ps=2.58 $ replicated in the vsw bias
+xoutput out vsw x vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.377 pd=6.36 ps=3.18 $ replicated in the vsw bias; 2.6 um holds the x swing under 0.35 V at ss_hot and 1.98 V
 xkill vdd killg x vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=7.16 ps=3.58 $ wider than the output for a fast turn-off, no wider so its channel charge kicks x less
 
 * dump gate NAND

@@ -181,7 +181,7 @@ R10 to R19.
        fell to half 61 to 96 ps after the kill line's 50% point, so the FWHM was 211 ps at tt and
        294 ps at ss_cold at 1.62 V.
      - high
-     - The kill device is twice the output device's width and is driven by its own inverter in
-       every cell, so its gate edge is fast whatever the line's load.
+     - The kill device (3 um) is wider than the output device (2.6 um) and is driven by its own
+       inverter in every cell, so its gate edge is fast whatever the line's load.
      - pulse bench row turnoff (out at half within 50 ps of the kill gate's 50% point) at every
        corner and both supply ends; width and width_typ rows.

@@ -23,7 +23,7 @@ PLACEMENT = """
 TAIL = (24.0, 1.0, 4)
 CASCODE = (6.0, 0.15, 2)
 DUMP = (3.0, 0.15, 2)
-OUTPUT = (2.0, 0.15, 2)
+OUTPUT = (2.6, 0.15, 2)
 KILL = (3.0, 0.15, 2)
 NAND_N = (2.0, 0.15)        # the four NMOS of both NAND2s, in one strip
 NAND_PT = (1.5, 0.15, 1)
@@ -121,8 +121,10 @@ CELL_MARGIN = 0.1
 
 # Tracks below the devices carry the gate nets, those above them the diffusion nets. The trigger and
 # kill lines are met3 only, for their low resistance, and each runs between two guards drawn on both
-# met2 and met3, so that neither couples into the other or into vsw.
-LOWER_TRACKS = ["b5", "b4", "b3", "b2", "b1", "b0", "vbn", "vcn", "vsw", "vss_low", "trig", "vdd_low",
+# met2 and met3, so that neither couples into the other or into vsw. A vss track parts the bit lines
+# from vbn: beside it, b0 ran 2 mm along vbn (198 fF), and a code change kicked every tail by about
+# 1.5% for the 30 ns of the vbn filter.
+LOWER_TRACKS = ["b5", "b4", "b3", "b2", "b1", "b0", "vss_bits", "vbn", "vcn", "vsw", "vss_low", "trig", "vdd_low",
                 "kill", "vss_shield", "dump_low", "killb_low", "killg_low"]
 UPPER_TRACKS = ["x", "tail", "dump", "killb", "killg", "vdd", "vss"]
 LOCAL = {"x", "tail", "dump", "killb", "killg", "dump_low", "killb_low", "killg_low"}
@@ -149,8 +151,8 @@ TRIGGER_STEP = 0.6          # trigger and kill risers step this far away from th
 TRIGGER_STUB = 1.4          # met2 under the trigger and kill lines at each cell side, for a via2 array
 
 # central channel of spines, left to right, with their widths. The trigger and kill spines have a
-# supply spine on each side and more space.
-SPINES = [("vss", 1.6), ("b5", 0.6), ("b4", 0.6), ("b3", 0.6), ("vbn", 0.6), ("vcn", 0.6), ("vsw", 0.6),
+# supply spine on each side and more space, and a vss spine parts the bit spines from vbn.
+SPINES = [("vss", 1.6), ("b5", 0.6), ("b4", 0.6), ("b3", 0.6), ("vss", 0.6), ("vbn", 0.6), ("vcn", 0.6), ("vsw", 0.6),
           ("vdd", 0.6), ("trig", 1.2), ("vss", 0.6), ("kill", 1.2), ("vdd", 0.6),
           ("b2", 0.6), ("b1", 0.6), ("b0", 0.6), ("vdd", 1.6)]
 SPINE_SPACE = 0.4

@@ -248,6 +248,21 @@ no longer settles inside its window: the share of the unit current at the top of
 90% against 95%, and out takes 54 to 62 ps to fall to half after the kill gate against 50 ps. The
 far-end peak is still 66 to 76 mV, well above the 50 mV limit.
 
+**X swing of 0.353 V at ss_hot and 1.98 V with the array extracted.** With vsw from the replica, the X
+swing is the output device's Vgs at the unit current less its Vgs at the trickle. At 125 C the
+trickle's part is about 0.29 V, and the 2 um output device added its overdrive at 49 uA. Two changes
+were simulated with the pulse testbench at ss_hot on the extracted array (`signoff sim ... pulse
+--corner ss_hot --at vdd=1.62,1.98`):
+
+| Attempt | Change | X swing | Other rows moved |
+|---|---|---|---|
+| 1 | trickle I_u/288 (four series PMOS, not five) | 0.337 V at 1.62 V, 0.345 V at 1.98 V | falling 2.03 mV at 1.98 V, over its 2 mV; quiet up 6% |
+| 2 | output device and its replica 2.0 to 2.6 um | 0.322 V at 1.62 V, 0.328 V at 1.98 V | cascode margin 68 to 89 mV, share 85.2 to 86.8%, falling 1.92 mV, turn-off up 2 ps |
+
+Attempt 1 only traded one row for another, since the falling-edge burst is the rest leak kicked. The
+second lowers the overdrive at the unit current and was kept, with the kill device (3 um) still the
+wider of the two for the turn-off.
+
 ## Crossings of the specification's ranges
 
 The pulse, bias and delay testbenches were run once, outside CI, at crossings of the specification's
@@ -308,10 +323,13 @@ The share and turn-off rows are held by the output pole rather than by the cell.
 fewer places and a shorter out, not another resize of the cell. The quiet row is held by the lines'
 kick into vsw, which a vsw line shielded from the trigger and kill risers inside the array would cut.
 
-**Linearity with the extracted array.** The amp testbench with the extracted array gives 2.05 to 3.38%
-FS against the 2% limit (ff_cold worst, tt 2.79%). The peaks per cell at tt are 1.03 mV at code 4 and
-1.07 mV at code 16, but 1.14 mV at code 15 and 1.17 mV at code 31: codes that include bits 0 and 1 are
-high, and code 15 less codes 8 and 4 gives about 1.5 mV for the three cells of bits 0 and 1. Those three
-cells sit at the array's centre beside the dummy, next to the channel that feeds the trigger and kill
-lines, so their own timing or parasitics are the first suspects. The cause was not found in this
-round and no repair was tried, so the linearity rows stand open with these figures.
+**Linearity with the extracted array: bit lines beside vbn.** The amp testbench with the extracted
+array gave 2.05 to 3.38% FS against the 2% limit (ff_cold worst, tt 2.79%), while the schematic gave
+0.36% at tt (`signoff sim ... amp --corner tt --schematic`, this round). Superposition failed: at tt
+code 15 plus code 16 made 34.3 mV, but code 31 made 36.3 mV, and code 32 fell 2 mV below the line.
+The errors followed the bits that changed before each trigger, not the bits that were set. The
+extraction showed why: the b0 track ran the whole 2 mm of the array's rows 0.2 um from the vbn track,
+198 fF between them (b3 added 22 fF). vbn sits behind the bias's 1 kohm filter and 27 pF, so a code
+change kicked every tail by several mV for about 30 ns, and each code carried the kick of the change
+before it. A vss track now parts the bit tracks from vbn (b0 to vbn is then below 2 fF), and the amp
+testbench gives 0.79% FS at tt on the extracted array, the full-scale peak 68.3 mV.
