@@ -14,7 +14,7 @@ def measure(time, trig, far, vdd):
     if len(rises) != len(CODES):
         raise pm.MeasureError(f"{len(rises)} rising trigger edges, the schedule has {len(CODES)}")
     pulses = [pm.pulse_at(time, far, edge, WINDOW) for edge in rises]
-    peaks = [pm.peak(pulse) for pulse in pulses]
+    peaks = [pm.refined_peak(time, far, edge, WINDOW) for edge in rises]
     full = pm.from_edge(pulses[CODES.index(63)])
     return {
         "linearity_pct_fs": pm.linearity_pct_fs(CODES, peaks),

@@ -64,14 +64,44 @@ def falling_edges(time, signal, level):
     return rising_edges(time, -signal, -level)
 
 
-def pulse_at(time, far, edge, after=AFTER):
-    """The far-end excursion from its own baseline, on a uniform grid from BEFORE ahead of edge to after past it."""
+def window_grid(time, edge, after):
     grid = edge - BEFORE + STEP * np.arange(int(round((BEFORE + after) / STEP)))
     if grid[0] < time[0] or grid[-1] > time[-1]:
         raise MeasureError(f"the window around the edge at {edge * 1e9:.3f} ns runs outside the simulation")
-    values = np.interp(grid, time, far)
-    baseline = np.mean(values[grid < edge])
-    return values - baseline
+    return grid
+
+
+def baseline_at(time, far, edge):
+    """Mean far-end level over BEFORE ahead of edge."""
+    grid = window_grid(time, edge, 0)
+    return float(np.mean(np.interp(grid, time, far)))
+
+
+def pulse_at(time, far, edge, after=AFTER):
+    """The far-end excursion from its own baseline, on a uniform grid from BEFORE ahead of edge to after past it."""
+    grid = window_grid(time, edge, after)
+    return np.interp(grid, time, far) - baseline_at(time, far, edge)
+
+
+def refined_peak(time, far, edge, after=AFTER):
+    """Peak of the pulse after edge from its baseline, at the vertex of the parabola through the lowest
+    simulated point and its two neighbours. The simulator takes steps of about 30 ps across the top of
+    a 180 ps pulse, and the lowest point alone would then read up to 2% low, by where the steps fall."""
+    baseline = baseline_at(time, far, edge)
+    window_grid(time, edge, after)
+    inside = (time > edge) & (time <= edge + after)
+    times, first = np.unique(time[inside], return_index=True)
+    values = far[inside][first]
+    if len(times) < 3:
+        raise MeasureError(f"fewer than three points in the window after the edge at {edge * 1e9:.3f} ns")
+    low = int(np.argmin(values))
+    if low in (0, len(times) - 1):
+        raise MeasureError(f"the pulse after the edge at {edge * 1e9:.3f} ns peaks at its window's end")
+    shift = times[low - 1:low + 2] - times[low]
+    curve, slope, value = np.polyfit(shift, values[low - 1:low + 2], 2)
+    if curve <= 0:
+        raise MeasureError(f"the pulse after the edge at {edge * 1e9:.3f} ns has no minimum at its lowest point")
+    return baseline - float(value - slope * slope / (4 * curve))
 
 
 def from_edge(pulse):

@@ -172,6 +172,57 @@ def test_amp_correlation_takes_the_worst_code_either_way():
     assert first == pytest.approx(last, abs=0.02)
 
 
+def coarse(time, *signals, step=32e-12, phases=None):
+    """Resamples the waveforms on the simulator-like grid of step, moved by phases[n] in slot n."""
+    points = []
+    for number in range(int(time[-1] // PERIOD) + 1):
+        shift = phases[number % len(phases)] if phases else 0.0
+        points.append(np.arange(number * PERIOD + shift, min((number + 1) * PERIOD, time[-1]), step))
+    grid = np.concatenate(points)
+    return (grid,) + tuple(np.interp(grid, time, signal) for signal in signals)
+
+
+def test_refined_peak_between_two_steps():
+    # A 60 mV pulse of 180 ps FWHM whose top falls midway between two 32 ps steps: the lowest
+    # point alone reads about 1% low, the parabola's vertex within 0.2%.
+    time = np.arange(0, 3e-9, 1e-12)
+    far = VDD - 0.060 * shape(time, 1.52e-9, 180e-12)
+    grid, coarse_far = coarse(time, far)
+    assert 1.52e-9 - grid[np.argmin(coarse_far)] == pytest.approx(16e-12, abs=1e-13)
+    lowest = VDD - float(np.min(coarse_far))
+    refined = pm.refined_peak(grid, coarse_far, 0.5e-9, 2e-9)
+    assert lowest < 0.060 * 0.995
+    assert refined == pytest.approx(0.060, rel=2e-3)
+
+
+def test_refined_peak_refuses_a_pulse_of_the_wrong_sign():
+    time = np.arange(0, 3e-9, 1e-12)
+    far = VDD + 0.060 * shape(time, 1.5e-9, 180e-12)
+    with pytest.raises(pm.MeasureError):
+        pm.refined_peak(time, far, 0.5e-9, 2e-9)
+
+
+def test_refined_peak_refuses_a_pulse_cut_by_its_window():
+    time = np.arange(0, 3e-9, 1e-12)
+    far = VDD - 0.060 * shape(time, 1.5e-9, 180e-12)
+    with pytest.raises(pm.MeasureError):
+        pm.refined_peak(time, far, 0.5e-9, 0.9e-9)
+
+
+def test_amp_linearity_does_not_see_where_the_steps_fall():
+    # Linear codes of 120 ps FWHM on a 16 ps grid that lands differently in every slot: the lowest
+    # points alone read up to 1% low, the refined peaks almost exactly.
+    peaks = [code * FULL_MV / 63 for code in amp_post.CODES]
+    time, trig, far, vdd = amp_waveform(peaks)
+    grid, *signals = coarse(time, trig, far, vdd, step=16e-12, phases=[0, 8e-12, 2e-12, 6e-12, 4e-12, 7e-12, 1e-12, 5e-12])
+    figures = amp_post.measure(grid, *signals)
+    rises = pm.rising_edges(grid, signals[0], VDD / 2)
+    lowest = [pm.peak(pm.pulse_at(grid, signals[1], edge, amp_post.WINDOW)) for edge in rises]
+    assert pm.linearity_pct_fs(amp_post.CODES, lowest) > 0.3
+    assert figures["linearity_pct_fs"] < 0.05
+    assert figures["peak_fs_mv"] == pytest.approx(FULL_MV, rel=1e-3)
+
+
 # shared measures
 
 def test_linearity_hand_case():

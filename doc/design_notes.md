@@ -293,10 +293,36 @@ came with the first-cut front end, and the pulse and delay figures with the kill
 The peak and window figures of the second table came with the cell's vsw still fixed against vss, so
 the X swing was 0.45 to 0.76 V there. They are a record of the timer, not of the finished cell. On the
 schematic with both repairs no crossing missed a row. The thinnest figure was the share at ff, 125 C
-and 1.62 V (96.5%), which became the row share_ff_hot, with bias_headroom_ff_hot beside it. ss at 125 C and 1.98 V is the ss_hot
-corner at its upper supply end, which every pulse and bias row already runs. The delay line was ordered
-at every crossing. The crossings were not rerun after the array was drawn into the generator and the
-cell was resized for it, apart from ff at 125 C and 1.62 V, which the two crossing rows run in CI.
+and 1.62 V (96.5%), which became the row share_ff_hot, with bias_headroom_ff_hot beside it. ss at 125 C
+and 1.98 V is the ss_hot corner at its upper supply end, which every pulse and bias row already runs.
+
+**The crossings again on the extracted array.** The same throwaway configuration, with tc_array given its
+layout, ran the pulse, bias and delay testbenches once more on commit b47090c (the output device at
+2.6 um and the bit tracks parted from vbn), each at the crossing's own supply:
+
+| Crossing | Peak (mV) | FWHM (ps) | X swing (V) | Interval (ps) | Window (ps) | Turn-off (ps) | Share (%) | Cascode margin (mV) | Quiet (mV) | Falling (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff, 125 C, 1.62 V, res and cap low | 61.1 | 151.4 | 0.315 | 140.6 | 113.2 | 52.8 | 85.1 | 177.5 | 0.56 | 1.47 |
+| ss_cold, res and cap low | 61.8 | 182.4 | 0.246 | 162.4 | 143.4 | 54.8 | 91.6 | 221.2 | 0.20 | 0.96 |
+| ff_cold, res and cap high | 75.5 | 198.1 | 0.238 | 189.8 | 176.1 | 37.7 | 98.9 | 652.5 | 1.00 | 1.61 |
+| sf, 1.8 V, 27 C | 74.7 | 184.4 | 0.272 | 173.0 | 158.5 | 45.3 | 100.9 | 415.5 | 0.75 | 1.30 |
+| fs, 1.8 V, 27 C | 60.4 | 137.2 | 0.272 | 128.7 | 100.9 | 50.7 | 81.8 | 336.6 | 0.61 | 1.72 |
+
+| Crossing | X margin (mV) | Rest leak (%) | Tail past Vdsat (mV) | Cascode past Vdsat (mV) | Tap delay (ps) | Ordered |
+|---|---|---|---|---|---|---|
+| ff, 125 C, 1.62 V, res and cap low | 231.7 | 0.44 | 53.0 | 178.6 | 152.2 to 153.3 | yes |
+| ss_cold, res and cap low | 258.4 | 0.23 | 21.2 | 237.3 | 221.7 to 222.7 | yes |
+| ff_cold, res and cap high | 728.5 | 0.33 | 77.2 | 651.3 | 106.8 to 108.1 | yes |
+| sf, 1.8 V, 27 C | 478.5 | 0.37 | 52.9 | 425.6 | 151.1 to 152.6 | yes |
+| fs, 1.8 V, 27 C | 391.8 | 0.29 | 44.5 | 347.3 | 145.0 to 146.0 | yes |
+
+Every row of the specification that these benches show holds at every crossing: the full-scale peak
+is 60.4 mV or more and the FWHM 198 ps or less. Of the rows of our own, the share, turn-off and quiet
+rows miss at most crossings, as they do at the locked corners, from the same output pole and line kick
+(the attempts below). The worst share is 81.8% at fs, below the locked corners' worst. The fs and sf
+crossings change the process, which a row's `at` can not (it sets vdd, temp or a deck parameter), so
+they stay a record here; the ff crossing at 125 C and 1.62 V is held by the rows share_ff_hot and
+bias_headroom_ff_hot in CI.
 
 ## Attempts on the rows still open
 
@@ -331,5 +357,15 @@ The errors followed the bits that changed before each trigger, not the bits that
 extraction showed why: the b0 track ran the whole 2 mm of the array's rows 0.2 um from the vbn track,
 198 fF between them (b3 added 22 fF). vbn sits behind the bias's 1 kohm filter and 27 pF, so a code
 change kicked every tail by several mV for about 30 ns, and each code carried the kick of the change
-before it. A vss track now parts the bit tracks from vbn (b0 to vbn is then below 2 fF), and the amp
-testbench gives 0.79% FS at tt on the extracted array, the full-scale peak 68.3 mV.
+before it. A vss track now parts the bit tracks from vbn (b0 to vbn 1.2 fF), and a vss spine parts
+the b3 spine from the vbn spine in the channel (22 fF before). The amp testbench then gave 0.79% FS at
+tt on the extracted array, with the full-scale peak at 68.3 mV.
+
+**Peak read between the simulator's steps.** With the 2.6 um output device, the amp testbench gave
+1.63% FS at tt but 0.23 to 0.66% FS in the six mismatch samples. Code 47 alone was 1.2 mV low. Its far-end
+peak fell 843 ps after the trigger, where the other codes peaked at 828 ps. The simulator stepped
+about 32 ps across the top of the 180 ps pulse, and the lowest point alone reads up to 2% low,
+depending on where the steps fall. The amp post script now takes each code's peak at the vertex of
+the parabola through the lowest point and its two neighbours (`refined_peak` in
+scripts/pulse_measure.py, with unit tests on a pulse whose top falls between two steps). From the
+same waveforms it gives 0.26% FS at tt, 0.20 to 0.35% FS over the six samples and 0.14% FS at ff_cold.
