@@ -146,7 +146,9 @@ those junctions set most of C_X. The dump NAND's bit PMOS is drawn the same way 
 diffusion. Every gate contact drops on met1 to a track below the row, and every diffusion contact rises
 to a met2 track above it. The bias, bit and supply lines (vbn, vcn, vsw, b0 to b5, vdd, vss) run as met2
 tracks through every cell of a row, and a cell reaches its own bit line through one via on each of its
-five bit gates. The tail's four fingers have a dummy poly finger on each side, tied to vss, in every
+five bit gates. A vss track lies between the bit tracks and vbn, and a vss spine between the bit spines
+and vbn's in the channel: a code change would otherwise kick vbn, which sits behind the bias's 30 ns
+filter, and move every tail (see doc/design_notes.md, linearity with the extracted array). The tail's four fingers have a dummy poly finger on each side, tied to vss, in every
 cell.
 
 The trigger and kill lines are met3 tracks 0.6 um wide. Each runs between two guards drawn on both met2
@@ -191,12 +193,12 @@ quadrant of the map, which LVS must refuse.
 
 | Figure | Value | Command |
 |---|---|---|
-| Area | 257.6 by 208.6 um, 53,725 um2 (unit cell 28.05 by 26.07 um) | `make layout` |
+| Area | 258.6 by 212.6 um, 54,968 um2 (unit cell 28.05 by 26.57 um) | `make layout` |
 | DRC, KLayout and Magic | 0 errors | `signoff run signoff/tc_array.toml` |
 | LVS | 945 devices and 14 ports match, and the planted fault is caught | `signoff run signoff/tc_array.toml` |
-| Dump-edge spread, limit 3 ps, capacitance only | 0.20 to 0.50 ps, worst at ss_cold, with the 48/24 um line drivers | `signoff run signoff/tc_array.toml` in the clean-clone `.ci/run` of the commit before this one |
-| Dump-edge spread with wire resistance | 3.12 ps at tt, on an earlier drawing, not rerun | the rc probe below |
-| Run time | 2.6 minutes of check time with the fault, CPU time not read | the same run |
+| Dump-edge spread, limit 3 ps, capacitance only | 0.20 to 0.50 ps, worst at ss_cold (tt 0.32 ps) | `signoff run signoff/tc_array.toml` in the clean-clone `.ci/run` of commit dbe727b |
+| Dump-edge spread with wire resistance | 3.89 ps at tt (open) | `signoff sim` of benches/spread.sp from a copy of signoff/tc_array.toml with `parasitics = "rc"`, on this drawing |
+| Coupling of the bit lines to vbn | b0 1.18 fF, b3 2.50 fF, b5 7.60 fF (b0 198 fF and b3 22 fF before the vss track and spine) | `signoff extract signoff/tc_array.toml`, then a sum over the extracted capacitors |
 
 The out spines moved from the channel to the array's outer sides, which made it 10.6 um wider. The
 drawing before that move, at commit 65d036f, was 255.0 by 208.6 um (53,183 um2, `make layout`), and
@@ -213,18 +215,18 @@ while every row's out line crossed the trigger and kill spines. The present rout
 all of them, as described above. The figures below are sums of the extracted capacitors between each
 pair, from `signoff extract signoff/tc_array.toml` and then `python3 layout/net_caps.py`.
 
-| Net or pair | Out in the channel, 65d036f (fF) | This layout (fF) |
-|---|---|---|
-| out to trig | 3.73 | 0.25 |
-| out to kill | 4.33 | 0.29 |
-| out to vsw | 5.36 | 4.46 |
-| out, wire in all | 249.2 | 271.5 |
-| trig, wire in all | 487.4 | 477.8 |
-| kill, wire in all | 494.0 | 483.9 |
-| trig to kill | 13.57 | 13.50 |
-| trig to vsw | 8.06 | 7.98 |
-| kill to vsw | 5.70 | 5.63 |
-| All nets (figure tc_array.wiring_fF) | 7,798 | 7,803 |
+| Net or pair | Out in the channel, 65d036f (fF) | Out routed clear, f1d02c3 (fF) | This drawing (fF) |
+|---|---|---|---|
+| out to trig | 3.73 | 0.25 | 0.32 |
+| out to kill | 4.33 | 0.29 | 0.33 |
+| out to vsw | 5.36 | 4.46 | 4.34 |
+| out, wire in all | 249.2 | 271.5 | 267.1 |
+| trig, wire in all | 487.4 | 477.8 | 476.6 |
+| kill, wire in all | 494.0 | 483.9 | 481.3 |
+| trig to kill | 13.57 | 13.50 | 13.95 |
+| trig to vsw | 8.06 | 7.98 | 7.96 |
+| kill to vsw | 5.70 | 5.63 | 5.63 |
+| All nets (figure tc_array.wiring_fF) | 7,798 | 7,803 | 7,956 |
 
 Most of what is left lies in the cells. Magic runs on a single labelled cell under /tmp put about
 4 aF per cell on each pair, between the row's out line and the trigger and kill gates far below it, and
@@ -250,18 +252,21 @@ of 3df5a35 at the earlier sizes (cascode 4 um and dump 2 um in one finger, kill 
 with x outside, all NAND PMOS 0.42 um, the kill inverter's NMOS 1/0.15). The earlier sizes were
 extracted against cells/tc_unit.spice of commit 2b205c5, named in a copy of the configuration.
 
-| Net or pair | First layout, wire (fF) | Earlier sizes, wire (fF) | Settled sizes at 3df5a35, wire (fF) | This layout, wire (fF) | Earlier sizes, junction (fF) | Settled sizes and this layout, junction (fF) |
-|---|---|---|---|---|---|---|
-| out | 399 | 218 | 241 | 272 | 82 | 83 |
-| trig | 439 | 456 | 475 | 478 | 0 | 0 |
-| kill | 399 | 455 | 482 | 484 | 0 | 0 |
-| x of unit 0 | not read | 6.5 | 6.7 | 6.8 | 7.7 | 6.7 |
-| tail of unit 0 | not read | 5.0 | 6.5 | 6.5 | 14.0 | 15.3 |
-| kill gate of unit 0 | not read | 8.1 | 7.8 | 7.7 | 1.8 | 1.4 |
-| trig to kill | 26.0 | 14.6 | 14.5 | 13.5 | | |
-| trig to vsw | 6.2 | 6.8 | 8.1 | 8.0 | | |
-| kill to vsw | 21.5 | 4.2 | 5.7 | 5.6 | | |
-| All nets (figure tc_array.wiring_fF) | 6,256 | 6,732 | 7,567 | 7,803 | | |
+| Net or pair | First layout, wire (fF) | Earlier sizes, wire (fF) | Settled sizes at 3df5a35, wire (fF) | f1d02c3, wire (fF) | This drawing, wire (fF) | Earlier sizes, junction (fF) | Settled sizes and f1d02c3, junction (fF) | This drawing, junction (fF) |
+|---|---|---|---|---|---|---|---|---|
+| out | 399 | 218 | 241 | 272 | 267 | 82 | 83 | 107 |
+| trig | 439 | 456 | 475 | 478 | 477 | 0 | 0 | 0 |
+| kill | 399 | 455 | 482 | 484 | 481 | 0 | 0 | 0 |
+| x of unit 0 | not read | 6.5 | 6.7 | 6.8 | 6.7 | 7.7 | 6.7 | 7.0 |
+| tail of unit 0 | not read | 5.0 | 6.5 | 6.5 | 6.5 | 14.0 | 15.3 | 15.3 |
+| kill gate of unit 0 | not read | 8.1 | 7.8 | 7.7 | 7.7 | 1.8 | 1.4 | 2.5 |
+| trig to kill | 26.0 | 14.6 | 14.5 | 13.5 | 14.0 | | | |
+| trig to vsw | 6.2 | 6.8 | 8.1 | 8.0 | 8.0 | | | |
+| kill to vsw | 21.5 | 4.2 | 5.7 | 5.6 | 5.6 | | | |
+| All nets (figure tc_array.wiring_fF) | 6,256 | 6,732 | 7,567 | 7,803 | 7,956 | | | |
+
+This drawing has the output device at 2.6 um (2.0 um before), which brings out's junction from 83 to
+107 fF in each array, and the vss track and spine between the bit lines and vbn.
 
 The junction on x fell by 1 fF, although the four devices on it now have 14 um of width against 12,
 because each now puts x on one inner diffusion, where x was on an end diffusion before, or on both ends
@@ -282,14 +287,16 @@ wire capacitance on four nodes of its resistor network, so about a quarter of th
 sits at one far node. Solving the resistor networks of the two rc netlists puts the farthest of those
 nodes about 13 ohm from the port, against about 40 ohm before.
 
-| rc probe | First layout | Earlier sizes | This layout |
-|---|---|---|---|
-| tt | 5.61 ps, late cells at the right-hand ends of three rows | 2.21 ps, latest at the left-hand end of the bottom row | 3.12 ps, in 596 s of the bench's 600 |
-| ss_cold | not run | 2.49 ps, with patience = 2 in the copy, since the first run passed the bench's 10 minutes | not run |
-| ff_cold | not run | not run | not run |
+| rc probe | First layout | Earlier sizes | Settled sizes | This drawing |
+|---|---|---|---|---|
+| tt | 5.61 ps, late cells at the right-hand ends of three rows | 2.21 ps, latest at the left-hand end of the bottom row | 3.12 ps, in 596 s of the bench's 600 | 3.89 ps; the top row's cells are 2.7 to 4.0 ps behind the earliest, the latest at its right-hand end |
+| ss_cold | not run | 2.49 ps, with patience = 2 in the copy, since the first run passed the bench's 10 minutes | not run | not run |
+| ff_cold | not run | not run | not run | not run |
 
-At the present sizes the rc probe at tt is above the 3 ps that the capacitance-only row allows. Which
-cells are late was not read, and the rise from 2.21 ps has not been traced yet.
+The rc probe of this drawing ran as `signoff sim COPY spread --corner tt` from such a copy. At the
+present sizes it is above the 3 ps that the capacitance-only row allows, and it stands on the open
+list. The latest cells sit in the top row, the farthest from the middle of the trigger and kill
+spines, where the lines are driven; no repair has been tried.
 
 The drawn trigger and kill lines each carry about 480 fF of wire. tc_tap no longer adds estimated wire
 loads, since every testbench of the generator now simulates this extraction.

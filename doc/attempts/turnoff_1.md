@@ -1,0 +1,8 @@
+# Attempt 1 of 3 on the row turnoff
+
+Row: Kill gate's 50% rise to out back at half of its full-scale excursion, at most 50 ps (row turnoff of signoff/theta_comb.toml).
+
+Change: Faster trigger and kill lines: 48/24 um line drivers, 2 um NAND pull-downs and a 4 um kill inverter (commit 8e3b01d).
+
+Figure: 60.6 ps at ss_hot and 1.62 V, from `signoff sim signoff/theta_comb.toml pulse` at the corners named, with tc_array
+simulated from its extraction (doc/design_notes.md, "Attempts on the rows still open").
