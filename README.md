@@ -62,33 +62,40 @@ on the open list `signoff/pending`, which CI prints at the end of every run.
 
 ## Results
 
-The figures below come from `signoff sim signoff/theta_comb.toml BENCH --corner CORNER` runs of each
-testbench at every locked corner and both supply ends on this commit, with tc_array simulated from its
-extraction (capacitance only) and every other block as its schematic. The main testbench's figures come
-from a clean-clone `.ci/run` of the commit before, whose main testbench is the same, stopped once its
-main runs had finished (see below). The worst value over the corners is shown, with the corner where it
+The figures below come from one clean-clone `.ci/run` of commit dbe727b on this machine (8 cores,
+23 GB, an empty HOME), whose `signoff run signoff/theta_comb.toml` ran every testbench at every locked
+corner, both supply ends and the mismatch samples, with tc_array simulated from its extraction
+(capacitance only) and every other block as its schematic. signoff labels each row "on the schematic"
+because the other blocks have no layout, but the array in every generator testbench is the extracted
+one. Later commits change only the attempt records that the out_of_reach keys name and the documents,
+not a circuit, testbench or script. The worst value over the corners is shown, with the corner where it
 falls. Rows marked open are on `signoff/pending`.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Basis pulses fired per trigger (main.pulses) | 4 | 4 | every corner | extracted array | met |
-| Supply power, all taps at 63 | at most 50 mW | 35.0 mW | tt | extracted array | met |
-| Linearity, codes 4 to 63 | at most 2% FS | 3.38% FS | ff_cold | extracted array | open |
-| Linearity, 6 mismatch samples | at most 2% FS | 3.19% FS (samples 1 and 2 only) | tt, sample 2 | extracted array | open |
-| Full-scale peak at the far end | at least 50 mV | 72.8 mV | ff_cold | extracted array | met |
-| Correlation with the code-63 pulse | at least 0.95 | 0.973 | ff_cold | extracted array | met |
-| FWHM at code 63, slow corners | at most 250 ps | 204.5 ps | ss_cold, 1.62 V | extracted array | met |
-| FWHM at code 63, tt (stretch) | at most 180 ps | 171.9 ps | tt, 1.62 V (1.8 V not run) | extracted array | met |
+| Supply power, all taps at 63 | at most 50 mW | 29.6 mW | tt | extracted array | met |
+| Linearity, codes 4 to 63 | at most 2% FS | 0.26% FS | tt (0.14% at ff_cold) | extracted array | met |
+| Linearity, 6 mismatch samples | at most 2% FS | 0.35% FS | tt, sample 2 | extracted array | met |
+| Full-scale peak at the far end | at least 50 mV | 69.4 mV | ff_cold | extracted array | met |
+| Correlation with the code-63 pulse | at least 0.95 | 0.968 | ff_cold | extracted array | met |
+| FWHM at code 63, slow corners | at most 250 ps | 206.7 ps | ss_cold, 1.62 V | extracted array | met |
+| FWHM at code 63, tt (stretch) | at most 180 ps | 156.5 ps | tt | extracted array | met |
 | Tap delay | 90 to 300 ps | 106.8 to 222.6 ps | ff_cold 1.98 V, ss_cold 1.62 V | schematic delay line | met |
-| Tap delay mismatch sigma, 20 samples | at most 8 ps | 5.45 ps | ss_cold, taps 2 to 3 | schematic delay line | met |
+| Tap delay mismatch sigma, 20 samples | at most 8 ps | 3.04 ps | tt, taps 2 to 3 | schematic delay line | met |
 | Ring-mode tap delay against transient | within 5% | -3.42% | ss_cold | schematic | met |
 | Model rows, counter logic, route and slack | | not built | | | open |
 
+The correlation at ff_cold, 0.968, meets the 0.95 limit but sits just under the 0.97 that the design
+aimed for. The amp testbench's linearity takes each code's peak at the vertex of a parabola through the
+lowest simulated point and its neighbours (doc/design_notes.md, peak read between the simulator's steps).
+
 ![Far-end waveform with all four taps at code 63](doc/plots/main_far_end_all_taps.png)
 
-The plot shows trigger 6 of the main testbench at tt with the extracted array, from the run above, where
-all four taps fire at code 63 about 150 ps apart and their pulses merge. It was drawn by
-`scripts/plot_far_end.py`, which `make run` calls on a fresh run of the main testbench.
+The plot shows trigger 6 of the main testbench at tt with the extracted array, from the main run at tt
+of the `.ci/run` above, where all four taps fire at code 63 about 150 ps apart and their pulses merge
+(the steps in the trace are the simulator's own points, about 30 ps apart across the top). It was drawn by
+`scripts/plot_far_end.py`, which `make run` also calls on a fresh run of the main testbench.
 
 Rows of our own:
 
@@ -96,28 +103,32 @@ Rows of our own:
 |---|---|---|---|---|---|
 | t1 to t4 rise in order (delay.ordered) | 1 | 1 | every corner | schematic | met |
 | Code bits off their weight by over 30% | 0 | 0 | every corner | extracted array | met |
-| X above the tail pair's saturation edge (bias) | at least 50 mV | 120.2 mV | ss_hot 1.62 V | schematic | met |
-| Rest leak of the output device | 0.15 to 0.6% | 0.22 to 0.43% | ss_cold, ff at 125 C | schematic | met |
-| Tail and cascode Vds past Vdsat (bias) | at least 0 | 20.5 mV, 84.3 mV | ss_cold 1.62 V, ss_hot 1.62 V | schematic | met |
-| Full-scale peak at both supply ends | at least 50 mV | 68.4 mV | ff_cold 1.62 V | extracted array | met |
-| X swing | at most 0.35 V | 0.357 V | ss_hot 1.98 V | extracted array | open |
-| Dump-to-kill interval | 120 to 210 ps | 133.9 to 191.7 ps | ff_cold 1.62 V, ss_hot 1.62 V | extracted array | met |
-| Conduction window | at least 75 ps | 118.6 ps | ff_cold 1.62 V | extracted array | met |
-| Turn-off, kill gate to out at half | at most 50 ps | 59.9 ps | ss_hot 1.62 V | extracted array | open |
-| Share of the unit current at the top of the pulse | at least 95% | 87.7% | ss_hot 1.62 V; 87.6% at ff, 125 C, 1.62 V | extracted array | open |
-| Cascode margin at X's lowest | at least 50 mV | 64.3 mV | ss_hot 1.62 V | extracted array | met |
-| Far-end excursion at code 0 | at most 0.25 mV | 0.97 mV | ff_cold 1.98 V | extracted array | open |
-| Far-end excursion after the falling edge | at most 2 mV | 1.94 mV | ss_hot 1.98 V | extracted array | met |
+| X above the tail pair's saturation edge (bias) | at least 50 mV | 135.5 mV | ss_hot 1.62 V | schematic | met |
+| Same, ff at 125 C and 1.62 V | at least 50 mV | 231.7 mV | ff_cold corner at 125 C, 1.62 V | schematic | met |
+| Rest leak of the output device | 0.15 to 0.6% | 0.23 to 0.36% | ss_cold 1.62 V | schematic | met |
+| Tail and cascode Vds past Vdsat (bias) | at least 0 | 21.2 mV, 98.6 mV | ss_cold 1.62 V, ss_hot 1.62 V | schematic | met |
+| Full-scale peak at both supply ends | at least 50 mV | 64.9 mV | ff_cold 1.62 V | extracted array | met |
+| X swing | at most 0.35 V | 0.328 V | ss_hot 1.98 V | extracted array | met |
+| Dump-to-kill interval | 120 to 210 ps | 133.8 to 191.6 ps | ff_cold 1.62 V, ss_hot 1.62 V | extracted array | met |
+| Conduction window | at least 75 ps | 119.1 ps | ff_cold 1.62 V | extracted array | met |
+| Turn-off, kill gate to out at half | at most 50 ps | 62.3 ps | ss_hot 1.62 V | extracted array | open, three attempts |
+| Share of the unit current at the top of the pulse | at least 95% | 86.5% | ss_hot 1.62 V | extracted array | open, three attempts |
+| Share, ff at 125 C and 1.62 V | at least 95% | 85.1% | ff_cold corner at 125 C, 1.62 V | extracted array | open |
+| Cascode margin at X's lowest | at least 50 mV | 89.5 mV | ss_hot 1.62 V | extracted array | met |
+| Far-end excursion at code 0 | at most 0.25 mV | 1.00 mV | ff_cold 1.98 V | extracted array | open, three attempts |
+| Far-end excursion after the falling edge | at most 2 mV | 1.92 mV | ss_hot 1.98 V | extracted array | met |
 | Dump-edge spread over one tap (tc_array configuration) | at most 3 ps | 0.50 ps | ss_cold | extracted array | met |
 
-A whole `.ci/run` of this commit did not finish in the session that made it. A clean-clone run of the
-commit before it was stopped after its main runs, because the amp testbench then still probed a net that
-the extraction does not name. From the per-run costs of this round (main about 10, amp about 10 and pulse
-about 2.6 CPU minutes a run with the extracted array) the whole run comes to about 225 CPU minutes,
-above the 180 CPU-minute budget, and that is on the open list. The planted faults were each run once on
-a patched copy: five code bits of tap 3 tied low bring main.pulses to 3 at tt, a delay stage with its
-NMOS starvers on vsp leaves the tap delay unmeasured at every corner, and two groups swapped in the
-placement map fail LVS.
+The rows marked "three attempts" name the records of their attempts in doc/attempts/ through
+`out_of_reach` in signoff/theta_comb.toml; what holds each is in doc/design_notes.md.
+
+The whole `.ci/run` of commit dbe727b took 39 min 37 s of wall time and 127.8 CPU minutes (7,479 s
+user and 187 s system, from `/usr/bin/time -v bash .ci/run` with an empty HOME), within the 180
+CPU-minute budget. Its tc_array configuration gave SIGNOFF PASS and theta_comb SIGNOFF OPEN, with
+every failure on the open list, and it exited 0. With 2 cores and memory for two generator runs at
+once, the same CPU time needs at least 64 minutes of wall time. The planted faults ran in that run: five code
+bits of tap 3 tied low fail function_typ, a delay stage with its NMOS starvers on vsp fails tap_delay,
+and two groups swapped in the placement map fail LVS.
 
 ## Layout
 
