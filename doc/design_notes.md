@@ -164,6 +164,13 @@ x_swing row now carry what it stood for.
 tail current and C_X's recharge together. The 95% floor bites only at the slow corners and at ff with
 125 C and 1.62 V (96.5%), which is now a row.
 
+**CI time with the extracted array.** The previous round estimated a whole `.ci/run` at about 225 CPU
+minutes from per-run costs read while four runs shared the machine. Measured alone this round, one
+run costs 7.6 CPU minutes for main, 2.3 for ring and, with the eight amp codes fired 5 ns apart
+instead of 10 ns, 4.2 for amp (6 to 7 before). The amp figures moved by no more than the peak's
+sampling (0.79% FS at tt in both). The whole clean-clone `.ci/run` of commit dbe727b then took 127.8 CPU
+minutes and 39.6 minutes of wall time.
+
 **Memory of a whole-generator run.** The kit's continuous models give every transistor its own model
 card, so one run of the generator holds 3 to 5 GB. Eight at once ran this 24 GB machine out of memory.
 With the extracted array a run holds about 4.8 GB, and the Makefile gives signoff one job per 5.5 GB
