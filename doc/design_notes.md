@@ -167,8 +167,9 @@ tail current and C_X's recharge together. The 95% floor bites only at the slow c
 **CI time with the extracted array.** The previous round estimated a whole `.ci/run` at about 225 CPU
 minutes from per-run costs read while four runs shared the machine. Measured alone this round, one
 run costs 7.6 CPU minutes for main, 2.3 for ring and, with the eight amp codes fired 5 ns apart
-instead of 10 ns, 4.2 for amp (6 to 7 before). The amp figures moved by no more than the peak's
-sampling (0.79% FS at tt in both). The whole clean-clone `.ci/run` of commit dbe727b then took 127.8 CPU
+instead of 10 ns, 4.2 for amp (6 to 7 before). At tt the amp testbench read 0.61% FS with 10 ns and
+0.79% FS with 5 ns, both from the lowest simulated point, which differ by less than that reading's
+sampling error, and the full-scale peak 68.4 and 68.3 mV. The whole clean-clone `.ci/run` of commit dbe727b then took 127.8 CPU
 minutes and 39.6 minutes of wall time.
 
 **Memory of a whole-generator run.** The kit's continuous models give every transistor its own model
