@@ -122,8 +122,8 @@ CELL_MARGIN = 0.1
 # Tracks below the devices carry the gate nets, those above them the diffusion nets. The trigger and
 # kill lines are met3 only, for their low resistance, and each runs between two guards drawn on both
 # met2 and met3, so that neither couples into the other or into vsw. A vss track parts the bit lines
-# from vbn: beside it, b0 ran 2 mm along vbn (198 fF), and a code change kicked every tail by about
-# 1.5% for the 30 ns of the vbn filter.
+# from vbn: beside it, b0 ran 2 mm along vbn (198 fF), and a code change kicked vbn, behind its 30 ns
+# filter, enough to move the next code's peak by up to 2 mV in the amp testbench.
 LOWER_TRACKS = ["b5", "b4", "b3", "b2", "b1", "b0", "vss_bits", "vbn", "vcn", "vsw", "vss_low", "trig", "vdd_low",
                 "kill", "vss_shield", "dump_low", "killb_low", "killg_low"]
 UPPER_TRACKS = ["x", "tail", "dump", "killb", "killg", "vdd", "vss"]
