@@ -124,7 +124,9 @@ The rows marked "three attempts" name the records of their attempts in doc/attem
 
 The whole `.ci/run` of commit dbe727b took 39 min 37 s of wall time and 127.8 CPU minutes (7,479 s
 user and 187 s system, from `/usr/bin/time -v bash .ci/run` with an empty HOME), within the 180
-CPU-minute budget. Its tc_array configuration gave SIGNOFF PASS and theta_comb SIGNOFF OPEN, with
+CPU-minute budget. A second clean-clone `.ci/run`, of commit 1037af7 (the attempt records as files and
+two corrected comments), took 35 min 46 s and 114.7 CPU minutes (6,699 s user and 182 s system), gave
+the same figures and verdicts, and exited 0. Its tc_array configuration gave SIGNOFF PASS and theta_comb SIGNOFF OPEN, with
 every failure on the open list, and it exited 0. With 2 cores and memory for two generator runs at
 once, the same CPU time needs at least 64 minutes of wall time. The planted faults ran in that run: five code
 bits of tap 3 tied low fail function_typ, a delay stage with its NMOS starvers on vsp fails tap_delay,
