@@ -88,7 +88,7 @@ def refined_peak(time, far, edge, after=AFTER):
     simulated point and its two neighbours. The simulator takes steps of about 30 ps across the top of
     a 180 ps pulse, and the lowest point alone would then read up to 2% low, by where the steps fall."""
     baseline = baseline_at(time, far, edge)
-    window_grid(time, edge, after)
+    window_grid(time, edge, after)  # refuses a window that runs outside the simulation, as pulse_at does
     inside = (time > edge) & (time <= edge + after)
     times, first = np.unique(time[inside], return_index=True)
     values = far[inside][first]
