@@ -1,0 +1,62 @@
+Theta-Comb model group run: one tap fires each code group alone, with the other arrays' output load
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/cells/tc_tap.spice
+.include @ROOT@/benches/board.inc
+
+.param t0=1n tp=5n tsw=1.5n
+.param c_arrays=@C_ARRAYS@
+
+* supplies and reference
+vsup vdd 0 {vdd}
+vref refsup 0 {vdd}
+iref refsup iref 100u
+rref refsup iref 1meg
+
+* trigger, 100 ps edges through 50 ohm, high for 2.5 ns
+vtrig trigsrc 0 pulse(0 {vdd} {t0} 100p 100p 2.4n {tp})
+rtrig trigsrc trig 50
+vring ringsrc 0 0
+rring ringsrc ring_en 1k
+
+* bias, delay line, tap 1, and front ends on the other taps
+xbias vdd 0 iref vbn vcn vsw vsn vsp tc_bias
+xdelay vdd 0 trig ring_en t1 t2 t3 t4 ring_out vsn vsp tc_delay
+xtap1 vdd 0 t1 tapout c0 c1 c2 c3 c4 c5 vbn vcn vsw vsn vsp tc_tap
+xfe2 vdd 0 t2 trig2 kill2 vsn vsp tc_frontend
+xfe3 vdd 0 t3 trig3 kill3 vsn vsp tc_frontend
+xfe4 vdd 0 t4 trig4 kill4 vsn vsp tc_frontend
+cring ring_out 0 5f
+
+* output node as in theta_comb
+* The three idle arrays are a capacitor of their output capacitance, which the load run measures.
+vprobe tapout out 0
+xterm vdd out tc_term
+cwire_out out 0 120f
+carrays out 0 {c_arrays}
+cwire_vbn vbn 0 60f
+cwire_vcn vcn 0 60f
+cwire_vsw vsw 0 60f
+cwire_vsn vsn 0 40f
+cwire_vsp vsp 0 40f
+xline out far line50
+rfar far vdd 50
+
+* code 0 in slot 0 for the lines' own kick, then one group a slot: codes 1 2 4 8 16 32
+xc0 c0 codebit tsw={tsw} e1=1
+xc1 c1 codebit tsw={tsw} e2=1
+xc2 c2 codebit tsw={tsw} e3=1
+xc3 c3 codebit tsw={tsw} e4=1
+xc4 c4 codebit tsw={tsw} e5=1
+xc5 c5 codebit tsw={tsw} e6=1
+
+.save v(trig) v(t1) v(out) v(far) v(vdd) i(vprobe)
+.tran 5p 36n 0 100p
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata groups.txt v(trig) v(t1) i(vprobe) v(out) v(far) v(vdd)
+.endc
+.end

@@ -1,0 +1,143 @@
+"""Model bench: block runs for the model's parameters, the model in Icarus, then the whole generator at
+the amp bench's eight codes, compared code by code."""
+
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+import amp_post
+import model_params as mp
+import pulse_measure as pm
+
+ROOT = os.getcwd()
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+CODES = amp_post.CODES
+
+
+class BenchError(Exception):
+    pass
+
+
+def fill(template, values):
+    text = open(os.path.join(ROOT, template)).read()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise BenchError(f"{template}: no value for {', '.join(sorted(set(left)))}")
+    return text
+
+
+def ngspice(work, name, text):
+    """Run one deck in the work folder and return its output; any ngspice error fails the bench."""
+    deck = os.path.join(work, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=work, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(work, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small", log, re.M):
+        raise BenchError(f"{name} run failed, see {name}.log")
+    return log
+
+
+def printed(log, name, run):
+    """A value that the deck printed as 'name = number'."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.M)
+    if len(found) != 1:
+        raise BenchError(f"{run} run printed {name} {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BenchError(f"{run} run printed {name} = {found[0]}") from None
+    if not np.isfinite(value):
+        raise BenchError(f"{run} run printed {name} = {found[0]}")
+    return value
+
+
+def transistor_deck(header, netlist):
+    """benches/amp.sp with the corner's models and cells included and its own includes made absolute."""
+    text = open(os.path.join(ROOT, "benches/amp.sp")).read()
+    title, rest = text.split("\n", 1)
+    rest = rest.replace(".include ../", f".include {ROOT}/").replace(".include board.inc",
+                                                                      f".include {ROOT}/benches/board.inc")
+    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
+
+
+def icarus(work, params):
+    binary = os.path.join(work, "sweep.vvp")
+    compile_run = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", binary,
+                                  os.path.join(ROOT, "rtl/tc_model.sv"),
+                                  os.path.join(ROOT, "benches/model/sweep_tb.sv")],
+                                 capture_output=True, text=True)
+    if compile_run.returncode != 0:
+        raise BenchError("the model does not compile:\n" + compile_run.stdout + compile_run.stderr)
+    run = subprocess.run(["vvp", "-n", binary, f"+tc_params={params}"], cwd=work, capture_output=True, text=True)
+    with open(os.path.join(work, "sweep.log"), "w") as handle:
+        handle.write(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError("the model sweep failed, see sweep.log")
+    return mp.read_sweep(run.stdout)
+
+
+def main():
+    work = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    with open(os.path.join(work, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    paths = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT}
+
+    # block runs
+    log = ngspice(work, "load", fill("benches/model/load.sp", paths))
+    c_array = printed(log, "c_out", "load")
+    r_term = printed(log, "r_term", "load")
+    log = ngspice(work, "delay", fill("benches/model/delay.sp", paths))
+    taps = [printed(log, f"tap_{k}_ps", "delay") for k in range(1, 5)]
+    ring_period = printed(log, "ring_period_ps", "delay")
+    ngspice(work, "groups", fill("benches/model/groups.sp", {**paths, "C_ARRAYS": f"{3 * c_array:.6e}"}))
+
+    # parameters
+    time, columns = pm.read_wrdata(os.path.join(work, "groups.txt"), mp.GROUP_COLUMNS)
+    params = mp.extract(time, columns, r_term)
+    params.update(tap_ps=taps, ring_period_ps=ring_period)
+    params_path = os.path.join(work, "model_params.txt")
+    mp.write_params(params_path, params)
+    print(f"c_array_ff = {c_array * 1e15:.3f}")
+    print(f"r_out_ohm = {params['r_out_ohm']:.4f}")
+    print(f"line_gain = {params['line_gain']:.4f}")
+    print(f"pole_ps = {params['pole_ps']:.3f}")
+    print(f"line_ps = {params['line_ps']:.3f}")
+    for group, weight in enumerate(params["weight"]):
+        print(f"weight_{group} = {weight:.5f}")
+
+    # model
+    model_peaks = icarus(work, params_path)
+    full = model_peaks[63]
+    codes = np.arange(64)
+    print(f"linearity_pct_fs = {pm.linearity_pct_fs(codes[4:], model_peaks[4:]):.4f}")
+    print(f"linearity_code2_pct_fs = {pm.linearity_pct_fs(codes[2:], model_peaks[2:]):.4f}")
+
+    # whole generator at the eight codes
+    ngspice(work, "generator", transistor_deck(header, netlist))
+    time, columns = pm.read_wrdata(os.path.join(work, "amp_far.txt"), pm.COLUMNS)
+    transistor = amp_post.measure(time, columns["v(trig)"], columns["v(far)"], columns["v(vdd)"])
+    transistor_peaks = transistor["code_peak_mv"]
+    errors = mp.agreement(CODES, transistor_peaks, model_peaks)
+    for code, peak, error in zip(CODES, transistor_peaks, errors):
+        print(f"code {code}: transistors {peak:.3f} mV, model {model_peaks[code]:.3f} mV, error {error:+.3f} % FS")
+    print(f"model_fs_mv = {full:.4f}")
+    print(f"transistor_fs_mv = {transistor['peak_fs_mv']:.4f}")
+    print(f"agreement_pct_fs = {mp.worst(errors):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, pm.MeasureError, mp.ModelError, KeyError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,144 @@
+import numpy as np
+import pytest
+
+import model_params as mp
+
+STEP = 1e-12
+SLOT = 5e-9
+FIRST_EDGE = 1.2e-9
+VDD = 1.8
+GAIN = 20.0
+POLE_PS = 30
+LINE_PS = 100
+
+
+def unit_pulse(time, edge, width=150e-12, height=48e-6):
+    """A raised cosine of the unit current, starting 400 ps after its tap edge."""
+    phase = (time - edge - 400e-12) / width
+    return np.where((phase > 0) & (phase < 1), height * 0.5 * (1 - np.cos(2 * np.pi * phase)), 0.0)
+
+
+def kick(time, edge):
+    """What the lines couple into out whatever the code: a dip then a slow tail."""
+    phase = (time - edge) / 60e-12
+    early = np.where((phase > 0) & (phase < 1), -10e-6 * 0.5 * (1 - np.cos(2 * np.pi * phase)), 0.0)
+    tail = np.where(time > edge + 700e-12, 1e-6 * np.exp(-(time - edge - 700e-12) / 300e-12), 0.0)
+    return early + tail
+
+
+def group_run(weights, leak=10e-6):
+    """Waveforms of the group run: slot 0 at code 0, then one group a slot with the given weights."""
+    time = np.arange(0, FIRST_EDGE + 7 * SLOT, STEP)
+    t1 = np.zeros_like(time)
+    current = np.full_like(time, leak)
+    for slot in range(7):
+        edge = FIRST_EDGE + slot * SLOT
+        t1 += VDD * np.clip((time - edge) / 100e-12 + 0.5, 0, 1) * (time < edge + 2e-9)
+        current += kick(time, edge)
+        if slot:
+            current += weights[slot - 1] * unit_pulse(time, edge)
+    far = -GAIN * mp.delayed(mp.one_pole(current - leak, POLE_PS), LINE_PS) + VDD
+    columns = {
+        "v(trig)": t1.copy(),
+        "v(t1)": t1,
+        "i(vprobe)": -current,
+        "v(out)": np.full_like(time, VDD),
+        "v(far)": far,
+        "v(vdd)": np.full_like(time, VDD),
+    }
+    return time, columns
+
+
+def test_one_pole_step_reaches_63_percent_at_its_time_constant():
+    response = mp.one_pole(np.ones(200), 40.0)
+    assert response[39] == pytest.approx(1 - np.exp(-1), rel=1e-9)
+    assert response[-1] == pytest.approx(1.0, abs=1e-2)
+
+
+def test_fit_output_finds_gain_pole_and_delay():
+    current = unit_pulse(np.arange(0, 1.8e-9, STEP), 0.0)
+    far = -GAIN * mp.delayed(mp.one_pole(current, POLE_PS), LINE_PS)
+    gain, pole, delay, misfit = mp.fit_output(current, far)
+    assert gain == pytest.approx(GAIN, rel=1e-6)
+    assert pole == POLE_PS
+    assert delay == LINE_PS
+    assert misfit < 1e-9
+
+
+def test_fit_output_rejects_a_pulse_of_the_wrong_sign():
+    current = unit_pulse(np.arange(0, 1.8e-9, STEP), 0.0)
+    with pytest.raises(mp.ModelError):
+        mp.fit_output(current, GAIN * mp.delayed(mp.one_pole(current, POLE_PS), LINE_PS))
+
+
+def test_extract_recovers_uneven_weights_without_the_kick():
+    weights = [1.0, 2.0, 4.0, 8.4, 16.0, 32.0]
+    time, columns = group_run(weights)
+    params = mp.extract(time, columns, 50.0)
+    scale = 63 / sum(weights)
+    assert params["weight"] == pytest.approx([weight * scale for weight in weights], rel=2e-3)
+    assert params["weight"][3] / params["weight"][2] == pytest.approx(2.1, rel=2e-3)
+    assert max(params["unit_ua"]) == pytest.approx(48.0 / scale, rel=5e-3)
+    assert params["pole_ps"] == POLE_PS
+    assert params["line_ps"] == LINE_PS
+    assert params["r_out_ohm"] == pytest.approx(25.0)
+    assert params["line_gain"] == pytest.approx(GAIN / 25.0, rel=1e-3)
+
+
+def test_extract_tells_swapped_groups_apart():
+    time, columns = group_run([1.0, 2.0, 8.0, 4.0, 16.0, 32.0])
+    weights = mp.extract(time, columns, 50.0)["weight"]
+    assert weights[2] > 1.9 * weights[3]
+
+
+def test_extract_fails_on_a_missing_slot():
+    time, columns = group_run([1.0, 2.0, 4.0, 8.0, 16.0, 32.0])
+    keep = time < FIRST_EDGE + 6 * SLOT - 1e-9
+    with pytest.raises(mp.ModelError):
+        mp.extract(time[keep], {name: values[keep] for name, values in columns.items()}, 50.0)
+
+
+def sweep_text(peaks):
+    return "\n".join(f"code {code} peak_mv {peak}" for code, peak in enumerate(peaks))
+
+
+def test_read_sweep_reads_every_code():
+    peaks = mp.read_sweep(sweep_text(np.arange(64) * 1.1) + "\nsweep_tb.sv:30: $finish called\n")
+    assert peaks[63] == pytest.approx(69.3)
+    assert peaks[4] == pytest.approx(4.4)
+
+
+@pytest.mark.parametrize("text", [
+    sweep_text(np.arange(63)),
+    sweep_text(np.arange(64)).replace("peak_mv 5", "peak_mv five"),
+    sweep_text(np.arange(64)) + "\ncode 5 peak_mv 5",
+    sweep_text(np.arange(64)).replace("peak_mv 7", "peak_mv nan"),
+    "",
+])
+def test_read_sweep_fails_on_missing_or_garbled_lines(text):
+    with pytest.raises(mp.ModelError):
+        mp.read_sweep(text)
+
+
+CODES = [4, 8, 15, 16, 31, 32, 47, 63]
+
+
+def test_agreement_is_signed_and_over_the_transistors_full_scale():
+    transistor = np.array(CODES) * 1.0
+    model = np.arange(64) * 1.0
+    model[8] = 8.0 + 1.26
+    model[31] = 31.0 - 3.15
+    errors = mp.agreement(CODES, transistor, model)
+    assert errors[CODES.index(8)] == pytest.approx(2.0)
+    assert errors[CODES.index(31)] == pytest.approx(-5.0)
+    assert errors[CODES.index(63)] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("errors", [[0.5, -2.5, 1.0], [1.0, -2.5, 0.5], [-2.5, 0.5, 1.0]])
+def test_worst_picks_the_largest_magnitude_in_any_order(errors):
+    assert mp.worst(errors) == pytest.approx(2.5)
+
+
+def test_agreement_fails_without_code_63():
+    with pytest.raises(mp.ModelError):
+        mp.agreement(CODES[:-1], np.ones(7), np.ones(64))
