@@ -119,8 +119,8 @@ module tc_ring_counter (
         else                upper <= upper + 1'b1;
     end
 
-    // count is read in the reference domain without a synchronizer. It has been still for
-    // SETTLE_CYCLES when done rises, so the flow treats this crossing as a false path.
+    // count is read in the reference domain without a synchronizer. At the slowest ring it stops
+    // moving about 10 ns before done rises, so the flow treats this crossing as a false path.
     assign count = {upper, ripple};
 
 endmodule
