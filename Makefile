@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell cores=$$(nproc); memory=$$(awk '/MemAvailable/ {print int($$2 / 5500000)}' /proc/meminfo); \
 	[ "$$memory" -ge 1 ] || memory=1; [ "$$memory" -lt "$$cores" ] && cores=$$memory; echo $$cores)
 
-.PHONY: all setup rtl layout layout-plot unit test run clean
+.PHONY: all setup rtl layout layout-plot flow unit test run waveforms clean
 
 all: rtl
 
@@ -31,12 +31,16 @@ layout: setup
 layout-plot: layout
 	$(PYTHON) layout/plot_layout.py build/gds/tc_array.gds doc/plots/tc_array_layout.png
 
+# counter through the stock OpenROAD flow, for the flow and sta benches
+flow:
+	NUM_CORES=$(JOBS) bash flow/run.sh
+
 # measurement scripts
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
 # unit tests, then every signoff configuration, whole
-test: unit rtl layout
+test: unit rtl layout flow
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run -j $(JOBS) $$config || status=1; \
 	done; exit $$status
@@ -49,6 +53,13 @@ run: setup rtl
 	$(PYTHON) scripts/plot_far_end.py $(RUN)/spec/main/tt/main_far.txt $(RUN)/main_far_end_all_taps.png \
 	    "main bench, tt, schematic, all four taps at 63" 50.8 53.5
 	@echo "far-end waveforms: $(RUN)/main_far_end.png $(RUN)/main_far_end_all_taps.png"
+
+# model bench at typical, then waveforms synthesized from its parameters
+WAVEFORMS := build/waveforms
+
+waveforms: setup
+	$(SIGNOFF) sim signoff/theta_comb.toml model --corner tt --out $(WAVEFORMS)/run
+	$(PYTHON) scripts/model_plots.py $(WAVEFORMS)/run/spec/model/tt $(WAVEFORMS) doc/plots
 
 clean:
 	rm -rf build

@@ -70,7 +70,8 @@ R10 to R19.
      - medium
      - Only toggle flops run at the ring rate and the low bits ripple, with every bit read. ss_hot
        is timed at the slower of the kit's two 1.60 V ss libraries.
-     - sta bench (setup_slack_ns, hold_slack_ns) and logic bench, both pending.
+     - sta bench at every corner (setup_slack_ns, hold_slack_ns at that corner's simulated ring
+       period), and the logic bench over ring periods from the fastest corner's to the slowest's.
    * - R7
      - Ring conversion at a 250 ps tap delay: window phase and synchronizer give +-2 counts in
        116, and the error budget summed to 5.2% against the 5% limit.
@@ -90,7 +91,7 @@ R10 to R19.
        still passes.
      - low
      - The model command simulates the whole generator at all eight amp codes and compares each.
-     - model bench (agreement_pct_fs), pending.
+     - model bench (agreement_pct_fs over the eight amp codes, with the error at each printed).
    * - S1
      - A tap that fires one cell of 63 (code3[5:1] tied low) still fits trigger 6 with a weight of
        1, so main.pulses reads 4. Swapped code bits pass too, because main used only codes 0
