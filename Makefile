@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell cores=$$(nproc); memory=$$(awk '/MemAvailable/ {print int($$2 / 5500000)}' /proc/meminfo); \
 	[ "$$memory" -ge 1 ] || memory=1; [ "$$memory" -lt "$$cores" ] && cores=$$memory; echo $$cores)
 
-.PHONY: all setup rtl layout layout-plot flow unit test run waveforms clean
+.PHONY: all setup rtl layout layout-plot flow unit test run waveforms jitter datasheet-plots clean
 
 all: rtl
 
@@ -60,6 +60,19 @@ WAVEFORMS := build/waveforms
 waveforms: setup
 	$(SIGNOFF) sim signoff/theta_comb.toml model --corner tt --out $(WAVEFORMS)/run
 	$(PYTHON) scripts/model_plots.py $(WAVEFORMS)/run/spec/model/tt $(WAVEFORMS) doc/plots
+
+# datasheet curves from the last whole signoff run of signoff/theta_comb.toml
+datasheet-plots: setup
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/theta_comb doc/plots
+	$(PYTHON) scripts/model_plots.py build/signoff/theta_comb/spec/model/tt $(WAVEFORMS) doc/plots
+
+# tap-delay jitter at the four corners, an estimate from .noise
+JITTER := build/jitter
+
+jitter:
+	@for corner in tt ss_hot ss_cold ff_cold; do \
+	    $(SIGNOFF) sim benches/jitter.toml jitter --corner $$corner --out $(JITTER)/$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -60,13 +60,37 @@ rc4_4 zero code4_4 1k
 rc4_5 zero code4_5 1k
 
 .save v(trig) v(far) v(vdd) v(xdut.vsw) v(xdut.vbn) v(xdut.xtap1.xarray.xunit0_x)
-* The edges set the step, and a 100 ps ceiling keeps the idle part of each period cheap.
-.tran 5p 41n 0 100p
+* The edges set the step, and a 400 ps ceiling keeps the idle part of each period cheap.
+.tran 5p 41n 0 400p
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* With ngspice's default truncation-error tolerance (trtol 7) the steps across a pulse reach 30 ps and
+* the far-end peaks read about 5% high at tt. trtol 2 agrees with a 10 ps step ceiling to 0.2%, so it is
+* set from about 150 ps ahead of each rising trigger edge to 1.35 ns after it, and left at 7 elsewhere.
+* Each window opens and closes at the first step past a stop time (a stop on an exact time was missed
+* once at ff_cold). The windows follow t0 = 1 ns and tp = 5 ns.
+let open = 0.85e-9
+stop when time > $&open
 run
+let slot = 0
+while slot < 8
+  delete all
+  option trtol=2
+  let close = open + 1.5e-9
+  stop when time > $&close
+  resume
+  delete all
+  option trtol=7
+  let slot = slot + 1
+  let open = open + 5e-9
+  if slot < 8
+    stop when time > $&open
+  end
+  resume
+end
 
 * bias disturbance at code 4 (slot 0) and code 63 (slot 7)
 meas tran vsw_rest_4 avg v(xdut.vsw) from=0.2n to=0.9n

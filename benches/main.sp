@@ -56,8 +56,8 @@ xc4_4 code4_4 codebit e4=1 e5=1 e10=1
 xc4_5 code4_5 codebit e4=1 e5=1 e11=1
 
 .save v(trig) v(far) v(vdd) i(vsup) i(vref)
-* The edges set the step, and a 100 ps ceiling keeps the idle 9 ns of each period cheap.
-.tran 5p 121n 0 100p
+* The edges set the step, and a 400 ps ceiling keeps the idle 9 ns of each period cheap.
+.tran 5p 121n 0 400p
 
 .control
 set wr_singlescale

@@ -377,3 +377,49 @@ depending on where the steps fall. The amp post script now takes each code's pea
 the parabola through the lowest point and its two neighbours (`refined_peak` in
 scripts/pulse_measure.py, with unit tests on a pulse whose top falls between two steps). From the
 same waveforms it gives 0.26% FS at tt, 0.20 to 0.35% FS over the six samples and 0.14% FS at ff_cold.
+
+## Model, counter and flow
+
+**Far-end peaks read high with the default step.** The model bench compares the model with the whole
+generator at the amp testbench's eight codes, and at tt the first comparison missed by 4.5% FS at code
+63. The group runs behind the model had stepped finely by chance, since their three unloaded front
+ends switched fast during each pulse, while the whole generator stepped about 30 ps across each pulse.
+The amp testbench at tt, run again with other step controls (throwaway copies of the deck, extracted
+array), gave these code-63 peaks:
+
+| Step control | Code-63 peak (mV) | Linearity (% FS) | Steps written |
+|---|---|---|---|
+| 100 ps ceiling, trtol 7 (the testbench as it was) | 71.04 | 0.26 | 1,140 |
+| 40 ps ceiling | 71.08 | 0.25 | 1,407 |
+| 20 ps ceiling | 68.61 | 0.21 | 2,247 |
+| trtol 2 | 67.43 | 0.18 | 2,138 |
+| 10 ps ceiling, 2 ps step | 67.53 | 0.16 | 4,254 |
+| trtol 2 from each rising trigger edge to 1.35 ns after it | 67.41 | 0.20 | 1,629 |
+
+The default truncation-error tolerance read every peak about 5% high, and the linearity a little
+worse than it is. The amp testbench and the model's group run now tighten trtol to 2 across each rising
+edge and its pulse only (ngspice `stop`, `option trtol`, `resume`), which agrees with the 10 ps ceiling
+to 0.2% at 38% of its cost. The earlier amp figures in these notes and in the README came from the
+default step and are about 5% high in peak.
+
+**Idle arrays as a capacitor.** The group run fires tap 1 alone and loads out with the other three
+arrays as a capacitor, whose value a small-signal run of one idle array gives (366 fF at tt). With the
+three arrays drawn in their place, code 32 peaked at 34.55 mV against 34.88 mV, so the capacitor stands
+in to 1%, at a third of the run's cost.
+
+**Code-independent kick.** In the group run, the single cell's charge came out at 0.83 of a unit,
+because the lines' own kick into out (about -10 uA for 60 ps at the trigger edge, and a slow tail)
+is the same whatever the code and weighs most on the smallest group. The run now fires code 0 first,
+and each group's current and far-end pulse are taken less that slot's. The single cell is then 0.94 of
+a unit.
+
+**Icarus and the model.** vvp 13 crashed with a segmentation fault when an automatic task read a
+string with $fscanf, so the model's parameter reader is a static task. The far-end loop first stepped
+every picosecond for the whole run, which made the counter testbench around the model take minutes;
+it now steps only while a pulse is in flight.
+
+**Ripple stages in the flow.** With each ripple stage declared as a generated clock on its flop's
+output, the flow's clock-tree step crashed. The flow's constraints create those clocks only once the
+tree is built (flow/post_cts.tcl), and the sta testbench declares them from the start. Its ss_hot
+corner is timed at ss_n40C_1v60, which gives 0.145 ns less setup slack than ss_100C_1v60 at that
+corner's ring period.
