@@ -69,17 +69,18 @@ set wr_vecnames
 
 * With ngspice's default truncation-error tolerance (trtol 7) the steps across a pulse reach 30 ps and
 * the far-end peaks read about 5% high at tt. trtol 2 agrees with a 10 ps step ceiling to 0.2%, so it is
-* set from about 150 ps ahead of each rising trigger edge to 1.35 ns after it, and left at 7 elsewhere.
+* set from 150 ps after each rising trigger edge, ahead of the earliest t1 edge, to 1.35 ns after it, and
+* left at 7 elsewhere.
 * Each window opens and closes at the first step past a stop time (a stop on an exact time was missed
 * once at ff_cold). The windows follow t0 = 1 ns and tp = 5 ns.
-let open = 0.85e-9
+let open = 1.15e-9
 stop when time > $&open
 run
 let slot = 0
 while slot < 8
   delete all
   option trtol=2
-  let close = open + 1.5e-9
+  let close = open + 1.2e-9
   stop when time > $&close
   resume
   delete all

@@ -19,13 +19,12 @@ rtrig trigsrc trig 50
 vring ringsrc 0 0
 rring ringsrc ring_en 1k
 
-* bias, delay line, tap 1, and front ends on the other taps
+* bias, delay line and tap 1
+* Only t1 is loaded as in the generator. The later taps' front ends would switch fast, unloaded lines
+* through every pulse and only slow the run.
 xbias vdd 0 iref vbn vcn vsw vsn vsp tc_bias
 xdelay vdd 0 trig ring_en t1 t2 t3 t4 ring_out vsn vsp tc_delay
 xtap1 vdd 0 t1 tapout c0 c1 c2 c3 c4 c5 vbn vcn vsw vsn vsp tc_tap
-xfe2 vdd 0 t2 trig2 kill2 vsn vsp tc_frontend
-xfe3 vdd 0 t3 trig3 kill3 vsn vsp tc_frontend
-xfe4 vdd 0 t4 trig4 kill4 vsn vsp tc_frontend
 cring ring_out 0 5f
 
 * output node as in theta_comb
@@ -58,14 +57,14 @@ set wr_singlescale
 set wr_vecnames
 
 * trtol 2 across each rising trigger edge and its pulse, as in the amp testbench
-let open = 0.85e-9
+let open = 1.15e-9
 stop when time > $&open
 run
 let slot = 0
 while slot < 7
   delete all
   option trtol=2
-  let close = open + 1.5e-9
+  let close = open + 1.2e-9
   stop when time > $&close
   resume
   delete all
