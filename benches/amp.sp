@@ -60,38 +60,16 @@ rc4_4 zero code4_4 1k
 rc4_5 zero code4_5 1k
 
 .save v(trig) v(far) v(vdd) v(xdut.vsw) v(xdut.vbn) v(xdut.xtap1.xarray.xunit0_x)
-* The edges set the step, and a 400 ps ceiling keeps the idle part of each period cheap.
+* The edges set the step, and a 400 ps ceiling keeps the idle part of each period cheap. ngspice's
+* default truncation-error tolerance reads every far-end peak here about 5% high (doc/design_notes.md).
+* The model bench runs this deck with a tighter tolerance across each pulse, and CI's CPU budget keeps
+* this one at the default.
 .tran 5p 41n 0 400p
 
 .control
 set wr_singlescale
 set wr_vecnames
-
-* With ngspice's default truncation-error tolerance (trtol 7) the steps across a pulse reach 30 ps and
-* the far-end peaks read about 5% high at tt. trtol 2 agrees with a 10 ps step ceiling to 0.2%, so it is
-* set from 150 ps after each rising trigger edge, ahead of the earliest t1 edge, to 1.35 ns after it, and
-* left at 7 elsewhere.
-* Each window opens and closes at the first step past a stop time (a stop on an exact time was missed
-* once at ff_cold). The windows follow t0 = 1 ns and tp = 5 ns.
-let open = 1.15e-9
-stop when time > $&open
 run
-let slot = 0
-while slot < 8
-  delete all
-  option trtol=2
-  let close = open + 1.2e-9
-  stop when time > $&close
-  resume
-  delete all
-  option trtol=7
-  let slot = slot + 1
-  let open = open + 5e-9
-  if slot < 8
-    stop when time > $&open
-  end
-  resume
-end
 
 * bias disturbance at code 4 (slot 0) and code 63 (slot 7)
 meas tran vsw_rest_4 avg v(xdut.vsw) from=0.2n to=0.9n

@@ -59,13 +59,25 @@ def printed(log, name, run):
     return value
 
 
+def tightened(text, slots):
+    """A deck whose one 'run' line becomes the run with trtol 2 across each trigger's pulse."""
+    windows = open(os.path.join(ROOT, "benches/model/windows.ctl")).read().replace("@SLOTS@", str(slots))
+    lines = text.split("\n")
+    runs = [index for index, line in enumerate(lines) if line.strip() == "run"]
+    if len(runs) != 1:
+        raise BenchError(f"a deck to tighten has {len(runs)} run lines, not one")
+    lines[runs[0]] = windows.rstrip("\n")
+    return "\n".join(lines)
+
+
 def transistor_deck(header, netlist):
-    """benches/amp.sp with the corner's models and cells included and its own includes made absolute."""
+    """benches/amp.sp with the corner's models and cells included, its own includes made absolute and
+    the step tightened across each pulse."""
     text = open(os.path.join(ROOT, "benches/amp.sp")).read()
     title, rest = text.split("\n", 1)
     rest = rest.replace(".include ../", f".include {ROOT}/").replace(".include board.inc",
                                                                       f".include {ROOT}/benches/board.inc")
-    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
+    return tightened(f"{title}\n.include {header}\n.include {netlist}\n{rest}", len(CODES))
 
 
 def icarus(work, params):
@@ -99,7 +111,8 @@ def main():
     log = ngspice(work, "delay", fill("benches/model/delay.sp", paths))
     taps = [printed(log, f"tap_{k}_ps", "delay") for k in range(1, 5)]
     ring_period = printed(log, "ring_period_ps", "delay")
-    ngspice(work, "groups", fill("benches/model/groups.sp", {**paths, "C_ARRAYS": f"{3 * c_array:.6e}"}))
+    groups = fill("benches/model/groups.sp", {**paths, "C_ARRAYS": f"{3 * c_array:.6e}"})
+    ngspice(work, "groups", tightened(groups, mp.GROUPS + 1))
 
     # parameters
     time, columns = pm.read_wrdata(os.path.join(work, "groups.txt"), mp.GROUP_COLUMNS)

@@ -142,3 +142,28 @@ def test_worst_picks_the_largest_magnitude_in_any_order(errors):
 def test_agreement_fails_without_code_63():
     with pytest.raises(mp.ModelError):
         mp.agreement(CODES[:-1], np.ones(7), np.ones(64))
+
+
+def test_plot_reads_the_transistor_points_that_the_bench_printed():
+    import model_plots
+
+    log = ("weight_0 = 0.94\n"
+           "code 4: transistors 4.004 mV, model 4.239 mV, error +0.348 % FS\n"
+           "code 63: transistors 67.447 mV, model 67.943 mV, error +0.736 % FS\n")
+    assert model_plots.transistor_points(log) == [(4, 4.004), (63, 67.447)]
+    with pytest.raises(mp.ModelError):
+        model_plots.transistor_points("agreement_pct_fs = 1.15\n")
+
+
+def test_tightened_replaces_the_one_run_line(monkeypatch):
+    import model_bench
+
+    deck = "title\n.tran 5p 41n 0 400p\n.control\nset wr_vecnames\nrun\nwrdata x.txt v(far)\n.endc\n"
+    text = model_bench.tightened(deck, 8)
+    assert "\nrun\n" in text and text.count("resume") == 2 and "while slot < 8" in text
+    assert text.index("option trtol=2") < text.index("wrdata x.txt")
+    assert "@SLOTS@" not in text
+    with pytest.raises(model_bench.BenchError):
+        model_bench.tightened(deck.replace("run\n", "run\nrun\n"), 8)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.tightened(deck.replace("run\n", ""), 8)

@@ -55,27 +55,7 @@ xc5 c5 codebit tsw={tsw} e6=1
 .control
 set wr_singlescale
 set wr_vecnames
-
-* trtol 2 across each rising trigger edge and its pulse, as in the amp testbench
-let open = 1.15e-9
-stop when time > $&open
 run
-let slot = 0
-while slot < 7
-  delete all
-  option trtol=2
-  let close = open + 1.2e-9
-  stop when time > $&close
-  resume
-  delete all
-  option trtol=7
-  let slot = slot + 1
-  let open = open + 5e-9
-  if slot < 7
-    stop when time > $&open
-  end
-  resume
-end
 wrdata groups.txt v(trig) v(t1) i(vprobe) v(out) v(far) v(vdd)
 .endc
 .end

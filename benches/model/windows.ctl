@@ -1,0 +1,25 @@
+* With ngspice's default truncation-error tolerance (trtol 7) the steps across a pulse reach 30 ps and the
+* far-end peaks read about 5% high. trtol 2 from 150 ps to 1.35 ns after each rising trigger edge, and from
+* 150 to 750 ps, agreed with a 10 ps step ceiling to 0.3% at tt. This window, 150 ps to 1.15 ns, also
+* covers the front end's edges and the cells' switching at the slow corners. Each window opens and closes
+* at the first step past a stop time, because a stop on an exact time was missed once at ff_cold. The
+* windows follow t0 = 1 ns and tp = 5 ns.
+let open = 1.15e-9
+stop when time > $&open
+run
+let slot = 0
+while slot < @SLOTS@
+  delete all
+  option trtol=2
+  let close = open + 1.0e-9
+  stop when time > $&close
+  resume
+  delete all
+  option trtol=7
+  let slot = slot + 1
+  let open = open + 5e-9
+  if slot < @SLOTS@
+    stop when time > $&open
+  end
+  resume
+end

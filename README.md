@@ -9,7 +9,9 @@ weighted, delayed basis pulses. For production test, ring_en closes the delay li
 oscillator, and a small SystemVerilog counter measures its period against the tester's 100 MHz clock.
 
 Every circuit is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8. One tap's array is drawn by a
-klayout.db script and signed off from its extraction, and the rest is simulated as schematics.
+klayout.db script and signed off from its extraction, and the rest is simulated as schematics. A
+real-number SystemVerilog model of the generator (rtl/tc_model.sv) carries full code sweeps and
+synthesized waveforms. The datasheet, for those who integrate the IP, is [doc/datasheet.md](doc/datasheet.md).
 
 ```
  trig ->[inverting input]->[head NAND]->[stage 1]-t1->[stage 2]-t2->[stage 3]-t3->[stage 4]-t4
@@ -48,12 +50,18 @@ the kill gate falls, and the kill gate falls slowly, so x stays put and the outp
 ## Set-up
 
 Two commands do the whole set-up on a fresh machine of this project's kind (Debian with ngspice 45,
-Icarus Verilog 13, the SKY130 kit under `$PDK_ROOT` and the `signoff` command installed):
+Icarus Verilog 13, the SKY130 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with
+OpenROAD, OpenSTA and Yosys, and the `signoff` command installed):
 
 | Command | What it does |
 |---|---|
 | `make run` | installs the Python packages, runs the main testbench at tt, prints its figures (pulses among them) and draws the far-end waveform to `build/run/main_far_end.png`, with trigger 6 alone in `build/run/main_far_end_all_taps.png` |
-| `make test` | installs the Python packages, runs the unit tests of the measurement scripts, draws the array (`make layout`), then `signoff run` on every configuration in `signoff/` |
+| `make test` | installs the Python packages, runs the unit tests of the measurement scripts, draws the array (`make layout`), takes the counter through the stock OpenROAD flow (`make flow`), then `signoff run` on every configuration in `signoff/` |
+
+Longer runs are make targets of their own: `make waveforms` runs the model bench at tt and synthesizes
+waveforms from its parameters (written to `build/waveforms/`, plots to `doc/plots/`), `make jitter`
+estimates the tap-delay jitter from .noise at the four corners, and `make datasheet-plots` draws the
+datasheet's curves from the last whole signoff run in `build/signoff/theta_comb/`.
 
 `signoff` is the project's sign-off tool and the project needs it. It runs the testbenches over the
 corners and mismatch samples and holds each figure to the Theta-Comb specification. Its last line is
@@ -62,40 +70,46 @@ on the open list `signoff/pending`, which CI prints at the end of every run.
 
 ## Results
 
-The figures below come from one clean-clone `.ci/run` of commit dbe727b on this machine (8 cores,
+The figures below come from one clean-clone `.ci/run` of commit c3f651d on this machine (8 cores,
 23 GB, an empty HOME), whose `signoff run signoff/theta_comb.toml` ran every testbench at every locked
 corner, both supply ends and the mismatch samples, with tc_array simulated from its extraction
 (capacitance only) and every other block as its schematic. signoff labels each row "on the schematic"
 because the other blocks have no layout, but the array in every generator testbench is the extracted
-one. Later commits change only the attempt records that the out_of_reach keys name and the documents,
-not a circuit, testbench or script. The worst value over the corners is shown, with the corner where it
-falls. Rows marked open are on `signoff/pending`.
+one. The worst value over the corners is shown, with the corner where it falls. The datasheet
+([doc/datasheet.md](doc/datasheet.md)) gives every row with its range and source.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Basis pulses fired per trigger (main.pulses) | 4 | 4 | every corner | extracted array | met |
 | Supply power, all taps at 63 | at most 50 mW | 29.6 mW | tt | extracted array | met |
-| Linearity, codes 4 to 63 | at most 2% FS | 0.26% FS | tt (0.14% at ff_cold) | extracted array | met |
-| Linearity, 6 mismatch samples | at most 2% FS | 0.35% FS | tt, sample 2 | extracted array | met |
-| Full-scale peak at the far end | at least 50 mV | 69.4 mV | ff_cold | extracted array | met |
-| Correlation with the code-63 pulse | at least 0.95 | 0.968 | ff_cold | extracted array | met |
+| Linearity, codes 4 to 63 | at most 2% FS | 0.21% FS | tt (0.11% at ff_cold) | extracted array | met |
+| Linearity, 6 mismatch samples | at most 2% FS | 0.37% FS | tt, sample 6 | extracted array | met |
+| Full-scale peak at the far end | at least 50 mV | 64.8 mV | ff_cold | extracted array | met |
+| Correlation with the code-63 pulse | at least 0.95 | 0.966 | ff_cold | extracted array | met |
 | FWHM at code 63, slow corners | at most 250 ps | 206.7 ps | ss_cold, 1.62 V | extracted array | met |
 | FWHM at code 63, tt (stretch) | at most 180 ps | 156.5 ps | tt | extracted array | met |
 | Tap delay | 90 to 300 ps | 106.8 to 222.6 ps | ff_cold 1.98 V, ss_cold 1.62 V | schematic delay line | met |
 | Tap delay mismatch sigma, 20 samples | at most 8 ps | 3.04 ps | tt, taps 2 to 3 | schematic delay line | met |
-| Ring-mode tap delay against transient | within 5% | -3.42% | ss_cold | schematic | met |
-| Model rows, counter logic, route and slack | | not built | | | open |
+| Ring-mode tap delay against transient | within 5% | -3.42% | ss_cold | schematic and counter RTL | met |
+| Model against the transistors, eight codes | at most 3% FS | 2.08% FS | ff_cold (1.07% at tt) | model and extracted array | met |
+| Model linearity, codes 4 to 63 | at most 2% FS | 0.73% FS | tt | model | met |
+| Model linearity, codes 2 to 63 (stretch) | at most 2% FS | 0.72% FS | tt | model | met |
+| Counter testbench failures (200 readings) | 0 | 0 | | counter RTL around the model | met |
+| Unknown outputs after reset | 0 | 0 | | counter RTL, Icarus | met |
+| Routed counter violations | 0 | 0 | | OpenROAD flow, sky130hd | met |
+| Counter setup slack, 5% derate | at least 0 | 0.824 ns | ss_hot (ss_n40C_1v60) | routed counter | met |
+| Counter hold slack, 5% derate | at least 0 | 0.200 ns | ff_cold | routed counter | met |
 
-The correlation at ff_cold, 0.968, meets the 0.95 limit but sits just under the 0.97 that the design
-aimed for. The amp testbench's linearity takes each code's peak at the vertex of a parabola through the
-lowest simulated point and its neighbours (doc/design_notes.md, peak read between the simulator's steps).
+The amp testbench and the model's block runs tighten ngspice's truncation-error tolerance across each
+pulse. With the default they read the far-end peaks about 5% high, so the full-scale peak is now
+64.8 mV at ff_cold where the run of dbe727b gave 69.4 mV (doc/design_notes.md, far-end peaks read high
+with the default step).
 
-![Far-end waveform with all four taps at code 63](doc/plots/main_far_end_all_taps.png)
+![Far-end pulse at the corners](doc/plots/far_end_pulse_corners.png)
 
-The plot shows trigger 6 of the main testbench at tt with the extracted array, from the main run at tt
-of the `.ci/run` above, where all four taps fire at code 63 about 150 ps apart and their pulses merge
-(the steps in the trace are the simulator's own points, about 30 ps apart across the top). It was drawn by
-`scripts/plot_far_end.py`, which `make run` also calls on a fresh run of the main testbench.
+The plot shows tap 1's code-63 pulse at the far-end load at each corner, from the amp testbench of the
+`.ci/run` above, drawn by `make datasheet-plots` (`scripts/datasheet_plots.py`). `make run` draws the
+main testbench's far-end waveform at tt with `scripts/plot_far_end.py`.
 
 Rows of our own:
 
@@ -323,10 +337,12 @@ The picture is drawn by `layout/plot_layout.py` (`make layout-plot`).
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block: tc_unit, tc_array, tc_frontend, tc_delay, tc_bias, tc_term, and the levels above, tc_tap and theta_comb |
-| `benches/` | ngspice testbenches (main, amp, pulse, delay, ring, bias, and spread for the drawn array) and the board-side line and code sources |
+| `benches/` | ngspice testbenches (main, amp, pulse, delay, ring, bias, jitter, and spread for the drawn array), the board-side line and code sources, and the command benches: model (`benches/model/`, driven by `scripts/model_bench.py`), logic (`benches/logic/`), flow and sta |
 | `rtl/tc_ring_counter.sv` | ring-period counter for production test |
-| `scripts/` | post-processing of the main and amp testbenches, and the far-end plot |
+| `rtl/tc_model.sv` | real-number model of the generator |
+| `flow/` | the counter's configuration, constraints and run script for the stock OpenROAD flow |
+| `scripts/` | post-processing of the main and amp testbenches, the model bench and its parameters, the sta figures, and the plots and table of the datasheet |
 | `tests/` | unit tests of the scripts, with their inputs in `tests/cases/` |
 | `signoff/` | the signoff configurations (the whole generator, and the drawn array on its own), the locked limits and the open list |
 | `layout/` | the script that draws tc_array, the one that draws its picture, and one that sums the wire capacitance of each net of an extracted netlist |
-| `doc/` | design review, design notes, and the plots that this README shows |
+| `doc/` | datasheet, design review, design notes, attempt records, and the plots that this README and the datasheet show |

@@ -399,13 +399,26 @@ array), gave these code-63 peaks:
 The default truncation-error tolerance read every peak about 5% high, and the linearity a little
 worse than it is. The amp testbench and the model's group run now tighten trtol to 2 across each rising
 edge and its pulse only (ngspice `stop`, `option trtol`, `resume`), which agrees with the 10 ps ceiling
-to 0.2% at 38% of its cost. The earlier amp figures in these notes and in the README came from the
-default step and are about 5% high in peak.
+to 0.2% at 38% of its cost. The earlier amp figures in these notes came from the default step and are
+about 5% high in peak. A stop on an exact time (`stop when time = T`) was missed once at ff_cold, and
+the run then started over from time 0, so each window now opens and closes at the first step past its
+stop time, with only one stop set at a time. Opening the window 150 ps after the trigger edge rather
+than 150 ps before it moved no peak by more than 0.07 mV at tt. The main and amp testbenches step at
+most 400 ps across their idle stretches (100 ps before), which left every main figure at tt as it was
+(supply 29.608 mW, four pulses, no code-bit error) and moved no amp peak by more than 0.08 mV.
 
 **Idle arrays as a capacitor.** The group run fires tap 1 alone and loads out with the other three
 arrays as a capacitor, whose value a small-signal run of one idle array gives (366 fF at tt). With the
 three arrays drawn in their place, code 32 peaked at 34.55 mV against 34.88 mV, so the capacitor stands
-in to 1%, at a third of the run's cost.
+in to 1%, at a third of the run's cost. The front ends of taps 2 to 4, which the first group run kept as
+the line's loads, switched fast unloaded lines through every pulse. Without them the run took 65 s
+instead of 84 s at tt, and no group weight moved by more than 0.6%.
+
+**Model against the whole generator.** The whole generator reads a little lower than the model, most
+at ff_cold (2.49% FS at codes 47 and 63 in a `signoff sim` before the last two changes above, against
+0.8 to 1.5% at the other corners). Part of it is the other taps' trigger and kill lines, which fire at
+code 0 during tap 1's pulse and lift out by up to about 1 mV at ff_cold (the quiet row). The group run
+sees only tap 1's own lines, and the model has no term for the other taps' kick.
 
 **Code-independent kick.** In the group run, the single cell's charge came out at 0.83 of a unit,
 because the lines' own kick into out (about -10 uA for 60 ps at the trigger edge, and a slow tail)
