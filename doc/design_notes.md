@@ -397,15 +397,28 @@ array), gave these code-63 peaks:
 | trtol 2 from each rising trigger edge to 1.35 ns after it | 67.41 | 0.20 | 1,629 |
 
 The default truncation-error tolerance read every peak about 5% high, and the linearity a little
-worse than it is. The amp testbench and the model's group run now tighten trtol to 2 across each rising
-edge and its pulse only (ngspice `stop`, `option trtol`, `resume`), which agrees with the 10 ps ceiling
-to 0.2% at 38% of its cost. The earlier amp figures in these notes came from the default step and are
-about 5% high in peak. A stop on an exact time (`stop when time = T`) was missed once at ff_cold, and
-the run then started over from time 0, so each window now opens and closes at the first step past its
-stop time, with only one stop set at a time. Opening the window 150 ps after the trigger edge rather
-than 150 ps before it moved no peak by more than 0.07 mV at tt. The main and amp testbenches step at
-most 400 ps across their idle stretches (100 ps before), which left every main figure at tt as it was
-(supply 29.608 mW, four pulses, no code-bit error) and moved no amp peak by more than 0.08 mV.
+worse than it is. trtol 2 only across each rising edge and its pulse (ngspice `stop`, `option trtol`,
+`resume`) agrees with the 10 ps ceiling to 0.2% at 38% of its cost. A stop on an exact time
+(`stop when time = T`) was missed once at ff_cold, and the run then started over from time 0, so each
+window now opens and closes at the first step past its stop time, with only one stop set at a time.
+Opening the window 150 ps after the trigger edge rather than 150 ps before it moved no peak by more
+than 0.07 mV at tt. A window from 150 to 750 ps gave 67.62 mV at code 63 and a window from 600 ps to
+1.35 ns gave 68.00 mV, so the step matters where the front end's edges and the cells' switching set
+each pulse's charge, not where the pulse travels down the line. trtol 3 over the whole window gave
+67.75 mV.
+
+The clean-clone `.ci/run` of commit c3f651d ran the amp testbench with such windows (150 ps to 1.35 ns)
+and gave these amp figures: full-scale peak 64.8 mV at ff_cold (69.4 mV with the default step),
+linearity 0.21% FS at tt, 0.37% FS over the mismatch samples, correlation 0.966 at ff_cold. The whole
+run took 193.8 CPU minutes, over the 180 that CI allows, and the amp testbench's ten runs took about
+56 of them. The amp testbench therefore keeps the default step, and its full-scale peak reads about 5%
+high. Its linearity is a ratio and reads a little worse with the default step, and the pulse testbench
+(20 ps step ceiling) and the model bench's whole-generator run (tight windows) both read the full-scale
+peak well above 50 mV at every corner. The model bench splices the windows
+(benches/model/windows.ctl, 150 ps to 1.15 ns, which covers the cells' switching at the slow corners
+too) into its own copy of the amp testbench and into its group run. The main and amp testbenches step
+at most 400 ps across their idle stretches (100 ps before), which left every main figure at tt as it
+was (supply 29.608 mW, four pulses, no code-bit error) and moved no amp peak by more than 0.08 mV.
 
 **Idle arrays as a capacitor.** The group run fires tap 1 alone and loads out with the other three
 arrays as a capacitor, whose value a small-signal run of one idle array gives (366 fF at tt). With the
