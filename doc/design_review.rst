@@ -176,10 +176,11 @@ R10 to R19.
      - medium
      - The whole run stays at or under 180 CPU minutes. Rows sit on the shortest bench that shows
        them and faults aim at short benches.
-     - wall and CPU time of the CI run, recorded in the README: 127.8 CPU minutes and 39.6 minutes of
-       wall time on 8 cores for the clean-clone .ci/run of commit dbe727b (114.7 and 35.8 for
-       1037af7), before the model, logic, flow and sta benches exist. The amp testbench fires its
-       eight codes 5 ns apart for the six mismatch samples.
+     - wall and CPU time of the CI run, recorded in the README: 153.0 CPU minutes and 56.6 minutes
+       of wall time on 8 cores for the clean-clone .ci/run of commit 5bdda7f, with the model, logic,
+       flow and sta benches and all five planted faults. The model bench fires its eight codes 5 ns
+       apart and tightens the step only across each pulse, and the amp testbench keeps the default step
+       (a run of c3f651d with the tighter step there too took 193.8 CPU minutes).
    * - R19
      - tt and ss_cold with vsw forced to vdd - 0.3 V as a probe: the peak rose to 64 to 70 mV but out
        fell to half 61 to 96 ps after the kill line's 50% point, so the FWHM was 211 ps at tt and

@@ -70,7 +70,7 @@ on the open list `signoff/pending`, which CI prints at the end of every run.
 
 ## Results
 
-The figures below come from one clean-clone `.ci/run` of commit c3f651d on this machine (8 cores,
+The figures below come from one clean-clone `.ci/run` of commit 5bdda7f on this machine (8 cores,
 23 GB, an empty HOME), whose `signoff run signoff/theta_comb.toml` ran every testbench at every locked
 corner, both supply ends and the mismatch samples, with tc_array simulated from its extraction
 (capacitance only) and every other block as its schematic. signoff labels each row "on the schematic"
@@ -82,34 +82,37 @@ one. The worst value over the corners is shown, with the corner where it falls. 
 |---|---|---|---|---|---|
 | Basis pulses fired per trigger (main.pulses) | 4 | 4 | every corner | extracted array | met |
 | Supply power, all taps at 63 | at most 50 mW | 29.6 mW | tt | extracted array | met |
-| Linearity, codes 4 to 63 | at most 2% FS | 0.21% FS | tt (0.11% at ff_cold) | extracted array | met |
-| Linearity, 6 mismatch samples | at most 2% FS | 0.37% FS | tt, sample 6 | extracted array | met |
-| Full-scale peak at the far end | at least 50 mV | 64.8 mV | ff_cold | extracted array | met |
-| Correlation with the code-63 pulse | at least 0.95 | 0.966 | ff_cold | extracted array | met |
+| Linearity, codes 4 to 63 | at most 2% FS | 0.31% FS | ss_cold | extracted array | met |
+| Linearity, 6 mismatch samples | at most 2% FS | 0.85% FS | tt, sample 4 | extracted array | met |
+| Full-scale peak at the far end | at least 50 mV | 69.4 mV (64.8 mV with the model bench's finer step) | ff_cold | extracted array | met |
+| Correlation with the code-63 pulse | at least 0.95 | 0.968 | ff_cold | extracted array | met |
 | FWHM at code 63, slow corners | at most 250 ps | 206.7 ps | ss_cold, 1.62 V | extracted array | met |
 | FWHM at code 63, tt (stretch) | at most 180 ps | 156.5 ps | tt | extracted array | met |
 | Tap delay | 90 to 300 ps | 106.8 to 222.6 ps | ff_cold 1.98 V, ss_cold 1.62 V | schematic delay line | met |
 | Tap delay mismatch sigma, 20 samples | at most 8 ps | 3.04 ps | tt, taps 2 to 3 | schematic delay line | met |
 | Ring-mode tap delay against transient | within 5% | -3.42% | ss_cold | schematic and counter RTL | met |
-| Model against the transistors, eight codes | at most 3% FS | 2.08% FS | ff_cold (1.07% at tt) | model and extracted array | met |
-| Model linearity, codes 4 to 63 | at most 2% FS | 0.73% FS | tt | model | met |
-| Model linearity, codes 2 to 63 (stretch) | at most 2% FS | 0.72% FS | tt | model | met |
+| Model against the transistors, eight codes | at most 3% FS | 1.95% FS | ff_cold (1.10% at tt) | model and extracted array | met |
+| Model linearity, codes 4 to 63 | at most 2% FS | 0.78% FS | ss_cold | model | met |
+| Model linearity, codes 2 to 63 (stretch) | at most 2% FS | 0.77% FS | ss_cold | model | met |
 | Counter testbench failures (200 readings) | 0 | 0 | | counter RTL around the model | met |
 | Unknown outputs after reset | 0 | 0 | | counter RTL, Icarus | met |
 | Routed counter violations | 0 | 0 | | OpenROAD flow, sky130hd | met |
 | Counter setup slack, 5% derate | at least 0 | 0.824 ns | ss_hot (ss_n40C_1v60) | routed counter | met |
 | Counter hold slack, 5% derate | at least 0 | 0.200 ns | ff_cold | routed counter | met |
 
-The amp testbench and the model's block runs tighten ngspice's truncation-error tolerance across each
-pulse. With the default they read the far-end peaks about 5% high, so the full-scale peak is now
-64.8 mV at ff_cold where the run of dbe727b gave 69.4 mV (doc/design_notes.md, far-end peaks read high
-with the default step).
+The amp testbench keeps ngspice's default step control, which reads every far-end peak about 5% high
+and makes its linearity a little noisier. The model bench runs the same circuit with a tighter step
+across each pulse and read the code-63 peak at 64.8 mV at ff_cold in this run. A `.ci/run` of commit
+c3f651d, with the tighter step in the amp testbench too, gave a linearity of 0.21% FS at tt and 0.37%
+FS over the mismatch samples, but took 193.8 CPU minutes, over the budget (doc/design_notes.md, far-end
+peaks read high with the default step).
 
 ![Far-end pulse at the corners](doc/plots/far_end_pulse_corners.png)
 
 The plot shows tap 1's code-63 pulse at the far-end load at each corner, from the amp testbench of the
-`.ci/run` above, drawn by `make datasheet-plots` (`scripts/datasheet_plots.py`). `make run` draws the
-main testbench's far-end waveform at tt with `scripts/plot_far_end.py`.
+`.ci/run` of commit c3f651d (the finer step), drawn by `scripts/datasheet_plots.py`, the first step of
+`make datasheet-plots`. `make run` draws the main testbench's far-end waveform at tt with
+`scripts/plot_far_end.py`.
 
 Rows of our own:
 
@@ -136,15 +139,17 @@ Rows of our own:
 The rows marked "three attempts" name the records of their attempts in doc/attempts/ through
 `out_of_reach` in signoff/theta_comb.toml; what holds each is in doc/design_notes.md.
 
-The whole `.ci/run` of commit dbe727b took 39 min 37 s of wall time and 127.8 CPU minutes (7,479 s
-user and 187 s system, from `/usr/bin/time -v bash .ci/run` with an empty HOME), within the 180
-CPU-minute budget. A second clean-clone `.ci/run`, of commit 1037af7 (the attempt records as files and
-two corrected comments), took 35 min 46 s and 114.7 CPU minutes (6,699 s user and 182 s system), gave
-the same figures and verdicts, and exited 0. Its tc_array configuration gave SIGNOFF PASS and theta_comb SIGNOFF OPEN, with
-every failure on the open list, and it exited 0. With 2 cores and memory for two generator runs at
-once, the same CPU time needs at least 64 minutes of wall time. The planted faults ran in that run: five code
-bits of tap 3 tied low fail function_typ, a delay stage with its NMOS starvers on vsp fails tap_delay,
-and two groups swapped in the placement map fail LVS.
+The whole clean-clone `.ci/run` of commit 5bdda7f took 56 min 36 s of wall time and 153.0 CPU minutes
+(8,891 s user and 287 s system, from `/usr/bin/time -v bash .ci/run` with an empty HOME), within the
+180 CPU-minute budget, and exited 0. Its tc_array configuration gave SIGNOFF PASS and theta_comb
+SIGNOFF OPEN, with every failure on the open list. With 2 cores and memory for two generator runs at
+once, the same CPU time needs at least 77 minutes of wall time, under CI's 120-minute stop. The planted
+faults ran in that run and each failed its row or check: five code bits of tap 3 tied low fail
+function_typ, a delay stage with its NMOS starvers on vsp fails tap_delay, two code bits swapped where
+a tap feeds its array fail model_linearity, a 31-cycle window in the counter fails logic_bench, and two
+groups swapped in the placement map fail LVS. By the time spans of the run folders, the model bench and
+its fault, which reruns it at every corner, took about 63 of those minutes, the amp testbench 39 and the
+main testbench 30.
 
 ## Layout
 

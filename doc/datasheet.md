@@ -3,10 +3,9 @@
 Theta-Comb is a four-tap pulse-waveform generator for the transmitter of an automotive ultra-wideband
 ranging chip, on SKY130 at 1.8 V. Every rising edge on trig fires four short current pulses, one from
 each tap, about 150 ps apart, into a shared output that is back-terminated to vdd by 50 ohm. Each tap's
-6-bit code sets the amplitude of its pulse, so the four codes shape the transmitted waveform. The
-pulses are negative-going from vdd. For production test, ring_en closes the delay line into a ring
-oscillator, and the ring-period counter tc_ring_counter measures the tap delay against a 100 MHz tester
-clock.
+6-bit code sets the amplitude of its pulse, so the four codes shape the transmitted waveform. The pulses
+are negative-going from vdd. For production test, ring_en closes the delay line into a ring oscillator,
+and the ring-period counter tc_ring_counter measures the tap delay against a 100 MHz tester clock.
 
 ## Block diagram
 
@@ -24,8 +23,8 @@ clock.
  ring_out <-[buffer]<- t4        tc_ring_counter: ring_clk, clk_ref, start -> count[9:0], done
 ```
 
-A tap's array holds 63 unit cells in groups of 1, 2, 4, 8, 16 and 32, one group a code bit. At rest
-each cell's 47.6 uA tail current flows to vdd through a dump device. The tap's trigger line steers the
+A tap's array holds 63 unit cells in groups of 1, 2, 4, 8, 16 and 32, one group a code bit. At rest each
+cell's 47.6 uA tail current flows to vdd through a dump device. The tap's trigger line steers the
 current of every enabled cell to out, and the kill line, about 120 ps later, takes it away again. A
 full-scale tap (code 63) thus sinks about 3 mA from out for about 150 ps.
 
@@ -71,10 +70,10 @@ No trim is needed. Codes must settle before the trigger edge that uses them (1.5
 | Basis pulses fired per trigger, all taps at code 63, typical corner alone | at least 4, at most 4 | 4 |  | tt | 4 | met | transistors, extracted array |
 | Basis pulses fired per trigger, all taps at code 63 | at least 4, at most 4 | 4 |  | tt | 4 | met | transistors, extracted array |
 | Supply power, all taps at code 63, 100 MHz trigger | at most 50 | 29.608 | mW | tt | 29.608 | met | transistors, extracted array |
-| Peak amplitude against its best-fit line over codes 4 to 63 | at most 2 | 0.20793 | % FS | tt | 0.10976 to 0.20793 | met | transistors, extracted array |
-| Peak amplitude against its best-fit line, mismatch samples | at most 2 | 0.37265 | % FS | tt sample 6 | 0.12651 to 0.37265 | met | transistors, extracted array |
-| Full-scale peak at the far-end load | at least 50 | 64.826 | mV | ff_cold | 64.826 to 70.561 | met | transistors, extracted array |
-| Correlation of each normalized pulse with the code-63 pulse | at least 0.95 | 0.9664 |  | ff_cold | 0.9664 to 0.99436 | met | transistors, extracted array |
+| Peak amplitude against its best-fit line over codes 4 to 63 | at most 2 | 0.30732 | % FS | ss_cold | 0.14447 to 0.30732 | met | transistors, extracted array |
+| Peak amplitude against its best-fit line, mismatch samples | at most 2 | 0.85422 | % FS | tt sample 4 | 0.25548 to 0.85422 | met | transistors, extracted array |
+| Full-scale peak at the far-end load | at least 50 | 69.388 | mV | ff_cold | 69.388 to 73.7 | met | transistors, extracted array |
+| Correlation of each normalized pulse with the code-63 pulse | at least 0.95 | 0.96766 |  | ff_cold | 0.96766 to 0.99606 | met | transistors, extracted array |
 | Pulse width at half maximum, code 63 | at most 250 | 206.66 | ps | ss_cold vdd=1.62 | 170.12 to 206.66 | met | transistors, extracted array |
 | Pulse width at half maximum, code 63, typical corner | at most 180 | 156.54 | ps | tt | 156.54 | met (stretch) | transistors, extracted array |
 | Delay between consecutive taps | at least 90, at most 300 | 106.77 | ps | ff_cold vdd=1.98 | 106.77 to 222.62 | met | transistors, schematic delay line |
@@ -82,9 +81,9 @@ No trim is needed. Codes must settle before the trigger edge that uses them (1.5
 | Mismatch sigma of the delay from tap 2 to tap 3 | at most 8 | 3.0388 | ps | tt, sigma of 20 samples | 3.0388 | met | transistors, schematic delay line |
 | Mismatch sigma of the delay from tap 3 to tap 4 | at most 8 | 2.3399 | ps | tt, sigma of 20 samples | 2.3399 | met | transistors, schematic delay line |
 | Mean tap delay from the ring-mode code against the transient value | at least -5, at most 5 | -3.4243 | % | ss_cold | -3.4243 to 1.2885 | met | transistors (schematic) and counter RTL |
-| Model peak amplitude against the transistors, each code simulated on both | at most 3 | 2.0793 | % FS | ff_cold | 0.5138 to 2.0793 | met | model against transistors with the extracted array |
-| Peak amplitude against its best-fit line over every code from 4 to 63, model | at most 2 | 0.7296 | % FS | tt | 0.5439 to 0.7296 | met | model, parameters from block runs |
-| Peak amplitude against its best-fit line over every code from 2 to 63, model | at most 2 | 0.7192 | % FS | tt | 0.5369 to 0.7192 | met (stretch) | model, parameters from block runs |
+| Model peak amplitude against the transistors, each code simulated on both | at most 3 | 1.9547 | % FS | ff_cold | 0.5242 to 1.9547 | met | model against transistors with the extracted array |
+| Peak amplitude against its best-fit line over every code from 4 to 63, model | at most 2 | 0.7847 | % FS | ss_cold | 0.5151 to 0.7847 | met | model, parameters from block runs |
+| Peak amplitude against its best-fit line over every code from 2 to 63, model | at most 2 | 0.7735 | % FS | ss_cold | 0.5081 to 0.7735 | met (stretch) | model, parameters from block runs |
 | Failures of the self-checking counter testbench around the model | at least 0, at most 0 | 0 |  | tt | 0 | met | counter RTL around the model, Icarus |
 | Unknown outputs after reset in Icarus | at least 0, at most 0 | 0 |  | tt | 0 | met | counter RTL around the model, Icarus |
 | Violations of the routed counter | at least 0, at most 0 | 0 |  | tt | 0 | met | routed counter |
@@ -108,44 +107,55 @@ No trim is needed. Codes must settle before the trigger edge that uses them (1.5
 | Far-end excursion with every code at 0 while every kill line fires | at most 0.25 | 1 | mV | ff_cold vdd=1.98 | 0.23 to 1 | missed | transistors, extracted array |
 | Far-end excursion after the falling trigger edge, tap 1 at 63 | at most 2 | 1.923 | mV | ss_hot vdd=1.98 | 0.816 to 1.923 | met | transistors, extracted array |
 
-Generated by scripts/datasheet_table.py from the table of the clean-clone `.ci/run` of commit c3f651d.
+Generated by scripts/datasheet_table.py from the table of the clean-clone `.ci/run` of commit 5bdda7f.
 
-Every figure above comes from the clean-clone `.ci/run` of commit c3f651d, the worst over the four corners (tt, ss_hot and ss_cold
-at 1.62 V, ff_cold at 1.98 V), both supply ends where a row asks for them, and the mismatch samples.
-"Extracted array" means that each tap's array was simulated from its extraction (capacitance only)
-and the other blocks as schematics. signoff's own table labels every row "on the schematic" because
-the other blocks have no layout. The rows from "t1 to t4 rise in order" down are the project's own,
-not the specification's.
-Four of them are missed: the turn-off, the two share rows and the code-0 excursion. The output pole of
-about 1.5 pF on out holds the first three, and the trigger and kill lines' kick into vsw the last. The
-turn-off, share and quiet rows stand after three recorded attempts each (doc/attempts/), and all four
-are on the open list, signoff/pending. None of them is a row of the specification.
+Every figure above comes from the clean-clone `.ci/run` of commit 5bdda7f, the worst over the four
+corners (tt, ss_hot and ss_cold at 1.62 V, ff_cold at 1.98 V), both supply ends where a row asks for
+them, and the mismatch samples. "Extracted array" means that each tap's array was simulated from its
+extraction (capacitance only) and the other blocks as schematics. signoff's own table labels every row
+"on the schematic" because the other blocks have no layout.
+
+The amp testbench runs with ngspice's default step control, which reads every far-end peak about 5%
+high, so its full-scale peak (69.4 mV at ff_cold) is high by that much. The model bench runs the same
+circuit with a tighter step across each pulse, and in the same `.ci/run` it read the code-63 peak at
+64.8 mV at ff_cold, 67.5 mV at tt, 70.6 mV at ss_hot and 68.9 mV at ss_cold. A `.ci/run` of commit
+c3f651d, whose amp testbench had the tighter step, gave 64.8 mV, a linearity of 0.21% FS at tt and 0.37%
+FS over the mismatch samples, and a correlation of 0.966. The default step also makes the linearity
+noisier (0.85% FS in mismatch sample 4 here).
+
+The rows from "t1 to t4 rise in order" down are the project's own, not the specification's. Four of them
+are missed: the turn-off, the two share rows and the code-0 excursion. The output pole of about 1.5 pF
+on out holds the first three, and the trigger and kill lines' kick into vsw the last. The turn-off,
+share and quiet rows stand after three recorded attempts each (doc/attempts/), and all four are on the
+open list, signoff/pending. None of them is a row of the specification.
 
 ## Curves
 
 ![Far-end pulse at the corners](plots/far_end_pulse_corners.png)
 
-The full-scale pulse of tap 1 at the far-end load at each corner, from the amp testbench's code-63
-slot (transistors with the extracted array, the clean-clone `.ci/run` of commit c3f651d). The pulse arrives later at the slow corners, where
-the delay line and the front end are slower, and its peak varies by a few mV with the termination's
-resistance.
+The full-scale pulse of tap 1 at the far-end load at each corner, from the amp testbench's code-63 slot
+in the clean-clone `.ci/run` of commit c3f651d, whose amp testbench stepped finely across each pulse
+(transistors with the extracted array). The pulse arrives later at the slow corners, where the delay
+line and the front end are slower, and its peak varies by a few mV with the termination's resistance.
 
 ![Peak against code](plots/model_peak_vs_code.png)
 
-Peak against tap 1's code, from the model's full sweep (line) with the eight codes that the model bench
-simulated on the whole generator (circles), at tt, from the model bench of the clean-clone `.ci/run` of commit c3f651d. The model's
-parameters came from the block runs of that same bench.
+Peak against tap 1's code from the model's full sweep (line), with the eight codes that the model bench
+simulated on the whole generator (circles), at tt, from the model bench of the same `.ci/run` of
+c3f651d. The model's parameters came from the block runs of that same bench.
 
 ![Tap delay over corners](plots/tap_delay_corners.png)
 
 The three intervals between consecutive taps at each corner and supply end (delay testbench, schematic
-delay line, the clean-clone `.ci/run` of commit c3f651d).
+delay line, the same `.ci/run` of c3f651d).
 
 ![Synthesized waveforms](plots/model_waveforms.png)
 
-Far-end waveforms synthesized by the model from the parameters of the model bench at tt in the clean-clone `.ci/run` of commit c3f651d: one
-tap at 63, all four taps at 63, and a shaped set (21, 63, 63, 21). They come from the model, not from
-a transistor simulation. `make waveforms` writes the same set from a fresh model bench run.
+Far-end waveforms synthesized by the model from the parameters of its bench at tt in the same `.ci/run`
+of c3f651d: one tap at 63, all four taps at 63, and a shaped set (21, 63, 63, 21). They come from the
+model, not from a transistor simulation. The plots were drawn by `scripts/datasheet_plots.py` and
+`scripts/model_plots.py`, the two steps of `make datasheet-plots`, on that run's build folder. `make
+waveforms` writes the same set from a fresh model bench run.
 
 ![Drawn array](plots/tc_array_layout.png)
 
@@ -155,9 +165,9 @@ One tap's drawn array, 258.6 by 212.6 um, drawn by `layout/tc_array.py` (`make l
 
 The random jitter of one tap delay is estimated at 148 to 183 fs rms over the four corners. This is an
 estimate from .noise, since ngspice has no periodic noise analysis and its devices are silent in a
-transient. For each of the two starved inverters of a delay stage, the output noise is taken from
-.noise with the inverter held mid-ramp, weighted by the ramp's duration, and divided by the output
-slope at its 50% crossing from a transient of the whole line. The two inverters add in power.
+transient. For each of the two starved inverters of a delay stage, the output noise is taken from .noise
+with the inverter held mid-ramp, weighted by the ramp's duration, and divided by the output slope at its
+50% crossing from a transient of the whole line. The two inverters add in power.
 
 | Corner | Slope, first and second inverter (V/ns) | Jitter, first and second inverter (fs) | Tap delay jitter (fs rms) |
 |---|---|---|---|
@@ -194,9 +204,10 @@ The sta testbench simulates each corner's ring period on the schematic delay lin
 counter as routed by the stock OpenROAD flow (sky130hd) at that period with a 5% derate, with every
 ripple stage declared as a generated clock. The routed counter has no violation. Around the model's
 ring, the counter testbench read 200 counts (25 ring periods from 1.20 to 2.60 ns, 8 clk_ref phases
-each), none off its expected count by more than one, and the reset test found no unknown output bit
-at 956 check points. These figures come from the clean-clone `.ci/run` of commit c3f651d. The ring-mode conversion is within
--3.42 to +1.29% of the transient tap delay over the corners (ring testbench, table above).
+each), none off its expected count by more than one, and the reset test found no unknown output bit at
+956 check points. These figures come from the clean-clone `.ci/run` of commit 5bdda7f. The ring-mode
+conversion is within -3.42 to +1.29% of the transient tap delay over the corners (ring testbench, table
+above).
 
 ## Real-number model
 
@@ -207,13 +218,13 @@ pole and scaled by the output resistance (the termination in parallel with the l
 loss, after the tap's delay and the line's delay. In ring mode ring_out toggles at the ring period.
 
 Its parameters are read from a file named by `+tc_params=FILE`, which the model bench writes at each
-corner from its block runs (model_params.txt in the bench's run folder). Without a file the model
-runs with rough typical values that serve only logic testbenches.
+corner from its block runs (model_params.txt in the bench's run folder). Without a file the model runs
+with rough typical values that serve only logic testbenches.
 
-| Parameter | Meaning | tt, the clean-clone `.ci/run` of commit c3f651d |
+| Parameter | Meaning | tt, the clean-clone `.ci/run` of commit 5bdda7f |
 |---|---|---|
 | tap_ps | trigger to each tap's 50% rise | 204.1, 352.2, 499.6, 646.5 ps |
-| weight | charge of each code group in unit cells, from its own pulse less the code-0 pulse | 0.935, 1.930, 3.906, 7.856, 15.923, 32.450 |
+| weight | charge of each code group in unit cells, from its own pulse less the code-0 pulse | 0.935, 1.929, 3.905, 7.854, 15.918, 32.459 |
 | unit_ua | mean unit-cell current pulse into out, 1 ps samples from the tap's edge | 1,500 samples |
 | pole_ps | output pole, fitted from the tap current to the far-end voltage | 28 ps |
 | r_out_ohm | termination in parallel with the line's 50 ohm | 25.02 ohm |
@@ -221,8 +232,9 @@ runs with rough typical values that serve only logic testbenches.
 | line_ps | line delay, fitted with the pole | 105 ps |
 | ring_period_ps | ring period of the delay run | 1,702.7 ps |
 
-Against the whole generator at the eight amp codes, the model is within 1.07% FS at tt and within
-2.08% FS at every corner (limit 3%). Its full sweep is within 0.73% FS of its best-fit line over codes
-4 to 63 and 0.72% over codes 2 to 63 (limit 2%). The model knows only tap 1's own lines' kick, which
-it takes out of each group's pulse. The other taps' lines, which fire at code 0 during tap 1's pulse,
-lift out by up to about 1 mV at ff_cold, and that is most of the model's error there.
+Against the whole generator at the eight amp codes, the model is within 1.10% FS at tt and within 1.95%
+FS at every corner (limit 3%), in the `.ci/run` of commit 5bdda7f. Its full sweep is within 0.78% FS of
+its best-fit line over codes 4 to 63 and 0.77% over codes 2 to 63 (limit 2%). The model knows only tap
+1's own lines' kick, which it takes out of each group's pulse. The other taps' lines, which fire at code
+0 during tap 1's pulse, lift out by up to about 1 mV at ff_cold, where the model's error is largest.
+That kick is the likely cause, but it was not separated in a run of its own.
