@@ -20,7 +20,7 @@ module tc_model (
     localparam int MAX_FIRES = 16;
 
     // Parameters
-    // Typical-corner values from the schematic stand until load() reads a parameter file.
+    // Rough typical values stand until load() reads a parameter file, and serve logic testbenches only.
     real tap_ps [1:4];
     real weight [0:5];
     real ring_period_ps;
