@@ -16,13 +16,7 @@ for file in "$results/6_final.odb" "$metrics"; do
 done
 
 # the router's own count after its last iteration
-routed=$(python3 -c '
-import json, sys
-value = json.load(open(sys.argv[1])).get("detailedroute__route__drc_errors")
-if isinstance(value, bool) or not isinstance(value, int) or value < 0:
-    sys.exit("flow: detailedroute__route__drc_errors is not a count: %r" % (value,))
-print(value)
-' "$metrics")
+routed=$(python3 "$root/scripts/sta_figures.py" route "$metrics")
 
 # The final database also carries the fill cells, so it is checked again as it stands.
 cat > "$work/route_check.tcl" <<EOF

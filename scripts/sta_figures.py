@@ -1,6 +1,8 @@
-"""Figures of the sta bench: the ring period from ngspice and the counter's slack from OpenSTA."""
+"""Figures of the sta and flow benches: the ring period from ngspice, the counter's slack from OpenSTA,
+and the detailed router's violation count."""
 
 import argparse
+import json
 import math
 import sys
 from pathlib import Path
@@ -72,6 +74,17 @@ def report(corner, period, runs):
     return lines
 
 
+def route_violations(text):
+    """The detailed router's last violation count from the flow's 5_2_route.json metrics."""
+    try:
+        value = json.loads(text).get("detailedroute__route__drc_errors")
+    except (json.JSONDecodeError, AttributeError):
+        raise FigureError("the route metrics are not a JSON object") from None
+    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise FigureError(f"detailedroute__route__drc_errors is not a count: {value!r}")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -81,11 +94,15 @@ def main(argv=None):
     report_command.add_argument("--corner", required=True)
     report_command.add_argument("--period", type=float, required=True)
     report_command.add_argument("runs", nargs="+", metavar="LIBRARY=LOG")
+    route_command = commands.add_parser("route", help="print the router's violation count")
+    route_command.add_argument("metrics", type=Path)
     args = parser.parse_args(argv)
 
     try:
         if args.command == "period":
             print(f"{ring_period(args.log.read_text()):.4f}")
+        elif args.command == "route":
+            print(route_violations(args.metrics.read_text()))
         else:
             runs = []
             for item in args.runs:

@@ -150,3 +150,24 @@ def test_report_command_fails_on_a_missing_slack():
                  f"tt_025C_1v80={CASES / 'sta_slack_no_hold.log'}")
     assert result.returncode != 0
     assert "slack_ns" not in result.stdout
+
+
+@pytest.mark.parametrize("text, count", [
+    ('{"detailedroute__route__drc_errors": 0, "other": 3}', 0),
+    ('{"detailedroute__route__drc_errors": 29}', 29),
+])
+def test_route_violations_reads_the_router_count(text, count):
+    assert sf.route_violations(text) == count
+
+
+@pytest.mark.parametrize("text", [
+    '{"detailedroute__route__wirelength": 900}',
+    '{"detailedroute__route__drc_errors": true}',
+    '{"detailedroute__route__drc_errors": -1}',
+    '{"detailedroute__route__drc_errors": "0"}',
+    '{"detailedroute__route__drc_errors": 0',
+    '[0]',
+])
+def test_route_violations_fails_on_a_missing_or_garbled_count(text):
+    with pytest.raises(sf.FigureError):
+        sf.route_violations(text)
