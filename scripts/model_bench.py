@@ -11,6 +11,7 @@ import numpy as np
 import amp_post
 import model_params as mp
 import pulse_measure as pm
+from sta_figures import FigureError, read_value
 
 ROOT = os.getcwd()
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
@@ -43,20 +44,6 @@ def ngspice(work, name, text):
     if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small", log, re.M):
         raise BenchError(f"{name} run failed, see {name}.log")
     return log
-
-
-def printed(log, name, run):
-    """A value that the deck printed as 'name = number'."""
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.M)
-    if len(found) != 1:
-        raise BenchError(f"{run} run printed {name} {len(found)} times")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise BenchError(f"{run} run printed {name} = {found[0]}") from None
-    if not np.isfinite(value):
-        raise BenchError(f"{run} run printed {name} = {found[0]}")
-    return value
 
 
 def tightened(text, slots):
@@ -106,11 +93,11 @@ def main():
 
     # block runs
     log = ngspice(work, "load", fill("benches/model/load.sp", paths))
-    c_array = printed(log, "c_out", "load")
-    r_term = printed(log, "r_term", "load")
+    c_array = read_value(log, "c_out")
+    r_term = read_value(log, "r_term")
     log = ngspice(work, "delay", fill("benches/model/delay.sp", paths))
-    taps = [printed(log, f"tap_{k}_ps", "delay") for k in range(1, 5)]
-    ring_period = printed(log, "ring_period_ps", "delay")
+    taps = [read_value(log, f"tap_{k}_ps") for k in range(1, 5)]
+    ring_period = read_value(log, "ring_period_ps")
     groups = fill("benches/model/groups.sp", {**paths, "C_ARRAYS": f"{3 * c_array:.6e}"})
     ngspice(work, "groups", tightened(groups, mp.GROUPS + 1))
 
@@ -151,6 +138,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, pm.MeasureError, mp.ModelError, KeyError) as error:
+    except (BenchError, FigureError, pm.MeasureError, mp.ModelError, KeyError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -91,20 +91,19 @@ def extract(time, columns, r_term):
         raise ModelError("a group pulse carries no charge into out")
     unit_charge = charges.sum() / (2 ** GROUPS - 1)
     weights = charges / unit_charge
-    unit = np.sum(groups, axis=0) / (2 ** GROUPS - 1)
+    full_scale = np.sum(groups, axis=0)
+    unit = full_scale / (2 ** GROUPS - 1)
 
-    gain, pole, delay, misfit = fit_output(np.sum(groups, axis=0), np.sum(group_fars, axis=0))
+    gain, pole, delay, _ = fit_output(full_scale, np.sum(group_fars, axis=0))
     r_out = r_term * LINE_OHM / (r_term + LINE_OHM)
-    start = BEFORE_PS
     return {
         "weight": [float(weight) for weight in weights],
-        "unit_ua": unit[start:] * 1e6,
+        "unit_ua": unit[BEFORE_PS:] * 1e6,
         "step_ps": STEP_PS,
         "pole_ps": pole,
         "r_out_ohm": r_out,
         "line_gain": gain / r_out,
         "line_ps": delay,
-        "misfit": misfit,
     }
 
 

@@ -15,6 +15,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 import model_params as mp
+from datasheet_plots import save
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -65,11 +66,8 @@ def main():
         axes.plot(data[:, 0], data[:, 1], label=label)
     axes.set_xlabel("time after the trigger edge (ps)")
     axes.set_ylabel("far-end voltage from vdd (mV)")
-    axes.set_title(f"Synthesized far-end waveforms, model at {corner}")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(os.path.join(plots, "model_waveforms.png"))
+    save(figure, axes, f"Synthesized far-end waveforms, model at {corner}",
+         os.path.join(plots, "model_waveforms.png"))
 
     peaks = mp.read_sweep(open(os.path.join(run, "sweep.log")).read())
     points = transistor_points(open(os.path.join(run, "command.log")).read())
@@ -79,11 +77,7 @@ def main():
               label="transistors, extracted array")
     axes.set_xlabel("tap 1 code")
     axes.set_ylabel("far-end peak (mV)")
-    axes.set_title(f"Peak against code at {corner}")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(os.path.join(plots, "model_peak_vs_code.png"))
+    save(figure, axes, f"Peak against code at {corner}", os.path.join(plots, "model_peak_vs_code.png"))
     print(f"model waveforms in {out}, plots in {plots}")
 
 

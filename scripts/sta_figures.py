@@ -1,5 +1,6 @@
 """Figures of the sta and flow benches: the ring period from ngspice, the counter's slack from OpenSTA,
-and the detailed router's violation count."""
+and the detailed router's violation count. The model bench reads its block runs' printed values with
+read_value too."""
 
 import argparse
 import json
