@@ -45,13 +45,13 @@ test: unit rtl layout flow
 	    $(SIGNOFF) run -j $(JOBS) $$config || status=1; \
 	done; exit $$status
 
-# main bench at typical, with a plot of the far-end waveform
-run: setup rtl
+# main bench at typical on the extracted array, with a plot of the far-end waveform
+run: setup rtl layout
 	$(SIGNOFF) sim signoff/theta_comb.toml main --corner tt --out $(RUN)
 	$(PYTHON) scripts/plot_far_end.py $(RUN)/spec/main/tt/main_far.txt $(RUN)/main_far_end.png \
-	    "main bench, tt, schematic"
+	    "main bench, tt" --source extracted
 	$(PYTHON) scripts/plot_far_end.py $(RUN)/spec/main/tt/main_far.txt $(RUN)/main_far_end_all_taps.png \
-	    "main bench, tt, schematic, all four taps at 63" 50.8 53.5
+	    "main bench, tt, all four taps at 63" --source extracted --window 55.8 58.5
 	@echo "far-end waveforms: $(RUN)/main_far_end.png $(RUN)/main_far_end_all_taps.png"
 
 # model bench at typical, then waveforms synthesized from its parameters

@@ -1,17 +1,19 @@
 * Theta-Comb bias operating point with one unit cell held on and one at rest
 
-* supply and reference
+* supplies and reference
+.param vddd_offset=0
 vsupply vdd 0 {vdd}
+vsupplyd vddd 0 {vdd + vddd_offset}
 iref 0 iref 100u
 rref iref 0 1meg
-xbias vdd 0 iref vbn vcn vsw vsn vsp tc_bias
+xbias vdd 0 vddd 0 iref vbn vcn vsw vsn vsp tc_bias
 
 * output-on unit cell
-vhigh high 0 {vdd}
+vhigh high 0 {vdd + vddd_offset}
 rtrig high trig 1k
 rbit high bit 1k
 rkill kill 0 1k
-xunit vdd 0 out trig kill bit vbn vcn vsw tc_unit
+xunit vdd 0 vddd 0 out trig kill bit vbn vcn vsw tc_unit
 xterm vdd out tc_term
 
 * unit cell at rest, bit set
@@ -19,7 +21,7 @@ xterm vdd out tc_term
 rtrig_rest trig_rest 0 1k
 rkill_rest kill_rest 0 1k
 vrest vdd out_rest 0
-xrest vdd 0 out_rest trig_rest kill_rest bit vbn vcn vsw tc_unit
+xrest vdd 0 vddd 0 out_rest trig_rest kill_rest bit vbn vcn vsw tc_unit
 
 .control
 set num_threads=1

@@ -1,5 +1,57 @@
 * Board-side loads and stimuli shared by the generator testbenches
 
+* Board supplies and package
+* Each domain has its own board source, decoupled by 100 nF on the board, and reaches the chip through
+* two package pins of 1 nH and 0.2 ohm each, as do vss and vssd from the board's ground. offset sets vddd
+* apart from vdd. The 0 V sources on the board side carry each domain's supply current. pins scales every
+* pin's inductance and resistance, so pins = 0 puts the chip straight on the board's decoupled rails.
+* Each pin keeps 1 mohm even then, since pins of 1e-12 ohm in parallel left the solver a wrong operating
+* point and a very slow transient.
+.subckt board vdd vss vddd vssd vdd_board vddd_board offset=0 pins=1
+.param lpin={1n * pins} rpin={max(0.2 * pins, 1m)}
+
+* board sources
+vsup source 0 {vdd}
+rsup source vdd_board 0.1
+cdec vdd_board dec 100n
+rdec dec 0 10m
+vsupd sourced 0 {vdd + offset}
+rsupd sourced vddd_board 0.1
+cdecd vddd_board decd 100n
+rdecd decd 0 10m
+
+* current senses
+vsense_a vdd_board pin_a 0
+vsense_d vddd_board pin_d 0
+
+* package pins
+lvdd_1 pin_a vdd_1 {lpin}
+rvdd_1 vdd_1 vdd {rpin}
+lvdd_2 pin_a vdd_2 {lpin}
+rvdd_2 vdd_2 vdd {rpin}
+lvss_1 0 vss_1 {lpin}
+rvss_1 vss_1 vss {rpin}
+lvss_2 0 vss_2 {lpin}
+rvss_2 vss_2 vss {rpin}
+lvddd_1 pin_d vddd_1 {lpin}
+rvddd_1 vddd_1 vddd {rpin}
+lvddd_2 pin_d vddd_2 {lpin}
+rvddd_2 vddd_2 vddd {rpin}
+lvssd_1 0 vssd_1 {lpin}
+rvssd_1 vssd_1 vssd {rpin}
+lvssd_2 0 vssd_2 {lpin}
+rvssd_2 vssd_2 vssd {rpin}
+.ends board
+
+* Output pad: pad and ESD capacitance on the chip side, then the bond wire to the line
+* on = 0 leaves 1 mohm in its place.
+.subckt output_pad chip line on=1
+cpad chip 0 {150f * on}
+lbond chip bond {1n * on}
+rbond bond line {max(0.2 * on, 1m)}
+.ends output_pad
+
+
 * 50 ohm board line, ten LC sections, 100 ps and 0.5 dB
 .subckt line50 near far
 .param lsec=0.5n csec=0.2p rsec=0.58

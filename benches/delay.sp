@@ -1,12 +1,16 @@
 Theta-Comb delay testbench: tap delays of the delay line with its bias and four front ends
 
+.include board.inc
+
 .param t0=1n
 
 * supplies and reference
-vsup vdd 0 {vdd}
-vref refsup 0 {vdd}
-iref refsup iref 100u
-rref refsup iref 1meg
+* package = 1 puts the package pins between the board and the chip, package = 0 shorts them.
+.param package=0
+xboard vdd vss vddd vssd vdd_board vddd_board board pins={package}
+xdecap vdd vss vddd vssd tc_decap
+iref vdd_board iref 100u
+rref vdd_board iref 1meg
 
 * one trigger, 100 ps edges through 50 ohm
 vtrig trigsrc 0 pulse(0 {vdd} {t0} 100p 100p 2.9n)
@@ -15,20 +19,20 @@ vring ringsrc 0 0
 rring ringsrc ring_en 1k
 
 * line, bias and front ends
-xline vdd 0 trig ring_en t1 t2 t3 t4 ring_out vsn vsp tc_delay
-xbias vdd 0 iref vbn vcn vsw vsn vsp tc_bias
-xfe1 vdd 0 t1 trig1 kill1 vsn vsp tc_frontend
-xfe2 vdd 0 t2 trig2 kill2 vsn vsp tc_frontend
-xfe3 vdd 0 t3 trig3 kill3 vsn vsp tc_frontend
-xfe4 vdd 0 t4 trig4 kill4 vsn vsp tc_frontend
+xline vddd vssd trig ring_en t1 t2 t3 t4 ring_out vsn vsp tc_delay
+xbias vdd vss vddd vssd iref vbn vcn vsw vsn vsp tc_bias
+xfe1 vddd vssd t1 trig1 kill1 vsn vsp tc_frontend
+xfe2 vddd vssd t2 trig2 kill2 vsn vsp tc_frontend
+xfe3 vddd vssd t3 trig3 kill3 vsn vsp tc_frontend
+xfe4 vddd vssd t4 trig4 kill4 vsn vsp tc_frontend
 cring ring_out 0 5f
 
-.save v(vdd) v(trig) v(t1) v(t2) v(t3) v(t4)
+.save v(vddd) v(vssd) v(trig) v(t1) v(t2) v(t3) v(t4)
 .tran 2p 6n 0 5p
 
 .control
 run
-let mid = v(vdd)[0] / 2
+let mid = (v(vddd)[0] + v(vssd)[0]) / 2
 
 * Preset every edge time, because a failed measure keeps the value it had.
 let trig_rise = -1

@@ -4,9 +4,10 @@ Theta-Comb jitter testbench: tap-delay jitter of one delay stage, an estimate fr
 
 * supplies and reference
 vsup vdd 0 {vdd}
+vsupd vddd 0 {vdd}
 iref 0 iref 100u
 rref iref 0 1meg
-xbias vdd 0 iref vbn vcn vsw vsn vsp tc_bias
+xbias vdd 0 vddd 0 iref vbn vcn vsw vsn vsp tc_bias
 
 * line for the edge rates and the rest noise, as in the delay testbench
 * The ac 1 on vtrig only gives the noise runs an input to refer to.
@@ -14,11 +15,11 @@ vtrig trigsrc 0 dc 0 ac 1 pulse(0 {vdd} {t0} 100p 100p 2.9n)
 rtrig trigsrc trig 50
 vring ringsrc 0 0
 rring ringsrc ring_en 1k
-xline vdd 0 trig ring_en t1 t2 t3 t4 ring_out vsn vsp tc_delay
-xfe1 vdd 0 t1 trig1 kill1 vsn vsp tc_frontend
-xfe2 vdd 0 t2 trig2 kill2 vsn vsp tc_frontend
-xfe3 vdd 0 t3 trig3 kill3 vsn vsp tc_frontend
-xfe4 vdd 0 t4 trig4 kill4 vsn vsp tc_frontend
+xline vddd 0 trig ring_en t1 t2 t3 t4 ring_out vsn vsp tc_delay
+xfe1 vddd 0 t1 trig1 kill1 vsn vsp tc_frontend
+xfe2 vddd 0 t2 trig2 kill2 vsn vsp tc_frontend
+xfe3 vddd 0 t3 trig3 kill3 vsn vsp tc_frontend
+xfe4 vddd 0 t4 trig4 kill4 vsn vsp tc_frontend
 cring ring_out 0 5f
 
 * held copies of the line
@@ -27,32 +28,32 @@ cring ring_out 0 5f
 vidle idle 0 0
 
 * first inverter mid-fall, t1 high and mid held at half supply
-xramp_a vdd 0 idle idle ra1 ra2 ra3 ra4 ring_ra vsn vsp tc_delay
-xfe_ra2 vdd 0 ra2 trig_ra2 kill_ra2 vsn vsp tc_frontend
-xfe_ra3 vdd 0 ra3 trig_ra3 kill_ra3 vsn vsp tc_frontend
+xramp_a vddd 0 idle idle ra1 ra2 ra3 ra4 ring_ra vsn vsp tc_delay
+xfe_ra2 vddd 0 ra2 trig_ra2 kill_ra2 vsn vsp tc_frontend
+xfe_ra3 vddd 0 ra3 trig_ra3 kill_ra3 vsn vsp tc_frontend
 vin_ra ra1 0 {vdd}
 vhold_a xramp_a.xs2.mid 0 dc {vdd/2} ac 1
 hsense_a sense_a 0 vhold_a 1
 
 * second inverter mid-rise, mid low and the tap held at half supply
-xramp_b vdd 0 idle idle rb1 rb2 rb3 rb4 ring_rb vsn vsp tc_delay
-xfe_rb2 vdd 0 rb2 trig_rb2 kill_rb2 vsn vsp tc_frontend
-xfe_rb3 vdd 0 rb3 trig_rb3 kill_rb3 vsn vsp tc_frontend
+xramp_b vddd 0 idle idle rb1 rb2 rb3 rb4 ring_rb vsn vsp tc_delay
+xfe_rb2 vddd 0 rb2 trig_rb2 kill_rb2 vsn vsp tc_frontend
+xfe_rb3 vddd 0 rb3 trig_rb3 kill_rb3 vsn vsp tc_frontend
 vin_rb rb1 0 {vdd}
 vmid_rb xramp_b.xs2.mid 0 0
 vhold_b rb2 0 dc {vdd/2} ac 1
 hsense_b sense_b 0 vhold_b 1
 
 * first inverter at its switching point
-xtrip_a vdd 0 idle idle ta1 ta2 ta3 ta4 ring_ta vsn vsp tc_delay
-xfe_ta2 vdd 0 ta2 trig_ta2 kill_ta2 vsn vsp tc_frontend
-xfe_ta3 vdd 0 ta3 trig_ta3 kill_ta3 vsn vsp tc_frontend
+xtrip_a vddd 0 idle idle ta1 ta2 ta3 ta4 ring_ta vsn vsp tc_delay
+xfe_ta2 vddd 0 ta2 trig_ta2 kill_ta2 vsn vsp tc_frontend
+xfe_ta3 vddd 0 ta3 trig_ta3 kill_ta3 vsn vsp tc_frontend
 etrip_a ta1 0 servo_a 0 1
 
 * second inverter at its switching point
-xtrip_b vdd 0 idle idle tb1 tb2 tb3 tb4 ring_tb vsn vsp tc_delay
-xfe_tb2 vdd 0 tb2 trig_tb2 kill_tb2 vsn vsp tc_frontend
-xfe_tb3 vdd 0 tb3 trig_tb3 kill_tb3 vsn vsp tc_frontend
+xtrip_b vddd 0 idle idle tb1 tb2 tb3 tb4 ring_tb vsn vsp tc_delay
+xfe_tb2 vddd 0 tb2 trig_tb2 kill_tb2 vsn vsp tc_frontend
+xfe_tb3 vddd 0 tb3 trig_tb3 kill_tb3 vsn vsp tc_frontend
 vin_tb tb1 0 {vdd}
 etrip_b xtrip_b.xs2.mid 0 servo_b 0 1
 

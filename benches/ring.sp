@@ -1,4 +1,5 @@
 Theta-Comb ring testbench: tap delay from the ring-mode count against the transient tap delay
+.include board.inc
 
 * k is the closing path's delay in stages, fixed for every corner. We took it from the tt run of this
 * deck on the schematic cells: ring period 1710.9 ps over twice the 147.9 ps transient tap delay, less 4.
@@ -7,10 +8,12 @@ Theta-Comb ring testbench: tap delay from the ring-mode count against the transi
 .param window=320n
 
 * supplies and reference
-vsup vdd 0 {vdd}
-vref refsup 0 {vdd}
-iref refsup iref 100u
-rref refsup iref 1meg
+* package = 1 puts the package pins between the board and the chip, package = 0 shorts them.
+.param package=0
+xboard vdd vss vddd vssd vdd_board vddd_board board pins={package}
+xdecap vdd vss vddd vssd tc_decap
+iref vdd_board iref 100u
+rref vdd_board iref 1meg
 
 * one trigger edge, then trig low for ring mode
 vtrig trigsrc 0 pwl(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)
@@ -19,12 +22,12 @@ vring ringsrc 0 pwl(0 0 5n 0 5.1n {vdd})
 rring ringsrc ring_en 1k
 
 * line, bias and front ends
-xline vdd 0 trig ring_en t1 t2 t3 t4 ring_out vsn vsp tc_delay
-xbias vdd 0 iref vbn vcn vsw vsn vsp tc_bias
-xfe1 vdd 0 t1 trig1 kill1 vsn vsp tc_frontend
-xfe2 vdd 0 t2 trig2 kill2 vsn vsp tc_frontend
-xfe3 vdd 0 t3 trig3 kill3 vsn vsp tc_frontend
-xfe4 vdd 0 t4 trig4 kill4 vsn vsp tc_frontend
+xline vddd vssd trig ring_en t1 t2 t3 t4 ring_out vsn vsp tc_delay
+xbias vdd vss vddd vssd iref vbn vcn vsw vsn vsp tc_bias
+xfe1 vddd vssd t1 trig1 kill1 vsn vsp tc_frontend
+xfe2 vddd vssd t2 trig2 kill2 vsn vsp tc_frontend
+xfe3 vddd vssd t3 trig3 kill3 vsn vsp tc_frontend
+xfe4 vddd vssd t4 trig4 kill4 vsn vsp tc_frontend
 
 * counter clock pin and wire
 cring ring_out 0 10f

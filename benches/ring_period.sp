@@ -6,6 +6,7 @@ Theta-Comb ring period: the delay line closed into a ring, without the counter
 
 * supplies and reference
 vsup vdd 0 {vdd}
+vsupd vddd 0 {vdd}
 vref refsup 0 {vdd}
 iref refsup iref 100u
 rref refsup iref 1meg
@@ -17,12 +18,12 @@ vring ringsrc 0 pwl(0 0 2n 0 2.1n {vdd})
 rring ringsrc ring_en 1k
 
 * line, bias and front ends
-xline vdd 0 trig ring_en t1 t2 t3 t4 ring_out vsn vsp tc_delay
-xbias vdd 0 iref vbn vcn vsw vsn vsp tc_bias
-xfe1 vdd 0 t1 trig1 kill1 vsn vsp tc_frontend
-xfe2 vdd 0 t2 trig2 kill2 vsn vsp tc_frontend
-xfe3 vdd 0 t3 trig3 kill3 vsn vsp tc_frontend
-xfe4 vdd 0 t4 trig4 kill4 vsn vsp tc_frontend
+xline vddd 0 trig ring_en t1 t2 t3 t4 ring_out vsn vsp tc_delay
+xbias vdd 0 vddd 0 iref vbn vcn vsw vsn vsp tc_bias
+xfe1 vddd 0 t1 trig1 kill1 vsn vsp tc_frontend
+xfe2 vddd 0 t2 trig2 kill2 vsn vsp tc_frontend
+xfe3 vddd 0 t3 trig3 kill3 vsn vsp tc_frontend
+xfe4 vddd 0 t4 trig4 kill4 vsn vsp tc_frontend
 
 * counter clock pin and wire
 cring ring_out 0 10f

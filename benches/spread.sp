@@ -4,26 +4,28 @@ Theta-Comb array testbench: spread of the dump-gate falls over one tap's 63 cell
 
 .param t0=0.4n interval=150p
 
-* supply and reference
+* supplies and reference, the switched domain tied to the analog one
 vsup vdd 0 {vdd}
+vsupd vddd vdd 0
+vgndd vssd 0 0
 vref refsup 0 {vdd}
 iref refsup iref 100u
 rref refsup iref 1meg
-xbias vdd 0 iref vbn vcn vsw vsn vsp tc_bias
+xbias vdd 0 vddd vssd iref vbn vcn vsw vsn vsp tc_bias
 
 * trigger and kill edges, 100 ps through 50 ohm into copies of the front end's line drivers
 vtrig trigsrc 0 pulse(0 {vdd} {t0} 100p 100p 2n)
 rtrig trigsrc trig_in 50
 vkill killsrc 0 pulse(0 {vdd} {t0 + interval} 100p 100p 2n)
 rkill killsrc kill_in 50
-xtpre_p trig_pre trig_in vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xtpre_n trig_pre trig_in 0 0 sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58
-xtdrv_p trig trig_pre vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xtdrv_n trig trig_pre 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xkpre_p kill_pre kill_in vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xkpre_n kill_pre kill_in 0 0 sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58
-xkdrv_p kill kill_pre vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xkdrv_n kill kill_pre 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xtpre_p trig_pre trig_in vddd vddd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xtpre_n trig_pre trig_in vssd vssd sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xtdrv_p trig trig_pre vddd vddd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xtdrv_n trig trig_pre vssd vssd sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xkpre_p kill_pre kill_in vddd vddd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xkpre_n kill_pre kill_in vssd vssd sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xkdrv_p kill kill_pre vddd vddd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xkdrv_n kill kill_pre vssd vssd sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * code 63, bits high through 1 kohm
 vone one 0 {vdd}
@@ -35,7 +37,7 @@ rb4 one b4 1k
 rb5 one b5 1k
 
 * array, out back-terminated to vdd
-xdut vdd 0 out trig kill b0 b1 b2 b3 b4 b5 vbn vcn vsw tc_array
+xdut vdd 0 vddd vssd out trig kill b0 b1 b2 b3 b4 b5 vbn vcn vsw tc_array
 xterm vdd out tc_term
 
 .save v(vdd) v(xdut.xunit0.dump) v(xdut.xunit1.dump) v(xdut.xunit2.dump) v(xdut.xunit3.dump)

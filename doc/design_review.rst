@@ -6,7 +6,9 @@ calculation from the kit's model parameters. Every fault below was fixed in the 
 started, and each one has a bench or run that keeps it fixed. A later pass over the plan added the
 cases marked S1 onwards. The first cut on transistors was then simulated at the corners and at
 crossings of the specification's ranges, and the revised plan was read once more. That pass gave cases
-R10 to R19.
+R10 to R19. The signed-off generator was then read again against its benches and the logs of a
+clean-clone run (R20 to R30), and the plan revised after it once more (R31 to R35). Cases whose fix is
+not built yet name the open item in signoff/pending that stands for them.
 
 .. list-table::
    :header-rows: 1
@@ -190,3 +192,123 @@ R10 to R19.
        inverter in every cell, so its gate edge is fast whatever the line's load.
      - pulse bench row turnoff (out at half within 50 ps of the kill gate's 50% point) at every
        corner and both supply ends; width and width_typ rows.
+   * - R20
+     - Every generator bench fed the generator from one ideal vdd, and the far-end load returned to
+       that node. The eight line drivers charge about 11 pC a trigger with edges near 10 mA, and the
+       cells' NAND2s about 1 pC more in proportion to the code, while out is referenced to on-chip
+       vdd through the termination. Behind a real package that is tens of mV at out.
+     - high
+     - Two supply domains: vdd and vss for the tails, cascodes, dump and kill drains, termination
+       and tail bias, vddd and vssd for everything that switches. On-chip decoupling in each
+       (tc_decap). The package model of benches/board.inc (two pins of 1 nH and 0.2 ohm for each
+       supply, board sources decoupled by 100 nF) in every generator bench, with the far-end load
+       returned on the board side.
+     - partly. Every generator bench and the delay and ring benches carry the package model, with
+       a deck parameter package; the pulse bench's rows quiet_package, vddd_droop and vdd_excursion
+       run with it. The other rows still run with the package pins shorted, because with the package
+       the amp bench's correlation fell to 0.916 at tt: open item package_benches in signoff/pending,
+       with its attempts in doc/attempts/package_1.md to package_3.md.
+   * - R21
+     - Main bench at 100 MHz and 50% duty with all four taps at 63: the far-end excursion after a
+       falling edge is 2.8 to 4.2 mV, opposite in sign to the pulse, while the row of our own reads
+       the easier one-tap case of the pulse bench.
+     - medium
+     - The row reads main.falling_mv at every corner, and the cell is repaired until it holds.
+     - not built yet: open item falling_edge_ghost in signoff/pending; main.falling_mv is printed
+       at every corner meanwhile.
+   * - R22
+     - Pulse bench at ss_hot and ss_cold at 1.62 V: tc_frontend carries no wire loads, and each fF
+       on the ramp moves the interval by about 3 ps.
+     - medium
+     - Estimated wire loads on every front-end node, the timer capacitor re-centred, a row with
+       5 fF more on the ramp.
+     - not built yet: open item frontend_wire_loads in signoff/pending.
+   * - R23
+     - Pulse bench at ss_hot and 1.62 V: out carries about 1.5 pF with the drawn arrays against a
+       1 pF budget, so share (86.5%) and turn-off (62.3 ps) miss, and the recorded attempts resized
+       gates and drivers while naming the output pole as the cause.
+     - medium
+     - The lighter array with out gathered in fewer places (about 220 fF an array), then the rows
+       again, with attempts aimed at the output pole.
+     - not built yet: open items share, share_ff_hot and turnoff, and output_capacitance, in
+       signoff/pending.
+   * - R24
+     - Amp bench at ff_cold: the default truncation error read the full-scale peak at 69.4 mV where
+       a converged step gives 64.8 mV, and the mismatch samples mostly measured step noise.
+     - medium
+     - The amp bench tightens the step across each pulse itself, and CI's CPU is found elsewhere.
+     - amp rows; the comparison against a 2 ps step ceiling at tt and ff_cold in doc/design_notes.md
+       (section "Far-end readings against a converged step").
+   * - R25
+     - A code bit that changes 0.3 to 1.4 ns after a rising edge fires neither code, and no bench
+       changes a code near an edge.
+     - medium
+     - The allowed window for code changes, from a run, in the datasheet.
+     - not built yet: open item operating_limits in signoff/pending.
+   * - R26
+     - A 300 ps trigger high time, or a rising edge 1 ns after a falling one, is neither stated nor
+       simulated.
+     - medium
+     - Minimum high and low times from runs at ss_cold 1.62 V and ff_cold 1.98 V, in the datasheet.
+     - not built yet: open item operating_limits in signoff/pending.
+   * - R27
+     - iref 20% low at ss_cold and 1.62 V stretches the interval by 35 to 50 ps and the width to
+       about 250 ps.
+     - medium
+     - iref as a deck parameter, rows at 90 and 110 uA where width and peak bind, the tolerance in
+       the datasheet.
+     - not built yet: open item operating_limits in signoff/pending.
+   * - R28
+     - The model reads a code of 6'bx as 0, books two pulses for a trigger going 0, X, 1, and runs
+       the ring with trig high.
+     - medium
+     - Pulses only on clean rising edges, an error on X or Z at an edge, the ring only while trig is
+       low, a warning below the minimum trigger times.
+     - not built yet: open item model_bad_inputs in signoff/pending.
+   * - R29
+     - Power-up: vsw settles through its 0.13 uA trickle in about 25 us, with pulses near half
+       height until then. Start-up is not stated.
+     - low
+     - Both waits from a transient with the supplies and iref ramped, in the datasheet.
+     - not built yet: open item operating_limits in signoff/pending.
+   * - R30
+     - Groups 4 and 5 hold all 28 edge cells of the drawn array and there is no dummy ring, so any
+       radial gradient or edge effect maps onto their ratio.
+     - low
+     - A ring of dummy cells or a map that shares the edge among the groups, chosen with its area.
+     - not built yet: open item array_edges in signoff/pending.
+   * - R31
+     - vdd 50 mV above vddd with vsw's replica dump gate left on vdd: the rest leak rises about 4.4
+       times, to 1.0 to 1.6%. With vddd 50 mV above vdd the X swing reaches 0.378 V at ss_hot.
+     - high
+     - vsw's replica dump gate, its trickle and its capacitors on vddd, vsp on vddd and vsn on vssd,
+       so vsw follows the cells' dump gates in level and droop.
+     - bias bench row bias_leak_domains (vddd 50 mV above and below vdd) and pulse bench row
+       x_swing_domains.
+   * - R32
+     - A shared vss with 300 pF on vddd and 1 nH a pin: the line drivers' charge returns through vss,
+       which vdd's decoupling ties to vdd, so about 5 mV reaches the far end at code 0.
+     - high
+     - vddd returns through vssd, with pins of its own, and quiet is read on a code-0 trigger that
+       follows a full-scale one.
+     - pulse bench rows quiet and quiet_package, both read on a code-0 trigger after a full-scale
+       one, without and with the package; quiet_package is open (signoff/pending).
+   * - R33
+     - Eight taps on an inductor line with the termination left at out: taps near out see 16 ohm,
+       taps at the open end give 91 mV with echoes.
+     - high for that option
+     - The termination moves to the line's far end, and each node is trimmed to L/Z0^2.
+     - not built yet: open item mode8 in signoff/pending.
+   * - R34
+     - A half cell with every width halved puts three devices under the kit's 0.42 um minimum.
+     - medium
+     - Only the tail, cascode, dump, output and kill devices are halved.
+     - not built yet: open item mode8 in signoff/pending.
+   * - R35
+     - An 8-tap configuration at three corners in CI takes the run to about 280 CPU minutes, 140
+       minutes on 2 cores.
+     - high
+     - CI runs the 8-tap function at tt only, and a make target runs the rest; the whole run is
+       measured.
+     - the four-tap part: the clean-clone CI time in the README. The 8-tap part is not built yet
+       (open item mode8 in signoff/pending).

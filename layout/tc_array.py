@@ -100,6 +100,9 @@ M4_VIA3 = 0.065             # m4.3
 NWELL_PDIFF = 0.18          # diff/tap.8
 NWELL_NDIFF = 0.34          # diff/tap.9
 NWELL_PTAP = 0.13           # diff/tap.11
+NWELL_WIDTH = 0.84          # nwell.1
+NWELL_SPACE = 1.27          # nwell.2a
+NWELL_NTAP = 0.18           # diff/tap.10
 IMPLANT_DIFF = 0.125        # nsd/psd enclosure of diff
 
 # Cell plan
@@ -117,26 +120,51 @@ TRACK_SPACE = 0.2
 GATE_ZONE = 0.6             # from the last gate track to the diffusion, for the gate contacts
 ROW_TO_TRACK = 0.35
 SUPPLY_TRACK = 1.0
+SWITCHED_RAIL = 0.5         # vddd and vssd carry no tail current, only the NAND2 and inverter edges
 CELL_MARGIN = 0.1
 
 # Tracks below the devices carry the gate nets, those above them the diffusion nets. The trigger and
 # kill lines are met3 only, for their low resistance, and each runs between two guards drawn on both
-# met2 and met3, so that neither couples into the other or into vsw. A vss track parts the bit lines
-# from vbn: beside it, b0 ran 2 mm along vbn (198 fF), and a code change kicked vbn, behind its 30 ns
-# filter, enough to move the next code's peak by up to 2 mV in the amp testbench.
-LOWER_TRACKS = ["b5", "b4", "b3", "b2", "b1", "b0", "vss_bits", "vbn", "vcn", "vsw", "vss_low", "trig", "vdd_low",
-                "kill", "vss_shield", "dump_low", "killb_low", "killg_low"]
-UPPER_TRACKS = ["x", "tail", "dump", "killb", "killg", "vdd", "vss"]
+# met2 and met3, so that neither couples into the other or into vsw. The guards are on the switched
+# rails, a vssd guard between the lines and a vddd guard outside each, so each line's edge charge
+# returns to the domain of its driver and not to vdd and vss, which are the output's reference.
+# Every row gives both lines the same load on each rail, swapped or not. The vddd guard takes the side
+# next to vsw, since vsw's capacitors are on vddd too. A vss track parts the bit lines from vbn:
+# beside it, b0 ran 2 mm along vbn (198 fF), and a code change kicked vbn, behind its 30 ns filter,
+# enough to move the next code's peak by up to 2 mV in the amp testbench.
+# Every other neighbour of the bit lines is on the switched rails, since a code change drives the bits
+# from outside, and their charge through vss rang vdd by 2 to 4 mV. So a vssd track lies between b0 and
+# the vss track, which stays for vbn alone, and the row above's top track, next to b5, is vddd.
+# The five PMOS, their n-well and the pull-downs of the NAND2s and the kill inverter sit on the switched
+# rails vddd and vssd, above the local tracks. Every substrate tap stays on vss, since the p-substrate
+# is one net under both domains.
+LOWER_TRACKS = ["b5", "b4", "b3", "b2", "b1", "b0", "vssd_bits", "vss_bits", "vbn", "vcn", "vsw", "vddd_low", "trig", "vssd_guard",
+                "kill", "vddd_shield", "dump_low", "killb_low", "killg_low"]
+UPPER_TRACKS = ["x", "tail", "dump", "killb", "killg", "vssd", "vss", "vdd", "vddd"]
 LOCAL = {"x", "tail", "dump", "killb", "killg", "dump_low", "killb_low", "killg_low"}
 TRIGGER_LINES = {"trig", "kill"}
-GUARDS = {"vss_low", "vdd_low", "vss_shield"}
+GUARDS = {"vddd_low", "vssd_guard", "vddd_shield"}
 TRIGGER_TRACK = 0.6
 GUARD_TRACK = 0.34          # wide enough for a via2 in met3
 TRIGGER_GAP = 1.5           # between a trigger line and its guards
 GUARD_VIA_INSET = 0.5       # guard via2 from each cell side
-WIDE_GAP = {"trig": TRIGGER_GAP - TRACK_SPACE, "vdd_low": TRIGGER_GAP - TRACK_SPACE,
-            "kill": TRIGGER_GAP - TRACK_SPACE, "vss_shield": TRIGGER_GAP - TRACK_SPACE}
+WIDE_GAP = {"trig": TRIGGER_GAP - TRACK_SPACE, "vssd_guard": TRIGGER_GAP - TRACK_SPACE,
+            "kill": TRIGGER_GAP - TRACK_SPACE, "vddd_shield": TRIGGER_GAP - TRACK_SPACE}
 FEEDS = ["dump", "killb", "killg"]
+
+# An n-well on vddd lies under the trigger and kill lines and their guards, so that the lines' bottom
+# plate and fringe charge returns to vddd and not through the substrate to vss. It parts around the
+# risers of vbn, vcn and vsw, so that they keep their coupling to vss, but runs on under the bit risers.
+# N-taps under the vddd guards tie each piece.
+WELL_BAND = ("vddd_low", "vddd_shield")
+WELL_OVERHANG = 0.3         # beyond the outer guards
+WELL_TAP_PITCH = 3.0
+BIAS_KEEPOUT = 1.5          # from a vbn or vcn riser's edge to the well
+
+# A second n-well lies under the bit lines, from the cell's bottom side to just above the vssd track
+# beside b0, and n-taps under that track tie it to vssd, so the bits' bottom plate and fringe charge
+# returns to vssd as well. No vddd track runs there, and the well keeps a well space from the line well.
+BIT_WELL_TRACK = "vssd_bits"
 
 # The output is met4 alone. A met3 bar joins a cell's two output drains, and one met4 riser climbs from
 # it to a line along the row near the top of the devices, far above the trigger and kill gates. The
@@ -151,10 +179,15 @@ TRIGGER_STEP = 0.6          # trigger and kill risers step this far away from th
 TRIGGER_STUB = 1.4          # met2 under the trigger and kill lines at each cell side, for a via2 array
 
 # central channel of spines, left to right, with their widths. The trigger and kill spines have a
-# supply spine on each side and more space, and a vss spine parts the bit spines from vbn.
-SPINES = [("vss", 1.6), ("b5", 0.6), ("b4", 0.6), ("b3", 0.6), ("vss", 0.6), ("vbn", 0.6), ("vcn", 0.6), ("vsw", 0.6),
-          ("vdd", 0.6), ("trig", 1.2), ("vss", 0.6), ("kill", 1.2), ("vdd", 0.6),
-          ("b2", 0.6), ("b1", 0.6), ("b0", 0.6), ("vdd", 1.6)]
+# switched supply spine on each side, in the rows' order, and more space. A vssd and a vss spine part
+# the bit spines from vbn, in the rows' order, and the bit spines keep clear of the main vdd and vss
+# spines. The switched rails' main spines stand at the side away from the bias spines, and each net's
+# pin is on its widest spine.
+# vssd takes every dump gate's fall at once. With wire resistance its spine from the pin at mid-height
+# set most of the spread, and 2.4 um brought it from 6.6 to 4.5 ps at tt. A wider vddd spine gained nothing.
+SPINES = [("b5", 0.6), ("b4", 0.6), ("b3", 0.6), ("vssd", 0.6), ("vss", 0.6), ("vbn", 0.6), ("vcn", 0.6), ("vsw", 0.6),
+          ("vddd", 0.6), ("trig", 1.2), ("vssd", 0.6), ("kill", 1.2), ("vddd", 0.6),
+          ("b2", 0.6), ("b1", 0.6), ("b0", 0.6), ("vssd", 2.4), ("vddd", 0.8), ("vdd", 1.6), ("vss", 1.6)]
 SPINE_SPACE = 0.4
 TRIGGER_SPINE_SPACE = 0.8
 
@@ -217,7 +250,8 @@ class Unit:
         self.row_height = max([width / fingers for width, _, fingers in fingered] + [NAND_N[0], KAND_PT[0]])
         edge = self.row_bottom + self.row_height + ROW_TO_TRACK
         for net in UPPER_TRACKS:
-            edge = self.track(net, edge + WIDE_GAP.get(net, 0), SUPPLY_TRACK if net in ("vdd", "vss") else TRACK)
+            width = SUPPLY_TRACK if net in ("vdd", "vss") else SWITCHED_RAIL if net in ("vddd", "vssd") else TRACK
+            edge = self.track(net, edge + WIDE_GAP.get(net, 0), width)
         self.height = edge - TRACK_SPACE + CELL_MARGIN
 
     def track(self, net, bottom, width):
@@ -226,9 +260,12 @@ class Unit:
         return bottom + width + TRACK_SPACE
 
     def net(self, kind, name, gate=False):
-        """In the dummy every terminal goes to the supply of its device's body."""
+        """In the dummy every terminal goes to the supply of its device's body, vss or the vddd of its
+        n-well. The NMOS gates reach down to the vss track under the bias tracks."""
         if self.dummy:
-            return ("vss" if kind == "n" else "vdd") + ("_low" if gate else "")
+            if kind == "n":
+                return "vss_bits" if gate else "vss"
+            return "vddd_low" if gate else "vddd"
         return name
 
     # devices
@@ -261,10 +298,11 @@ class Unit:
             centre = (ends[2 * n + 1] + ends[2 * n + 2]) / 2
             self.gate(centre, length, width, self.net(kind, gate, gate=True))
 
+        # The tail's dummy poly goes down to the vss track under the bias tracks, off the switched guards.
         if dummies:
             length = gates[0][1]
             for centre in (x0 - DUMMY_GAP - length / 2, right + DUMMY_GAP + length / 2):
-                self.gate(centre, length, width, "vss_low")
+                self.gate(centre, length, width, "vss_bits")
         return right
 
     def diffusion_contact(self, x, bottom, top, end):
@@ -301,7 +339,7 @@ class Unit:
         right = x0 + TAP_WIDTH
         c.box(TAP, x0, y0, right, y0 + self.row_height)
         start = self.diffusion_contact((x0 + right) / 2, y0, y0 + self.row_height, LICON_TAP_END)
-        self.risers.append(((x0 + right) / 2, start, "vss" if kind == "p" else "vdd", True))
+        self.risers.append(((x0 + right) / 2, start, "vss" if kind == "p" else "vddd", True))
         return right
 
     # the row, left to right
@@ -329,8 +367,8 @@ class Unit:
         x += STRIP_GAP - FEED_SPACE
 
         x = self.strip("n", x, NAND_N[0], [("trig", NAND_N[1]), ("bit", NAND_N[1]), ("bit", NAND_N[1]), ("kill", NAND_N[1])],
-                       ["dump", None, "vss", None, "killb"]) + STRIP_GAP
-        x = self.device("n", x, KINV_N, "killb_low", "vss", "killg")
+                       ["dump", None, "vssd", None, "killb"]) + STRIP_GAP
+        x = self.device("n", x, KINV_N, "killb_low", "vssd", "killg")
         nmos_right = x
 
         # a second ptap keeps every ndiff within the latch-up distance of one
@@ -338,12 +376,12 @@ class Unit:
         x = self.tap("p", x)
         x += NWELL_PTAP + NWELL_PDIFF
         pmos_left = x
-        x = self.device("p", x, KINV_P, "killb_low", "vdd", "killg") + STRIP_GAP
+        x = self.device("p", x, KINV_P, "killb_low", "vddd", "killg") + STRIP_GAP
 
         # The trigger risers step left and the kill risers right, away from the bit gates beside them.
-        x = self.device("p", x, NAND_PT, "trig", "vdd", "dump") + STRIP_GAP
-        x = self.device("p", x, NAND_PB, "bit", "vdd", "dump") + STRIP_GAP
-        x = self.strip("p", x, KAND_PT[0], [("bit", KAND_PB[1]), ("kill", KAND_PT[1])], ["vdd", "killb", "vdd"]) + DIFF_SPACE
+        x = self.device("p", x, NAND_PT, "trig", "vddd", "dump") + STRIP_GAP
+        x = self.device("p", x, NAND_PB, "bit", "vddd", "dump") + STRIP_GAP
+        x = self.strip("p", x, KAND_PT[0], [("bit", KAND_PB[1]), ("kill", KAND_PT[1])], ["vddd", "killb", "vddd"]) + DIFF_SPACE
         ntap_left = x
         x = self.tap("n", x)
         well_right = x + NWELL_PDIFF
@@ -366,6 +404,8 @@ class Unit:
         c.cell.shapes(c.layout.layer(*NPC)).insert(self.npc.sized(closing).sized(-closing))
 
         self.route(feed_x)
+        self.line_well(y0 - NWELL_PDIFF)
+        self.bit_well()
         c.box(BOUNDARY, 0, 0, self.width, self.height)
         return self
 
@@ -415,6 +455,90 @@ class Unit:
                 c.box(MET3, 0, y - width / 2, self.width, y + width / 2)
                 for x in (GUARD_VIA_INSET, self.width / 2, self.width - GUARD_VIA_INSET):
                     c.square(VIA2, x, y, VIA2_SIZE)
+
+    def well_band(self):
+        """Bottom and top of the n-well under the trigger and kill lines."""
+        low, high = WELL_BAND
+        return (self.track_y[low] - self.track_w[low] / 2 - WELL_OVERHANG,
+                self.track_y[high] + self.track_w[high] / 2 + WELL_OVERHANG)
+
+    def line_well(self, device_well_bottom):
+        c = self.canvas
+        bottom, top = self.well_band()
+        if device_well_bottom - top < NWELL_SPACE:
+            sys.exit("the line well comes too close to the devices' n-well")
+
+        # Gaps around the risers of other nets, each a full well space wide. The dummy gates' risers to
+        # vss_bits need none, since vss is the substrate under the well anyway.
+        # The tail bias risers keep the well further off, since their fringe reaches it well beyond the gap.
+        crossing = [(x, net) for x, _, net, up in self.risers
+                    if not up and net not in TRIGGER_LINES | GUARDS | {"vss_bits"} and self.track_y.get(net, 0) < bottom]
+        pieces, left = [], 0.0
+        for x, net in sorted(crossing):
+            half = STRIPE / 2 + BIAS_KEEPOUT if net in ("vbn", "vcn") else NWELL_SPACE / 2
+            pieces.append((left, x - half))
+            left = max(left, x + half)
+        pieces.append((left, self.width))
+
+        # A piece that stops short of a cell side keeps half a well space from it, so that abutted cells
+        # never leave a narrower gap between them. A piece with no room for a tap is left out.
+        metal = db.Region(c.cell.begin_shapes_rec(c.layout.layer(*MET1)))
+        self.well_pieces = []
+        for left, right in pieces:
+            if 0 < left < NWELL_SPACE / 2:
+                left = NWELL_SPACE / 2
+            if 0 < self.width - right < NWELL_SPACE / 2:
+                right = self.width - NWELL_SPACE / 2
+            if right - left < NWELL_WIDTH:
+                continue
+            inset = NWELL_NTAP + TAP_WIDTH / 2
+            count = max(1, int((right - left) / WELL_TAP_PITCH))
+            taps = []
+            for n in range(count):
+                target = left + inset + (right - left - 2 * inset) * (n + 0.5) / count
+                for guard in WELL_BAND:
+                    x = self.tap_place(target, self.track_y[guard], left + inset, right - inset, metal)
+                    if x is not None and all(abs(x - other) > 1.0 for other, other_y in taps if other_y == self.track_y[guard]):
+                        taps.append((x, self.track_y[guard]))
+            if taps:
+                self.well_pieces.append((left, right))
+                c.box(NWELL, left, bottom, right, top)
+                for x, y in taps:
+                    well_tap(c, x, y)
+
+    def bit_well(self):
+        c = self.canvas
+        y = self.track_y[BIT_WELL_TRACK]
+        top = y + LICON_SIZE / 2 + LICON_TAP_END + NWELL_NTAP
+        if self.well_band()[0] - top < NWELL_SPACE:
+            sys.exit("the bit well comes too close to the line well")
+        c.box(NWELL, 0, 0, self.width, top)
+
+        metal = db.Region(c.cell.begin_shapes_rec(c.layout.layer(*MET1)))
+        inset = NWELL_NTAP + TAP_WIDTH / 2
+        count = max(1, int(self.width / WELL_TAP_PITCH))
+        taps = []
+        for n in range(count):
+            x = self.tap_place(self.width * (n + 0.5) / count, y, inset, self.width - inset, metal)
+            if x is not None and all(abs(x - other) > 1.0 for other in taps):
+                taps.append(x)
+                well_tap(c, x, y)
+        if not taps:
+            sys.exit("the bit well has no room for a tap")
+
+    def tap_place(self, target, y, low, high, metal):
+        """The x nearest target in low..high where a tap's met1 pad clears the met1 around it and its via1
+        does not overlap the guard's via2."""
+        pad_x, pad_y = STRIPE / 2 + 0.14, VIA1_SIZE / 2 + M1_VIA1_END + 0.14
+        guard_vias = (GUARD_VIA_INSET, self.width / 2, self.width - GUARD_VIA_INSET)
+        steps = int((high - low) / GRID)
+        for x in sorted((low + n * GRID for n in range(steps + 1)), key=lambda x: abs(x - target)):
+            if any(abs(x - via) < (VIA2_SIZE + VIA1_SIZE) / 2 - GRID / 2 for via in guard_vias):
+                continue
+            keep = db.Box(nm(x - pad_x), nm(y - pad_y), nm(x + pad_x), nm(y + pad_y))
+            if metal.interacting(db.Region(keep)).is_empty():
+                return x
+        return None
 
     def stub_vias(self, y, width):
         """Cuts of the via2 arrays in the met2 stubs at both sides of a trigger line."""
@@ -467,7 +591,7 @@ class Unit:
     def trigger_riser(self, x, start, net):
         """Steps away from the neighbouring bit riser under the top guard, then on down to the line."""
         c = self.canvas
-        step_y = self.track_y["vss_shield"]
+        step_y = self.track_y["vddd_shield"]
         offset = -TRIGGER_STEP if net == "trig" else TRIGGER_STEP
         c.box(MET1, x - STRIPE / 2, step_y - STRIPE / 2, x + STRIPE / 2, start)
         c.box(MET1, min(x, x + offset) - STRIPE / 2, step_y - STRIPE / 2, max(x, x + offset) + STRIPE / 2, step_y + STRIPE / 2)
@@ -495,6 +619,20 @@ class Unit:
         self.out_y = self.row_bottom + self.row_height * OUT_LINE_HEIGHT
         c.square(VIA3, self.out_x, y, VIA3_SIZE)
         c.box(MET4, self.out_x - OUT_LINE / 2, y - width / 2, self.out_x + OUT_LINE / 2, self.out_y + OUT_LINE / 2)
+
+
+def well_tap(canvas, x, y):
+    """An n-tap with a contact stack up to the met2 of a vddd track above it."""
+    half_tap = LICON_SIZE / 2 + LICON_TAP_END
+    canvas.box(TAP, x - TAP_WIDTH / 2, y - half_tap, x + TAP_WIDTH / 2, y + half_tap)
+    canvas.box(NSDM, x - TAP_WIDTH / 2 - IMPLANT_DIFF, y - half_tap - IMPLANT_DIFF,
+               x + TAP_WIDTH / 2 + IMPLANT_DIFF, y + half_tap + IMPLANT_DIFF)
+    canvas.square(LICON, x, y, LICON_SIZE)
+    li_half = LICON_SIZE / 2 + LI_END + 0.04     # li.6 area
+    canvas.box(LI, x - LICON_SIZE / 2, y - li_half, x + LICON_SIZE / 2, y + li_half)
+    canvas.square(MCON, x, y, MCON_SIZE)
+    canvas.box(MET1, x - STRIPE / 2, y - VIA1_SIZE / 2 - M1_VIA1_END, x + STRIPE / 2, y + VIA1_SIZE / 2 + M1_VIA1_END)
+    canvas.square(VIA1, x, y, VIA1_SIZE)
 
 
 def check_sizes():
@@ -589,6 +727,7 @@ def main():
     # The trigger and kill spines end at the top row's lines, below the out line that crosses the channel.
     trigger_y = [row_y[r] + units[r % 2].track_y[net] for r in range(8) for net in TRIGGER_LINES]
     trigger_bottom, trigger_top = min(trigger_y) - TRIGGER_CROSSING / 2, max(trigger_y) + TRIGGER_CROSSING / 2
+    widest = {net: max(spine for other, _, spine in spines if other == net) for net, _, _ in spines}
     labelled = set()
     for net, centre, spine in spines:
         x = left + centre
@@ -596,7 +735,7 @@ def main():
             top.box(MET3, x - spine / 2, trigger_bottom, x + spine / 2, trigger_top)
         else:
             top.box(MET3, x - spine / 2, 0, x + spine / 2, height)
-        if net not in labelled:
+        if net not in labelled and spine == widest[net]:
             top.box(MET3_PIN, x - spine / 2, height / 2 - 1, x + spine / 2, height / 2 + 1)
             top.text(MET3_LABEL, net, x, height / 2)
             labelled.add(net)
@@ -605,6 +744,16 @@ def main():
                 if track.split("_")[0] == net and track not in LOCAL:
                     crossing = TRIGGER_CROSSING if track in TRIGGER_LINES else unit.track_w[track]
                     via2_stack(top, x, row_y[r] + y, spine, crossing)
+
+    # The line well goes on under the trigger and kill spines, in each row's band and between the vddd
+    # spines' centres, which no other net's spine or crossing passes over.
+    vddd_x = [left + centre for net, centre, _ in spines if net == "vddd"][:2]
+    vssd_x = next(left + centre for net, centre, _ in spines if net == "vssd" and vddd_x[0] < left + centre < vddd_x[1])
+    band = unit.well_band()
+    for r in range(8):
+        top.box(NWELL, vddd_x[0], row_y[r] + band[0], vddd_x[1], row_y[r] + band[1])
+        for guard in WELL_BAND:
+            well_tap(top, vssd_x, row_y[r] + units[r % 2].track_y[guard])
 
     # output: a met4 line along each half row to its side's spine, and the top row's line across
     spine_x = [OUT_SPINE / 2, width - OUT_SPINE / 2]

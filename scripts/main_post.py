@@ -7,10 +7,14 @@ import pulse_measure as pm
 # Trigger schedule of benches/main.sp
 QUIET = 0
 SINGLE = [1, 2, 3, 4]
-ALL = 5
-BITS = [6, 7, 8, 9, 10, 11]
+BITS = [5, 6, 7, 8, 9, 10]
+ALL = 11
 TRIGGERS = 12
-WINDOW = 3e-9
+WINDOW = 2.4e-9
+FALL_WINDOW = 2e-9
+
+# Trigger ALL is one period of 100 MHz at 50% duty
+ALL_HIGH = (4.5e-9, 5.5e-9)
 
 # What counts as a fired basis pulse
 WEIGHT_RANGE = (0.5, 1.5)
@@ -24,8 +28,12 @@ def measure(time, trig, far, vdd):
     level = float(np.median(vdd)) / 2
     rises = pm.rising_edges(time, trig, level)
     falls = pm.falling_edges(time, trig, level)
-    if len(rises) != TRIGGERS:
-        raise pm.MeasureError(f"{len(rises)} rising trigger edges, the schedule has {TRIGGERS}")
+    if len(rises) != TRIGGERS or len(falls) != TRIGGERS:
+        raise pm.MeasureError(f"{len(rises)} rising and {len(falls)} falling trigger edges, "
+                              f"the schedule has {TRIGGERS}")
+    high = falls[ALL] - rises[ALL]
+    if not ALL_HIGH[0] <= high <= ALL_HIGH[1]:
+        raise pm.MeasureError(f"the full-scale trigger is high for {high * 1e9:.2f} ns, not half of 10 ns")
     pulses = [pm.pulse_at(time, far, edge, WINDOW) for edge in rises]
     bases = [pulses[index] for index in SINGLE]
     peaks = [pm.peak(pulse) for pulse in bases]
@@ -50,12 +58,12 @@ def measure(time, trig, far, vdd):
         found = pm.fit_weights(bases, pulses[index] - pulses[QUIET])
         bit_errors += int(np.sum(np.abs(found / expected - 1) > BIT_TOLERANCE))
 
-    after_fall = [pm.from_edge(pm.pulse_at(time, far, edge, 2e-9)) for edge in falls]
+    after_fall = pm.from_edge(pm.pulse_at(time, far, falls[ALL], FALL_WINDOW))
     return {
         "pulses": fired,
         "code_bit_errors": bit_errors,
         "quiet_mv": pm.peak(pulses[QUIET]) * 1e3,
-        "falling_mv": max(float(np.max(np.abs(pulse))) for pulse in after_fall) * 1e3,
+        "falling_mv": float(np.max(np.abs(after_fall))) * 1e3,
         "tap_weight": weights,
         "tap_peak_mv": np.array(peaks) * 1e3,
         "tap_peak_spacing_ps": np.diff(times) * 1e12,

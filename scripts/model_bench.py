@@ -1,5 +1,5 @@
 """Model bench: block runs for the model's parameters, the model in Icarus, then the whole generator at
-the amp bench's eight codes, compared code by code."""
+the amp bench's first six codes, compared code by code."""
 
 import os
 import re
@@ -15,7 +15,10 @@ from sta_figures import FigureError, read_value
 
 ROOT = os.getcwd()
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-CODES = amp_post.CODES
+# The amp bench's first six slots: a code for each group from 4 up, groups 1 and 2 together in 15, and
+# full scale. Its last two codes are sums of these and would only lengthen the run.
+SLOTS = 6
+CODES = amp_post.CODES[:SLOTS]
 
 
 class BenchError(Exception):
@@ -47,7 +50,7 @@ def ngspice(work, name, text):
 
 
 def tightened(text, slots):
-    """A deck whose one 'run' line becomes the run with trtol 2 across each trigger's pulse."""
+    """A deck whose one 'run' line becomes the run with trtol 0.25 across each trigger's pulse."""
     windows = open(os.path.join(ROOT, "benches/model/windows.ctl")).read().replace("@SLOTS@", str(slots))
     lines = text.split("\n")
     runs = [index for index, line in enumerate(lines) if line.strip() == "run"]
@@ -57,14 +60,22 @@ def tightened(text, slots):
     return "\n".join(lines)
 
 
+def replaced(text, old, new):
+    if text.count(old) != 1:
+        raise BenchError(f"benches/amp.sp has {text.count(old)} copies of {old!r}, not one")
+    return text.replace(old, new)
+
+
 def transistor_deck(header, netlist):
-    """benches/amp.sp with the corner's models and cells included, its own includes made absolute and
-    the step tightened across each pulse."""
+    """benches/amp.sp with the corner's models and cells included, its own includes made absolute and its
+    run cut after the first SLOTS slots. Its own windows already tighten the step across each pulse."""
     text = open(os.path.join(ROOT, "benches/amp.sp")).read()
     title, rest = text.split("\n", 1)
     rest = rest.replace(".include ../", f".include {ROOT}/").replace(".include board.inc",
                                                                       f".include {ROOT}/benches/board.inc")
-    return tightened(f"{title}\n.include {header}\n.include {netlist}\n{rest}", len(CODES))
+    rest = replaced(rest, ".tran 5p 41n 0 400p", f".tran 5p {1 + 5 * SLOTS}n 0 400p")
+    rest = replaced(rest, "let slots = 8", f"let slots = {SLOTS}")
+    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
 
 
 def icarus(work, params):
@@ -122,10 +133,10 @@ def main():
     print(f"linearity_pct_fs = {pm.linearity_pct_fs(codes[4:], model_peaks[4:]):.4f}")
     print(f"linearity_code2_pct_fs = {pm.linearity_pct_fs(codes[2:], model_peaks[2:]):.4f}")
 
-    # whole generator at the eight codes
+    # whole generator at the first codes of the amp bench
     ngspice(work, "generator", transistor_deck(header, netlist))
     time, columns = pm.read_wrdata(os.path.join(work, "amp_far.txt"), pm.COLUMNS)
-    transistor = amp_post.measure(time, columns["v(trig)"], columns["v(far)"], columns["v(vdd)"])
+    transistor = amp_post.measure(time, columns["v(trig)"], columns["v(far)"], columns["v(vdd)"], CODES)
     transistor_peaks = transistor["code_peak_mv"]
     errors = mp.agreement(CODES, transistor_peaks, model_peaks)
     for code, peak, error in zip(CODES, transistor_peaks, errors):

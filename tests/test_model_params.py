@@ -1,6 +1,9 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+import amp_post
 import model_params as mp
 
 STEP = 1e-12
@@ -161,9 +164,44 @@ def test_tightened_replaces_the_one_run_line(monkeypatch):
     deck = "title\n.tran 5p 41n 0 400p\n.control\nset wr_vecnames\nrun\nwrdata x.txt v(far)\n.endc\n"
     text = model_bench.tightened(deck, 8)
     assert "\nrun\n" in text and text.count("resume") == 2 and "while slot < 8" in text
-    assert text.index("option trtol=2") < text.index("wrdata x.txt")
+    assert text.index("option trtol=0.25") < text.index("wrdata x.txt")
     assert "@SLOTS@" not in text
     with pytest.raises(model_bench.BenchError):
         model_bench.tightened(deck.replace("run\n", "run\nrun\n"), 8)
     with pytest.raises(model_bench.BenchError):
         model_bench.tightened(deck.replace("run\n", ""), 8)
+
+
+def test_transistor_deck_is_the_amp_bench_cut_after_six_slots(monkeypatch):
+    import model_bench
+
+    monkeypatch.setattr(model_bench, "ROOT", str(Path(__file__).resolve().parents[1]))
+    text = model_bench.transistor_deck("/kit/header.spice", "/run/netlist.spice")
+    lines = text.split("\n")
+    assert lines[1:3] == [".include /kit/header.spice", ".include /run/netlist.spice"]
+    assert ".tran 5p 31n 0 400p" in lines and "let slots = 6" in lines
+    assert [line.strip() for line in lines].count("run") == 1
+    assert "option trtol=0.25" in text and "@SLOTS@" not in text
+    assert not any(line.startswith(".include ../") or line == ".include board.inc" for line in lines)
+
+
+def test_transistor_deck_fails_when_the_amp_bench_changes_its_run(monkeypatch, tmp_path):
+    import model_bench
+
+    (tmp_path / "benches").mkdir()
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "amp.sp").read_text()
+    (tmp_path / "benches" / "amp.sp").write_text(deck.replace(".tran 5p 41n 0 400p", ".tran 5p 45n 0 400p"))
+    monkeypatch.setattr(model_bench, "ROOT", str(tmp_path))
+    with pytest.raises(model_bench.BenchError, match="tran"):
+        model_bench.transistor_deck("header", "netlist")
+
+
+def test_model_bench_codes_pin_every_group_and_full_scale():
+    import model_bench
+
+    assert 63 in model_bench.CODES
+    assert model_bench.CODES == amp_post.CODES[:len(model_bench.CODES)]
+    # groups 1 and 2 are too small to tell apart at the far end, so they count as one
+    bits = np.array([[int((code & 3) != 0)] + [code >> bit & 1 for bit in range(2, 6)]
+                     for code in model_bench.CODES])
+    assert np.linalg.matrix_rank(bits) == 5

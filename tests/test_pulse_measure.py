@@ -26,18 +26,38 @@ def shape(time, center, width=120e-12):
     return np.where(np.abs(phase) < 0.5, 0.5 * (1 + np.cos(2 * np.pi * phase)), 0.0)
 
 
-def waveform(shots, on_fall=False, sign=1.0):
+def train(shots, edges, highs, end, on_fall=False, sign=1.0):
     """Trigger and far-end waveforms. shots: one list of four tap amplitudes (mV) for each trigger."""
-    time = np.arange(0, FIRST + len(shots) * PERIOD + 1e-9, 1e-12)
+    time = np.arange(0, end, 1e-12)
     trig = np.zeros_like(time)
     far = np.full_like(time, VDD)
-    for number, amplitudes in enumerate(shots):
-        edge = FIRST + number * PERIOD
-        trig += VDD * ((time >= edge) & (time < edge + HIGH))
-        fire = edge + HIGH if on_fall else edge
+    for edge, high, amplitudes in zip(edges, highs, shots):
+        trig += VDD * ((time >= edge) & (time < edge + high))
+        fire = edge + high if on_fall else edge
         for delay, millivolts in zip(TAP_DELAYS, amplitudes):
             far -= sign * millivolts * 1e-3 * shape(time, fire + delay)
     return time, trig, far, np.full_like(time, VDD)
+
+
+def waveform(shots, on_fall=False, sign=1.0):
+    """Triggers every 10 ns at 50% duty."""
+    edges = FIRST + PERIOD * np.arange(len(shots))
+    return train(shots, edges, [HIGH] * len(shots), edges[-1] + PERIOD, on_fall, sign)
+
+
+# The main bench's triggers: 100 MHz at 50% duty
+MAIN_SLOT = 10e-9
+MAIN_HIGH = 5e-9
+
+
+def main_edges(count=12):
+    return FIRST + MAIN_SLOT * np.arange(count)
+
+
+def main_waveform(shots, on_fall=False, sign=1.0, last_high=HIGH):
+    edges = main_edges(len(shots))
+    highs = [MAIN_HIGH] * (len(shots) - 1) + [last_high]
+    return train(shots, edges, highs, edges[-1] + PERIOD, on_fall, sign)
 
 
 def main_shots(gain=None, cells=None):
@@ -51,9 +71,9 @@ def main_shots(gain=None, cells=None):
     shots = [shot([0, 0, 0, 0])]
     for tap in range(4):
         shots.append(shot([63 if other == tap else 0 for other in range(4)]))
-    shots.append(shot([63] * 4))
     for bit in range(6):
         shots.append(shot([2**bit] * 4))
+    shots.append(shot([63] * 4))
     return shots
 
 
@@ -67,7 +87,7 @@ def write(path, time, trig, far, vdd):
 # main bench
 
 def test_main_counts_four_taps():
-    figures = main_post.measure(*waveform(main_shots()))
+    figures = main_post.measure(*main_waveform(main_shots()))
     assert figures["pulses"] == 4
     assert figures["code_bit_errors"] == 0
     assert figures["tap_peak_mv"] == pytest.approx([FULL_MV] * 4, rel=0.01)
@@ -78,19 +98,19 @@ def test_main_counts_four_taps():
 
 
 def test_main_drops_a_tap_that_fires_one_cell():
-    figures = main_post.measure(*waveform(main_shots(cells=lambda tap, code: code & 1 if tap == 2 else code)))
+    figures = main_post.measure(*main_waveform(main_shots(cells=lambda tap, code: code & 1 if tap == 2 else code)))
     assert figures["pulses"] == 3
     assert figures["code_bit_errors"] == 6
 
 
 def test_main_drops_a_tap_at_half_size():
     gain = [FULL_MV / 63] * 3 + [FULL_MV / 126]
-    assert main_post.measure(*waveform(main_shots(gain)))["pulses"] == 3
+    assert main_post.measure(*main_waveform(main_shots(gain)))["pulses"] == 3
 
 
 def test_main_counts_tap_size_against_tap_one_either_way():
-    low_first = main_post.measure(*waveform(main_shots([FULL_MV / 126] + [FULL_MV / 63] * 3)))
-    low_last = main_post.measure(*waveform(main_shots([FULL_MV / 63] * 3 + [FULL_MV / 126])))
+    low_first = main_post.measure(*main_waveform(main_shots([FULL_MV / 126] + [FULL_MV / 63] * 3)))
+    low_last = main_post.measure(*main_waveform(main_shots([FULL_MV / 63] * 3 + [FULL_MV / 126])))
     assert low_first["pulses"] == 1
     assert low_last["pulses"] == 3
 
@@ -101,39 +121,39 @@ def test_main_finds_swapped_code_bits():
             return (code & ~3) | (code & 1) << 1 | (code & 2) >> 1
         return code
 
-    figures = main_post.measure(*waveform(main_shots(cells=swapped)))
+    figures = main_post.measure(*main_waveform(main_shots(cells=swapped)))
     assert figures["code_bit_errors"] == 2
     assert figures["pulses"] == 4
 
 
 def test_main_bit_weights_take_the_code_zero_response_off():
-    time, trig, far, vdd = waveform(main_shots())
-    for number in range(12):
-        far -= 1.5e-3 * shape(time, FIRST + number * PERIOD + 0.4e-9, 400e-12)
+    time, trig, far, vdd = main_waveform(main_shots())
+    for edge in main_edges():
+        far -= 1.5e-3 * shape(time, edge + 0.4e-9, 400e-12)
     figures = main_post.measure(time, trig, far, vdd)
     assert figures["code_bit_errors"] == 0
     assert figures["quiet_mv"] == pytest.approx(1.5, rel=0.02)
 
 
 def test_main_bit_weights_see_a_step_in_one_slot_only():
-    time, trig, far, vdd = waveform(main_shots())
-    far -= 1.5e-3 * shape(time, FIRST + 6 * PERIOD + 0.4e-9, 400e-12)
+    time, trig, far, vdd = main_waveform(main_shots())
+    far -= 1.5e-3 * shape(time, main_edges()[6] + 0.4e-9, 400e-12)
     assert main_post.measure(time, trig, far, vdd)["code_bit_errors"] >= 1
 
 
 def test_main_counts_nothing_on_the_falling_edge():
-    figures = main_post.measure(*waveform(main_shots(), on_fall=True))
+    figures = main_post.measure(*main_waveform(main_shots(), on_fall=True))
     assert figures["pulses"] == 0
     assert figures["falling_mv"] == pytest.approx(FULL_MV, rel=0.01)
 
 
 def test_main_counts_nothing_of_the_wrong_sign():
-    assert main_post.measure(*waveform(main_shots(), sign=-1.0))["pulses"] == 0
+    assert main_post.measure(*main_waveform(main_shots(), sign=-1.0))["pulses"] == 0
 
 
 def test_main_refuses_a_short_schedule():
-    with pytest.raises(pm.MeasureError, match="rising trigger edges"):
-        main_post.measure(*waveform(main_shots()[:-1]))
+    with pytest.raises(pm.MeasureError, match="trigger edges"):
+        main_post.measure(*main_waveform(main_shots()[:-1]))
 
 
 # amp bench
@@ -170,6 +190,24 @@ def test_amp_correlation_takes_the_worst_code_either_way():
     assert first < 0.9
     assert last < 0.9
     assert first == pytest.approx(last, abs=0.02)
+
+
+def test_amp_measures_the_model_bench_codes_alone():
+    codes = amp_post.CODES[:6]
+    peaks = [code * FULL_MV / 63 for code in codes]
+    peaks[codes.index(8)] *= 1.1
+    figures = amp_post.measure(*amp_waveform(peaks), codes=codes)
+    assert figures["peak_fs_mv"] == pytest.approx(FULL_MV, rel=1e-3)
+    assert figures["code_peak_mv"] == pytest.approx(peaks, rel=2e-3)
+    assert figures["linearity_pct_fs"] == pytest.approx(pm.linearity_pct_fs(codes, peaks), rel=0.02)
+
+
+def test_amp_refuses_a_schedule_that_does_not_match_its_codes():
+    peaks = [code * FULL_MV / 63 for code in amp_post.CODES]
+    with pytest.raises(pm.MeasureError, match="rising trigger edges"):
+        amp_post.measure(*amp_waveform(peaks), codes=amp_post.CODES[:6])
+    with pytest.raises(pm.MeasureError, match="full-scale"):
+        amp_post.measure(*amp_waveform(peaks[:5]), codes=amp_post.CODES[:5])
 
 
 def coarse(time, *signals, step=32e-12, phases=None):
@@ -214,7 +252,7 @@ def test_amp_linearity_does_not_see_where_the_steps_fall():
     # points alone read up to 1% low, the refined peaks almost exactly.
     peaks = [code * FULL_MV / 63 for code in amp_post.CODES]
     time, trig, far, vdd = amp_waveform(peaks)
-    grid, *signals = coarse(time, trig, far, vdd, step=16e-12, phases=[0, 8e-12, 2e-12, 6e-12, 4e-12, 7e-12, 1e-12, 5e-12])
+    grid, *signals = coarse(time, trig, far, vdd, step=16e-12, phases=[0, 8e-12, 2e-12, 6e-12, 7e-12, 5e-12, 4e-12, 1e-12])
     figures = amp_post.measure(grid, *signals)
     rises = pm.rising_edges(grid, signals[0], VDD / 2)
     lowest = [pm.peak(pm.pulse_at(grid, signals[1], edge, amp_post.WINDOW)) for edge in rises]
@@ -274,9 +312,24 @@ def test_main_script_reads_a_written_file(tmp_path):
     assert "pulses = 4" in run.stdout.split("\n")
 
 
-@pytest.mark.parametrize("fall", [0, 11])
-def test_main_falling_excursion_takes_the_largest_either_way(fall):
-    time, trig, far, vdd = waveform(main_shots())
-    far -= 3e-3 * shape(time, FIRST + fall * PERIOD + HIGH + 0.5e-9)
-    far -= 1e-3 * shape(time, FIRST + (11 - fall) * PERIOD + HIGH + 0.5e-9)
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_main_falling_excursion_takes_the_largest_of_either_sign(sign):
+    time, trig, far, vdd = main_waveform(main_shots())
+    fall = main_edges()[-1] + HIGH
+    far -= sign * 3e-3 * shape(time, fall + 0.5e-9)
+    far += sign * 1e-3 * shape(time, fall + 1.2e-9)
     assert main_post.measure(time, trig, far, vdd)["falling_mv"] == pytest.approx(3.0, rel=0.01)
+
+
+def test_main_falling_excursion_is_that_of_the_full_scale_trigger():
+    # The other slots' falls are followed by code changes, so they are not judged.
+    time, trig, far, vdd = main_waveform(main_shots())
+    far -= 3e-3 * shape(time, main_edges()[3] + MAIN_HIGH + 0.5e-9)
+    far -= 1e-3 * shape(time, main_edges()[-1] + HIGH + 0.5e-9)
+    assert main_post.measure(time, trig, far, vdd)["falling_mv"] == pytest.approx(1.0, rel=0.01)
+
+
+@pytest.mark.parametrize("last_high", [2.5e-9, 7.5e-9])
+def test_main_refuses_a_full_scale_trigger_off_half_duty(last_high):
+    with pytest.raises(pm.MeasureError, match="full-scale trigger"):
+        main_post.measure(*main_waveform(main_shots(), last_high=last_high))

@@ -8,10 +8,12 @@ Theta-Comb model group run: one tap fires each code group alone, with the other 
 .param c_arrays=@C_ARRAYS@
 
 * supplies and reference
-vsup vdd 0 {vdd}
-vref refsup 0 {vdd}
-iref refsup iref 100u
-rref refsup iref 1meg
+* package = 1 puts the package pins between the board and the chip, package = 0 shorts them.
+.param package=0
+xboard vdd vss vddd vssd vdd_board vddd_board board pins={package}
+xdecap vdd vss vddd vssd tc_decap
+iref vdd_board iref 100u
+rref vdd_board iref 1meg
 
 * trigger, 100 ps edges through 50 ohm, high for 2.5 ns
 vtrig trigsrc 0 pulse(0 {vdd} {t0} 100p 100p 2.4n {tp})
@@ -22,24 +24,24 @@ rring ringsrc ring_en 1k
 * bias, delay line and tap 1
 * Only t1 is loaded as in the generator. The later taps' front ends would switch fast, unloaded lines
 * through every pulse and only slow the run.
-xbias vdd 0 iref vbn vcn vsw vsn vsp tc_bias
-xdelay vdd 0 trig ring_en t1 t2 t3 t4 ring_out vsn vsp tc_delay
-xtap1 vdd 0 t1 tapout c0 c1 c2 c3 c4 c5 vbn vcn vsw vsn vsp tc_tap
+xbias vdd vss vddd vssd iref vbn vcn vsw vsn vsp tc_bias
+xdelay vddd vssd trig ring_en t1 t2 t3 t4 ring_out vsn vsp tc_delay
+xtap1 vdd vss vddd vssd t1 tapout c0 c1 c2 c3 c4 c5 vbn vcn vsw vsn vsp tc_tap
 cring ring_out 0 5f
 
 * output node as in theta_comb
 * The three idle arrays are a capacitor of their output capacitance, which the load run measures.
 vprobe tapout out 0
 xterm vdd out tc_term
-cwire_out out 0 120f
-carrays out 0 {c_arrays}
-cwire_vbn vbn 0 60f
-cwire_vcn vcn 0 60f
-cwire_vsw vsw 0 60f
-cwire_vsn vsn 0 40f
-cwire_vsp vsp 0 40f
+cwire_out out vss 120f
+carrays out vss {c_arrays}
+cwire_vbn vbn vss 60f
+cwire_vcn vcn vss 60f
+cwire_vsw vsw vss 60f
+cwire_vsn vsn vssd 40f
+cwire_vsp vsp vssd 40f
 xline out far line50
-rfar far vdd 50
+rfar far vdd_board 50
 
 * code 0 in slot 0 for the lines' own kick, then one group a slot: codes 1 2 4 8 16 32
 xc0 c0 codebit tsw={tsw} e1=1

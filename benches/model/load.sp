@@ -9,8 +9,9 @@ iref refsup iref 100u
 rref refsup iref 1meg
 
 * bias and one idle array, its lines at rest and its bits at 0
-xbias vdd 0 iref vbn vcn vsw vsn vsp tc_bias
-xarray vdd 0 out trig kill 0 0 0 0 0 0 vbn vcn vsw tc_array
+* At AC the package only adds series impedance in the supplies, so both domains sit on ideal vdd and 0.
+xbias vdd 0 vdd 0 iref vbn vcn vsw vsn vsp tc_bias
+xarray vdd 0 vdd 0 out trig kill 0 0 0 0 0 0 vbn vcn vsw tc_array
 vtrig trig 0 0
 vkill kill 0 0
 

@@ -9,7 +9,7 @@ rtrig trig vss 1meg
 ren ring_en vss 1meg
 .ends tc_delay
 
-.subckt tc_bias vdd vss iref vbn vcn vsw vsn vsp
+.subckt tc_bias vdd vss vddd vssd iref vbn vcn vsw vsn vsp
 rref iref vss 1k
 rbn vbn vss 1k
 rcn vcn vss 1k

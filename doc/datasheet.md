@@ -32,7 +32,8 @@ full-scale tap (code 63) thus sinks about 3 mA from out for about 150 ps.
 
 | Pin | Direction | Level | Use |
 |---|---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V | |
+| vdd, vss | supply | 1.62 to 1.98 V | tails, cascodes, dump and kill drains, termination, tail bias |
+| vddd, vssd | supply | 1.62 to 1.98 V, within 50 mV of vdd | delay line, tap front ends, the cells' NAND2s and kill inverters, switching bias |
 | trig | input | CMOS | every rising edge fires the enabled taps (100 MHz nominal) |
 | code1[5:0] to code4[5:0] | input | CMOS, static | amplitude code of each tap, 0 disables the tap |
 | ring_en | input | CMOS | closes the delay line into a ring; trig and every code must be low |
@@ -53,12 +54,13 @@ full-scale tap (code 63) thus sinks about 3 mA from out for about 150 ps.
 
 | Condition | Value |
 |---|---|
-| Supply | 1.62 to 1.98 V |
+| Supply | vdd and vddd 1.62 to 1.98 V, vddd within 50 mV of vdd either way |
+| Package | two pins for each of vdd, vss, vddd and vssd, each 1 nH and 0.2 ohm, from board supplies decoupled by 100 nF |
 | Temperature | -40 to 125 C |
 | Reference current | 100 uA from a source with at least 1 Mohm |
 | Trigger | up to 100 MHz, 100 ps edges through 50 ohm |
 | Codes and ring_en | static during a trigger, through 1 kohm or less |
-| Load | 50 ohm line (0.5 dB, 100 ps) into 50 ohm to vdd |
+| Load | 50 ohm line (0.5 dB, 100 ps) into 50 ohm to the board's vdd, joined to out directly or through the output pad (150 fF on the chip side, then a 1 nH, 0.2 ohm bond wire) |
 | Counter | sky130_fd_sc_hd, clk_ref 100 MHz |
 
 No trim is needed. Codes must settle before the trigger edge that uses them (1.5 ns was simulated).

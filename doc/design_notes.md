@@ -449,3 +449,162 @@ output, the flow's clock-tree step crashed. The flow's constraints create those 
 tree is built (flow/post_cts.tcl), and the sta testbench declares them from the start. Its ss_hot
 corner is timed at ss_n40C_1v60, which gives 0.145 ns less setup slack than ss_100C_1v60 at that
 corner's ring period.
+
+## Two supply domains and the package
+
+Until this round every generator testbench fed the generator from one ideal vdd, and the far-end load
+returned to the same node. The generator now has two domains. vdd and vss carry the tails, cascodes,
+dump and kill drains, the termination and the tail bias (vbn, vcn). vddd and vssd carry the delay line,
+the tap front ends, every cell's NAND2s and kill inverter, and the switching bias: vsn sits on vssd,
+vsp on vddd, and vsw's replica dump gate, trickle and capacitors on vddd, so that vsw follows the cells'
+dump gates in level and droop. The NMOS of the NAND2s and the kill inverter keep their body on vss,
+because the array's p-substrate is one net, and take their sources from vssd. Every generator testbench,
+and the delay and ring testbenches, now feeds the chip through the package model of benches/board.inc:
+two pins of 1 nH and 0.2 ohm for each of vdd, vss, vddd and vssd, from board sources decoupled by
+100 nF, with the far-end load and the line returned on the board side.
+
+**The package rang through every slot.** With a first guess of 400 pF of short-channel MOS capacitance
+on vddd and 200 pF on vdd, the pulse testbench read 10.2 mV at code 0 at tt (schematic array), and on-chip
+vdd rang at about 450 MHz through the amp testbench's 5 ns slots, 15 mV peak to peak. A loop of 1 nH and
+0.2 ohm decays with a time constant 2L/R of 10 ns whatever the capacitor, so more capacitance alone
+cannot help. The kit's MOS models give a MOS capacitor no channel resistance (under 5 ps of RC even at
+L = 20 um), so a long-channel share does not damp anything in simulation either. tc_decap now pairs
+each fast capacitor with a second one behind a res_generic_po resistor near the loop's characteristic
+impedance: 300 pF fast and 300 pF through 1 ohm on vddd, 160 pF fast and 320 pF through 2.5 ohm on vdd.
+vddd's droop at a full-scale trigger fell from 10.9 mV to 4.9 to 7.5 mV and vdd's excursion from 13.1 mV
+to 5.0 to 7.4 mV over the corners (pulse testbench, schematic array), and both settle within a trigger
+period.
+
+**Line charge returned through the analog ground.** About 1 pC a trigger still crossed from vddd into
+vss at code 0, through the NAND NMOS bodies on vss. On the schematic array a damped capacitor of 600 pF
+through 0.5 ohm from vddd to vss gives that charge a path back to its source on the chip, and took the
+code-0 excursion at tt from 1.86 mV to 0.84 mV (0.37 mV on ideal supplies). The extraction showed a far
+larger path. The guards beside the trigger and kill lines were vss and vdd, so each line had 245 fF to
+vss and 113 fF to vdd, and every edge's charge for about 2.9 pF of line returned through the output's
+reference. The guards are now vddd and vssd in every row and in the channel. Each line now has 4 fF to
+vdd and about 130 fF to vss, mostly the substrate under the met3 line. At ff_cold and 1.98 V with the
+extracted array, quiet fell from 4.76 mV to 1.67 mV and the falling-edge excursion from 5.37 to 2.62 mV.
+
+An n-well on vddd under both lines then moved another 57 fF of trig's and 49 fF of kill's capacitance
+from vss to vddd, and a vssd track beside b0 with a vddd track beside b5, and a well on vssd under the
+bit tracks, took the bit lines' capacitance to vss from 225 to 8 fF (b0) and from 313 to 59 fF (b5).
+The bit lines had rung the package at every code change, 2 to 4 mV on vdd for about 2 ns. The vss track
+beside vbn stays, so vbn keeps no coupling to a switching rail.
+
+**Trigger feedthrough through the package is still too large.** With the package, on the extracted array
+at tt, the amp testbench's correlation was 0.891 with the guards and the well under the lines, and
+0.916 with the bit shields too, against the specification's 0.95. Each trigger still moves the analog
+domain against the board. After a code-0 trigger the far end swings about 1.6 mV peak to peak over 2 ns,
+and it follows each pulse too, so a code-4 pulse is no longer the shape of the code-63 pulse. The main
+testbench's single-bit pulses, less the code-0 pulse, read bit 0 at 0.47 to 0.64 of its weight, since
+the swing depends on what the supplies did in the slot before. The cross capacitor matters most. Without
+it the code-0 excursion in the main testbench at tt was 3.8 mV, and with 2 ohm in place of 0.5 ohm 1.8 mV,
+against 0.79 mV with 0.5 ohm. What is left comes from the lines' remaining 70 to 80 fF each to the
+substrate and the NAND NMOS bodies on vss, which the kit's plain p-substrate ties to the output's
+reference. A deep n-well under each cell's switching NMOS, with its own vssd body, is the next repair,
+and it changes the cell's drawing. Until it is built, every generator testbench runs with the package
+pins shorted (deck parameter package = 0), the rows quiet_package, vddd_droop and vdd_excursion read the
+pulse testbench with the package, and the open list holds the rest (doc/attempts/package_1.md to
+package_3.md).
+
+## Layout history of tc_array
+
+The drawn array went through several routings before the present one. The tables below keep the
+extracted figures of each, so that a later drawing can be compared with them. "This drawing" in them is
+the single-supply drawing of commit b47090c, which the clean-clone runs of 5bdda7f and eb03952 used;
+the two-domain drawing that followed is described in "Two supply domains and the package" below.
+
+### Out against the trigger and kill lines
+
+The trigger and kill lines swing rail to rail in every tap at every code, so whatever they couple into
+out reaches the far end even at code 0. Each row's out line used to run over the trigger and kill gates
+at the bottom of the row, and out's spine in the channel crossed every row's trigger and kill crossing
+while every row's out line crossed the trigger and kill spines. The present routing keeps out clear of
+all of them, as the README's Layout section describes. The figures below are sums of the extracted capacitors between each
+pair, from `signoff extract signoff/tc_array.toml` and then `python3 layout/net_caps.py`.
+
+| Net or pair | Out in the channel, 65d036f (fF) | Out routed clear, f1d02c3 (fF) | This drawing (fF) |
+|---|---|---|---|
+| out to trig | 3.73 | 0.25 | 0.32 |
+| out to kill | 4.33 | 0.29 | 0.33 |
+| out to vsw | 5.36 | 4.46 | 4.34 |
+| out, wire in all | 249.2 | 271.5 | 267.1 |
+| trig, wire in all | 487.4 | 477.8 | 476.6 |
+| kill, wire in all | 494.0 | 483.9 | 481.3 |
+| trig to kill | 13.57 | 13.50 | 13.95 |
+| trig to vsw | 8.06 | 7.98 | 7.96 |
+| kill to vsw | 5.70 | 5.63 | 5.63 |
+| All nets (figure tc_array.wiring_fF) | 7,798 | 7,803 | 7,956 |
+
+Most of what is left lies in the cells. Magic runs on a single labelled cell under /tmp put about
+4 aF per cell on each pair, between the row's out line and the trigger and kill gates far below it, and
+between out's riser and the upper of the two lines. With the line at mid-height of the devices, the
+same runs gave 8 aF to trig and 17 aF to kill. Out's spines see the ends of the trigger and kill lines
+at the cells' sides. Moving them from 1 um to 3 um from the cells took 0.20 fF off out to trig and
+0.26 fF off out to kill, and from 3 um to 5 um another 0.06 and 0.08 fF, at 4 um of width each time.
+
+Out grew by 22 fF. The met4 risers up to the raised line fringe onto vss, and raising the line from
+0.75 to 0.92 of the row's height alone added 8 fF. One riser per cell, instead of one on each output
+drain, saves about 5 fF. The figure tc_array.wiring_fF is taken from the reports of the two signoff
+runs above.
+
+The wiring capacitance is summed over every coupling of each net in the extracted netlist, by
+`signoff extract signoff/tc_array.toml` and then
+`python3 layout/net_caps.py build/extracted/tc_array.spice xunit0_x xunit0_tail xunit0_killg`.
+The same script sums the junction capacitance of the drains and sources on each net from their extracted
+areas and perimeters, at zero bias with the kit's tt coefficients, so it overstates the junction of a
+biased node such as x. The settled sizes at commit 3df5a35 had the kill inverter's short pull-down,
+and the long one since made the unit cell 1.7 um wider. Two earlier layouts are also given for
+comparison: the first drawn, with out and the trigger and kill lines on met2 tracks, and the routing
+of 3df5a35 at the earlier sizes (cascode 4 um and dump 2 um in one finger, kill 4 um in two fingers
+with x outside, all NAND PMOS 0.42 um, the kill inverter's NMOS 1/0.15). The earlier sizes were
+extracted against cells/tc_unit.spice of commit 2b205c5, named in a copy of the configuration.
+
+| Net or pair | First layout, wire (fF) | Earlier sizes, wire (fF) | Settled sizes at 3df5a35, wire (fF) | f1d02c3, wire (fF) | This drawing, wire (fF) | Earlier sizes, junction (fF) | Settled sizes and f1d02c3, junction (fF) | This drawing, junction (fF) |
+|---|---|---|---|---|---|---|---|---|
+| out | 399 | 218 | 241 | 272 | 267 | 82 | 83 | 107 |
+| trig | 439 | 456 | 475 | 478 | 477 | 0 | 0 | 0 |
+| kill | 399 | 455 | 482 | 484 | 481 | 0 | 0 | 0 |
+| x of unit 0 | not read | 6.5 | 6.7 | 6.8 | 6.7 | 7.7 | 6.7 | 7.0 |
+| tail of unit 0 | not read | 5.0 | 6.5 | 6.5 | 6.5 | 14.0 | 15.3 | 15.3 |
+| kill gate of unit 0 | not read | 8.1 | 7.8 | 7.7 | 7.7 | 1.8 | 1.4 | 2.5 |
+| trig to kill | 26.0 | 14.6 | 14.5 | 13.5 | 14.0 | | | |
+| trig to vsw | 6.2 | 6.8 | 8.1 | 8.0 | 8.0 | | | |
+| kill to vsw | 21.5 | 4.2 | 5.7 | 5.6 | 5.6 | | | |
+| All nets (figure tc_array.wiring_fF) | 6,256 | 6,732 | 7,567 | 7,803 | 7,956 | | | |
+
+This drawing has the output device at 2.6 um (2.0 um before), which brings out's junction from 83 to
+107 fF in each array, and the vss track and spine between the bit lines and vbn.
+
+The junction on x fell by 1 fF, although the four devices on it now have 14 um of width against 12,
+because each now puts x on one inner diffusion, where x was on an end diffusion before, or on both ends
+of the kill device. The wire on trig and kill grew by about 5%, since the unit cell is 3.3 um wider and
+each row about 27 um longer.
+
+Out is still above the aim of about 150 fF per array. Its met4 lines grew with the rows, it now has a
+spine on each side and a 5 um riser in every cell, and each cell has two output drains beside its x
+contact. A shorter out needs a different placement pitch or output drains gathered in fewer places,
+which is a change to the cell and the map, not to the routing.
+
+The spread row runs on signoff's default extraction, which gives the wires capacitance and no
+resistance, so each line is one node. For the rc probe, a copy of signoff/tc_array.toml under /tmp
+with parasitics = "rc" in [library] and one corner was run with `signoff run COPY --only pex,spec`.
+Its spec check fails only because one corner is not a corner set, and the spread is read from the
+bench's log (build/signoff/COPY/spec/spread/CORNER/run.log). In that netlist signoff puts each net's
+wire capacitance on four nodes of its resistor network, so about a quarter of the trigger line's wire
+sits at one far node. Solving the resistor networks of the two rc netlists puts the farthest of those
+nodes about 13 ohm from the port, against about 40 ohm before.
+
+| rc probe | First layout | Earlier sizes | Settled sizes | This drawing |
+|---|---|---|---|---|
+| tt | 5.61 ps, late cells at the right-hand ends of three rows | 2.21 ps, latest at the left-hand end of the bottom row | 3.12 ps, in 596 s of the bench's 600 | 3.89 ps; the top row's cells are 2.7 to 4.0 ps behind the earliest, the latest at its right-hand end |
+| ss_cold | not run | 2.49 ps, with patience = 2 in the copy, since the first run passed the bench's 10 minutes | not run | not run |
+| ff_cold | not run | not run | not run | not run |
+
+The rc probe of this drawing ran as `signoff sim COPY spread --corner tt` from such a copy. At the
+present sizes it is above the 3 ps that the capacitance-only row allows, and it stands on the open
+list. The latest cells sit in the top row, the farthest from the middle of the trigger and kill
+spines, where the lines are driven; no repair has been tried.
+
+The drawn trigger and kill lines each carry about 480 fF of wire. tc_tap no longer adds estimated wire
+loads, since every testbench of the generator now simulates this extraction.
