@@ -24,6 +24,14 @@ SPACING = (90e-12, 300e-12)
 BIT_TOLERANCE = 0.3
 
 
+def edge_time(pulse):
+    """A tap's leading-edge time, or None where its window holds no pulse to time."""
+    try:
+        return pm.leading_half_time(pulse)
+    except pm.MeasureError:
+        return None
+
+
 def measure(time, trig, far, vdd):
     level = float(np.median(vdd)) / 2
     rises = pm.rising_edges(time, trig, level)
@@ -37,7 +45,7 @@ def measure(time, trig, far, vdd):
     pulses = [pm.pulse_at(time, far, edge, WINDOW) for edge in rises]
     bases = [pulses[index] for index in SINGLE]
     peaks = [pm.peak(pulse) for pulse in bases]
-    times = [pm.peak_index(pulse) * pm.STEP for pulse in bases]
+    times = [edge_time(pulse) for pulse in bases]
     weights = pm.fit_weights(bases, pulses[ALL])
 
     fired = 0
@@ -47,7 +55,7 @@ def measure(time, trig, far, vdd):
             good &= size >= MIN_PEAK
         else:
             good &= abs(size - peaks[0]) <= PEAK_SPREAD * peaks[0]
-            good &= SPACING[0] <= times[tap] - times[tap - 1] <= SPACING[1]
+            good &= None not in (times[tap], times[tap - 1]) and SPACING[0] <= times[tap] - times[tap - 1] <= SPACING[1]
         fired += bool(good)
 
     # A bit's weight is its pulse less the code-0 response, as a DAC bit weight is defined, so that
@@ -66,7 +74,8 @@ def measure(time, trig, far, vdd):
         "falling_mv": float(np.max(np.abs(after_fall))) * 1e3,
         "tap_weight": weights,
         "tap_peak_mv": np.array(peaks) * 1e3,
-        "tap_peak_spacing_ps": np.diff(times) * 1e12,
+        "tap_edge_spacing_ps": [(later - earlier) * 1e12 for earlier, later in zip(times, times[1:])
+                                if None not in (earlier, later)],
     }
 
 

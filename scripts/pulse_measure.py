@@ -118,6 +118,21 @@ def peak_index(pulse):
     return int(np.argmin(pulse))
 
 
+def leading_half_time(pulse):
+    """Time of a pulse_at window's first fall through half its peak, from the window's start. The leading
+    edge is steep, so a coarse step moves this crossing far less than it moves the peak on a rippled top."""
+    low = peak_index(pulse)
+    half = float(pulse[low]) / 2
+    if not half < 0:
+        raise MeasureError("the window holds no negative-going pulse")
+    above = np.nonzero(pulse[:low] > half)[0]
+    if len(above) == 0:
+        raise MeasureError("the pulse is already past half its peak at the window's start")
+    before = int(above[-1])
+    fraction = (half - pulse[before]) / (pulse[before + 1] - pulse[before])
+    return (before + fraction) * STEP
+
+
 def fit_weights(bases, combined):
     """Least-squares weights that build the combined pulse from the basis pulses."""
     matrix = np.column_stack(bases)

@@ -92,7 +92,7 @@ def test_main_counts_four_taps():
     assert figures["code_bit_errors"] == 0
     assert figures["tap_peak_mv"] == pytest.approx([FULL_MV] * 4, rel=0.01)
     assert figures["tap_weight"] == pytest.approx([1.0] * 4, abs=0.01)
-    assert figures["tap_peak_spacing_ps"] == pytest.approx([150] * 3, abs=2)
+    assert figures["tap_edge_spacing_ps"] == pytest.approx([150] * 3, abs=2)
     assert figures["quiet_mv"] == pytest.approx(0, abs=0.01)
     assert figures["falling_mv"] == pytest.approx(0, abs=0.01)
 
@@ -333,3 +333,42 @@ def test_main_falling_excursion_is_that_of_the_full_scale_trigger():
 def test_main_refuses_a_full_scale_trigger_off_half_duty(last_high):
     with pytest.raises(pm.MeasureError, match="full-scale trigger"):
         main_post.measure(*main_waveform(main_shots(), last_high=last_high))
+
+
+# leading edge of a pulse
+
+def test_leading_half_time_is_the_first_half_crossing():
+    time = np.arange(0, 2e-9, pm.STEP)
+    pulse = -0.07 * shape(time, 0.8e-9)
+    assert pm.leading_half_time(pulse) == pytest.approx(0.8e-9 - 60e-12, abs=0.5e-12)
+
+
+def test_leading_half_time_ignores_a_late_dip_on_the_top():
+    time = np.arange(0, 2e-9, pm.STEP)
+    smooth = -0.07 * shape(time, 0.8e-9)
+    rippled = smooth - 0.02 * shape(time, 0.84e-9, 30e-12)
+    assert pm.peak_index(rippled) * pm.STEP > pm.peak_index(smooth) * pm.STEP + 30e-12
+    assert pm.leading_half_time(rippled) == pytest.approx(pm.leading_half_time(smooth), abs=5e-12)
+
+
+def test_leading_half_time_refuses_a_positive_pulse():
+    time = np.arange(0, 2e-9, pm.STEP)
+    with pytest.raises(pm.MeasureError, match="negative-going"):
+        pm.leading_half_time(0.07 * shape(time, 0.8e-9))
+
+
+def test_leading_half_time_refuses_a_window_that_starts_past_half():
+    time = np.arange(0, 2e-9, pm.STEP)
+    pulse = -0.07 * shape(time, 0.8e-9)
+    with pytest.raises(pm.MeasureError, match="already past half"):
+        pm.leading_half_time(pulse[int(0.78e-9 / pm.STEP):])
+
+
+def test_main_spacing_follows_the_leading_edges_when_a_top_ripples():
+    # A late dip on tap 3's top moves its peak by about 40 ps but not its leading edge.
+    time, trig, far, vdd = main_waveform(main_shots())
+    edge = main_edges()[3]
+    far -= 0.02 * shape(time, edge + TAP_DELAYS[2] + 40e-12, 30e-12)
+    figures = main_post.measure(time, trig, far, vdd)
+    assert figures["tap_edge_spacing_ps"] == pytest.approx([150] * 3, abs=6)
+    assert figures["pulses"] == 4

@@ -27,6 +27,10 @@ synthesized waveforms. The datasheet, for those who integrate the IP, is [doc/da
                                                       +------------+-----+------+------------+
                                           vdd -[50 ohm poly]-----------+ out -> 50 ohm line -> 50 ohm to vdd
  ring_out <-[buffer]<- t4          tc_ring_counter: ring_out, clk_ref -> count[9:0], done
+
+ supplies: vdd/vss (tails, cascodes, dump and kill drains, termination, vbn and vcn)
+           vddd/vssd (delay line, front ends, the cells' NAND2s and kill inverters, vsn, vsp, vsw)
+           tc_decap: damped MOS decoupling on each domain and between them
 ```
 
 ## How a pulse is made
@@ -47,6 +51,25 @@ away within a few tens of picoseconds. A cell whose bit is 0 keeps both gates st
 disturb the output when the lines switch. On the falling trigger edge the dump gate comes back before
 the kill gate falls, and the kill gate falls slowly, so x stays put and the output sees nothing.
 
+## Supplies and package
+
+The generator has two supply domains. vdd and vss carry the tails, cascodes, dump and kill drains, the
+termination and the tail bias (vbn, vcn), and nothing that switches with the trigger draws from them.
+vddd and vssd carry the delay line, the tap front ends, every cell's NAND2s and kill inverter, and the
+switching bias. vsw's replica dump gate, trickle and capacitors sit on vddd, so vsw follows the cells'
+dump gates when vddd droops or sits up to 50 mV away from vdd. tc_decap holds 1.68 nF of MOS
+capacitance: 300 pF on vddd with 300 pF more through 1 ohm, 160 pF on vdd with 320 pF more through
+2.5 ohm, and 600 pF from vddd to vss through 0.5 ohm, which returns the switching charge that reaches vss
+on the chip. The series resistors damp the package's resonance.
+
+The testbenches carry the package of benches/board.inc (two pins of 1 nH and 0.2 ohm for each of vdd,
+vss, vddd and vssd, board sources decoupled by 100 nF, the far-end load on the board's vdd) and the
+output pad (150 fF, then a 1 nH, 0.2 ohm bond wire). With the package, each trigger still moves the
+analog domain against the board, and the small codes lose their shape (correlation 0.916 at tt against
+0.95). The rows therefore run with the package pins shorted (deck parameter package = 0) until that is
+repaired, and three rows of our own read the pulse testbench with the package. This is on the open list
+(signoff/pending, package_benches) with its three attempts in doc/attempts/.
+
 ## Set-up
 
 Two commands do the whole set-up on a fresh machine of this project's kind (Debian with ngspice 45,
@@ -55,7 +78,7 @@ OpenROAD, OpenSTA and Yosys, and the `signoff` command installed):
 
 | Command | What it does |
 |---|---|
-| `make run` | installs the Python packages, runs the main testbench at tt, prints its figures (pulses among them) and draws the far-end waveform to `build/run/main_far_end.png`, with trigger 6 alone in `build/run/main_far_end_all_taps.png` |
+| `make run` | installs the Python packages, builds the counter and draws the array, runs the main testbench at tt on the extracted array, prints its figures (pulses among them) and draws the far-end waveform to `build/run/main_far_end.png`, with trigger 12 (all four taps at 63) alone in `build/run/main_far_end_all_taps.png` |
 | `make test` | installs the Python packages, runs the unit tests of the measurement scripts, draws the array (`make layout`), takes the counter through the stock OpenROAD flow (`make flow`), then `signoff run` on every configuration in `signoff/` |
 
 Longer runs are make targets of their own: `make waveforms` runs the model bench at tt and synthesizes
@@ -176,17 +199,23 @@ NMOS and a well tap at the right. The cascode, output, dump and kill devices are
 fingers around one shared x diffusion, with their other terminal on the two outer diffusions, since
 those junctions set most of C_X. The dump NAND's bit PMOS is drawn the same way around a shared dump
 diffusion. Every gate contact drops on met1 to a track below the row, and every diffusion contact rises
-to a met2 track above it. The bias, bit and supply lines (vbn, vcn, vsw, b0 to b5, vdd, vss) run as met2
-tracks through every cell of a row, and a cell reaches its own bit line through one via on each of its
-five bit gates. A vss track lies between the bit tracks and vbn, and a vss spine between the bit spines
-and vbn's in the channel: a code change would otherwise kick vbn, which sits behind the bias's 30 ns
-filter, and move every tail (see doc/design_notes.md, linearity with the extracted array). The tail's four fingers have a dummy poly finger on each side, tied to vss, in every
-cell.
+to a met2 track above it. The bias, bit and supply lines (vbn, vcn, vsw, b0 to b5, vdd, vss, vddd, vssd)
+run as met2 tracks through every cell of a row, and a cell reaches its own bit line through one via on
+each of its five bit gates. The five PMOS and their well sit on vddd, and the NAND2s' and kill inverter's
+NMOS take their sources from vssd, while every substrate tap stays on vss. A vss track lies between the
+bit tracks and vbn, and a vss spine between the bit spines and vbn's in the channel: a code change would
+otherwise kick vbn, which sits behind the bias's 30 ns filter, and move every tail (see
+doc/design_notes.md, linearity with the extracted array). The bit lines' own neighbours are on the
+switching domain (a vssd track beside b0, a vddd track beside b5, and an n-well on vssd under the bit
+tracks), so that a code change draws its charge from vddd and vssd. The tail's four fingers have a dummy
+poly finger on each side, tied to vss, in every cell.
 
 The trigger and kill lines are met3 tracks 0.6 um wide. Each runs between two guards drawn on both met2
-and met3 (vss, vdd and vss, 1.5 um away), so that neither couples into the other or into vsw. Their
-risers step 0.6 um away from the neighbouring bit risers before they drop to the line. The lower of the
-two lines has the longer risers, so alternate rows swap them and both lines carry the same load.
+and met3 (vddd, vssd and vddd, 1.5 um away), so that neither couples into the other or into vsw, and an
+n-well on vddd lies under both lines. The lines' capacitance therefore returns to the supplies of their
+drivers, not to vss. Their risers step 0.6 um away from the neighbouring bit risers before they drop to
+the line. The lower of the two lines has the longer risers, so alternate rows swap them and both lines
+carry the same load.
 
 The output runs on met4 alone. In each cell a met3 bar joins the two output drains, and one met4 riser
 climbs from its middle to a met4 line along the row, near the top of the devices (0.92 of the row's
@@ -194,14 +223,14 @@ height, `OUT_LINE_HEIGHT`). The trigger and kill gates end about 1 um above the 
 the line passes well above them.
 
 A channel down the middle of the array joins the rows. Every shared met2 track crosses it, and it
-holds a met3 spine for every port but out. The trigger and kill spines are 1.2 um wide, with a supply
-spine on each side, and they end at the top row's lines. Out has no spine in the channel. Each half
+holds a met3 spine for every port but out. The trigger and kill spines are 1.2 um wide, with a vddd or
+vssd spine on each side, and they end at the top row's lines. Out has no spine in the channel. Each half
 row's met4 line runs outwards to a 1 um met4 spine at the array's outer side, 5 um clear of the cells
 (`OUT_SPINE_GAP`), and the top row's line crosses the channel above the ends of the trigger and kill
 spines to join the two. So out crosses no trigger or kill line, riser or spine anywhere. Every port is
 labelled at mid-height on its spine, and out on both of its spines. The trigger and kill lines are
 thus driven from the array's centre and reach every cell by the same path. The dummy unit is drawn
-like the others, with every terminal of an NMOS on vss and of a PMOS on vdd, so LVS drops it.
+like the others, with every terminal of an NMOS on vss and of a PMOS on vddd, so LVS drops it.
 
 Each cell's dump gate carries a met2 label, xunitN_dump, for the spread bench's probes. Unit 0 also
 carries xunit0_x, xunit0_tail and xunit0_killg, the nodes that benches/pulse.sp probes. An extraction
@@ -225,18 +254,14 @@ quadrant of the map, which LVS must refuse.
 
 | Figure | Value | Command |
 |---|---|---|
-| Area | 258.6 by 212.6 um, 54,968 um2 (unit cell 28.05 by 26.57 um) | `make layout` |
+| Area | 263.6 by 227.8 um, 60,038 um2 (unit cell 28.05 by 28.47 um) | `make layout` |
 | DRC, KLayout and Magic | 0 errors | `signoff run signoff/tc_array.toml` |
-| LVS | 945 devices and 14 ports match, and the planted fault is caught | `signoff run signoff/tc_array.toml` |
+| LVS | 945 devices and 16 ports match, and the planted fault is caught | `signoff run signoff/tc_array.toml` |
 | Dump-edge spread, limit 3 ps, capacitance only | 0.20 to 0.50 ps, worst at ss_cold (tt 0.32 ps) | `signoff run signoff/tc_array.toml` in the clean-clone `.ci/run` of commit dbe727b |
-| Dump-edge spread with wire resistance | 3.89 ps at tt (open) | `signoff sim` of benches/spread.sp from a copy of signoff/tc_array.toml with `parasitics = "rc"`, on this drawing |
-| Coupling of the bit lines to vbn | b0 1.18 fF, b3 2.50 fF, b5 7.60 fF (b0 198 fF and b3 22 fF before the vss track and spine) | `signoff extract signoff/tc_array.toml`, then a sum over the extracted capacitors |
-
-The out spines moved from the channel to the array's outer sides, which made it 10.6 um wider. The
-drawing before that move, at commit 65d036f, was 255.0 by 208.6 um (53,183 um2, `make layout`), and
-its spread was 0.93 ps at tt, 1.62 ps at ss_cold and 0.49 ps at ff_cold. That spread comes from
-`signoff run COPY --only pex,spec` on a copy of that commit under /tmp, and the copy's DRC and LVS were
-not run.
+| Dump-edge spread with wire resistance | 4.42 ps at tt, 4.75 ps at ss_cold, 4.33 ps at ff_cold (open) | `signoff sim` of benches/spread.sp from a copy of signoff/tc_array.toml with `parasitics = "rc"`, on the drawing with the guards on vddd and vssd and before the wells |
+| Coupling of the bit lines to vbn | b0 1.0 fF, b3 2.4 fF, b5 7.3 fF (b0 198 fF and b3 22 fF before the vss track and spine) | `signoff extract signoff/tc_array.toml`, then `layout/net_caps.py` |
+| Bit lines to vss | b0 7.8 fF, b5 59.2 fF (225 and 313 fF before the vssd and vddd neighbours and the well) | the same |
+| Trigger and kill lines to vss | trig 71 fF, kill 82 fF of 488 and 493 fF of wire (245 and 247 fF with guards on vss and vdd) | the same |
 
 The extracted capacitances of each net, and how they moved from one drawing to the next, are in
 doc/design_notes.md (section "Layout history of tc_array").
@@ -249,8 +274,8 @@ The picture is drawn by `layout/plot_layout.py` (`make layout-plot`).
 
 | Path | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block: tc_unit, tc_array, tc_frontend, tc_delay, tc_bias, tc_term, and the levels above, tc_tap and theta_comb |
-| `benches/` | ngspice testbenches (main, amp, pulse, delay, ring, bias, jitter, and spread for the drawn array), the board-side line and code sources, and the command benches: model (`benches/model/`, driven by `scripts/model_bench.py`), logic (`benches/logic/`), flow and sta |
+| `cells/` | one SPICE subcircuit a block: tc_unit, tc_array, tc_frontend, tc_delay, tc_bias, tc_term, tc_decap, and the levels above, tc_tap and theta_comb |
+| `benches/` | ngspice testbenches (main, amp, pulse, delay, ring, bias, jitter, and spread for the drawn array), the board side (package, output pad, line and code sources), and the command benches: model (`benches/model/`, driven by `scripts/model_bench.py`), logic (`benches/logic/`), flow and sta |
 | `rtl/tc_ring_counter.sv` | ring-period counter for production test |
 | `rtl/tc_model.sv` | real-number model of the generator |
 | `flow/` | the counter's configuration, constraints and run script for the stock OpenROAD flow |

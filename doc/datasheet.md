@@ -21,6 +21,9 @@ and the ring-period counter tc_ring_counter measures the tap delay against a 100
                                                    +------------+-----+------+------------+
                                         vdd -[50 ohm poly]------------+ out
  ring_out <-[buffer]<- t4        tc_ring_counter: ring_clk, clk_ref, start -> count[9:0], done
+
+ vdd, vss:   tails, cascodes, dump and kill drains, termination, vbn, vcn
+ vddd, vssd: delay line, front ends, the cells' NAND2s and kill inverters, vsn, vsp, vsw
 ```
 
 A tap's array holds 63 unit cells in groups of 1, 2, 4, 8, 16 and 32, one group a code bit. At rest each
@@ -64,6 +67,24 @@ full-scale tap (code 63) thus sinks about 3 mA from out for about 150 ps.
 | Counter | sky130_fd_sc_hd, clk_ref 100 MHz |
 
 No trim is needed. Codes must settle before the trigger edge that uses them (1.5 ns was simulated).
+
+## Supplies and decoupling
+
+The two domains have their own pins and their own decoupling on the chip, in the block tc_decap. Every
+capacitor is an NMOS capacitor (W 20 um, L 2 um) in inversion, and each fast capacitor has a second
+one behind a poly resistor that damps the package's resonance.
+
+| Domain | Fast | Damped | Gate area |
+|---|---|---|---|
+| vddd to vssd | 300 pF | 300 pF through 1 ohm | 75,200 um2 |
+| vdd to vss | 160 pF | 320 pF through 2.5 ohm | 60,000 um2 |
+| vddd to vss | | 600 pF through 0.5 ohm | 75,200 um2 |
+
+The capacitor from vddd to vss returns on the chip the switching charge that reaches vss through the
+substrate. The performance rows below are taken with the package pins shorted, because with the
+package of the operating conditions each trigger still moves vdd and vss against the board, and the
+small codes lose their shape (correlation 0.916 at tt, on the extracted array). The rows marked "with
+the package" are the pulse testbench's with it. The repair is open.
 
 ## Performance
 

@@ -507,12 +507,61 @@ pins shorted (deck parameter package = 0), the rows quiet_package, vddd_droop an
 pulse testbench with the package, and the open list holds the rest (doc/attempts/package_1.md to
 package_3.md).
 
+## Far-end readings against a converged step
+
+The amp testbench now tightens the step across each pulse itself (trtol from 150 ps to 1.15 ns after
+each rising trigger edge, the windows that the model bench used to splice in), and the model bench runs
+it as it is, cut after its first six codes. With the package in the testbench, the trtol 2 windows read
+the far-end peaks 4 to 8% high against a copy with a 2 ps step ceiling, and tighter windows show why.
+
+| Window trtol | Code 4 | Code 8 | Code 15 | Code 16 | Code 32 | Code 63 | Code 31 | Code 47 | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| 2 | +7.97% | +5.25% | +6.01% | +4.59% | +4.71% | +3.70% | +4.52% | +3.89% | 256 |
+| 1 | +3.65% | +2.34% | +2.98% | +1.21% | +1.20% | +1.37% | +2.04% | +1.68% | 268 |
+| 0.5 | +0.31% | +0.57% | +1.08% | +0.45% | +0.07% | +0.29% | +0.31% | +0.08% | 297 |
+| 0.25 | +0.21% | +0.41% | +0.27% | +0.24% | -0.08% | -0.17% | +0.06% | -0.08% | 329 |
+
+These are `signoff sim` runs of the amp testbench at tt with the package and the schematic array, each
+peak against the same deck with `.tran 1p 41n 0 2p` (20,730 steps, 1061 s). The reference read the
+code-63 peak at 72.30 mV, the linearity at 0.35% FS and the correlation at 0.970. The far-end pulse
+carries a wiggle of about 50 ps on its top from the lumped line, and its first dip is the peak, so
+10 ps steps there read it high. The amp testbench and the model's group run now use trtol 0.25. The
+same comparison on the extracted array at tt and ff_cold was started with the package and stopped
+unfinished after 36 CPU minutes each, when the testbenches moved to the package pins shorted; it was not
+run again, so the 0.5% is shown on the schematic array at tt only.
+
+**Supply ringing set the step, and the first comparison read nothing.** The first package decoupling
+rang at about 450 MHz through every 5 ns slot, and the deck settled into either of two states, ringing
+or quiet, depending on the step control. No step control came within 0.5% until the damping resistors
+of tc_decap were in.
+
+## Main testbench schedule
+
+The main testbench went back to a 100 MHz trigger at 50% duty for all twelve triggers. In 5 ns slots
+each code change came 1.5 ns before its trigger, and with the package a code change rang vdd by 2 to
+4 mV for about 2 ns, so the single-bit pulses, less the code-0 pulse, read bit 0 at 0.3 to 0.6 of its
+weight. Each bit now takes its new value just after the falling edge of the slot before. With the
+package pins shorted, at tt on the extracted array, the testbench found every code bit within its
+tolerance, quiet_mv read 0.19 mV and the power 29.1 mW, in 374 s of CPU.
+
+**Falling edge.** The pulse testbench now fires its full-scale trigger first and its code-0 trigger
+second, so that quiet is read after a full-scale pulse. Its falling-edge excursion reads 2.20 mV at
+ff_cold and 1.98 V with the package pins shorted (1.92 mV at worst before, run of 5bdda7f), over the
+row's 2 mV. What changed it was not isolated. It stands on the open list with the falling-edge repair
+of the cell, which was not done this round.
+
 ## Layout history of tc_array
 
 The drawn array went through several routings before the present one. The tables below keep the
 extracted figures of each, so that a later drawing can be compared with them. "This drawing" in them is
 the single-supply drawing of commit b47090c, which the clean-clone runs of 5bdda7f and eb03952 used;
 the two-domain drawing that followed is described in "Two supply domains and the package" below.
+
+The out spines once moved from the channel to the array's outer sides, which made it 10.6 um wider. The
+drawing before that move, at commit 65d036f, was 255.0 by 208.6 um (53,183 um2, `make layout`), and
+its spread was 0.93 ps at tt, 1.62 ps at ss_cold and 0.49 ps at ff_cold. That spread comes from
+`signoff run COPY --only pex,spec` on a copy of that commit under /tmp, and the copy's DRC and LVS were
+not run.
 
 ### Out against the trigger and kill lines
 
