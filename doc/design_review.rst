@@ -178,11 +178,9 @@ not built yet name the open item in signoff/pending that stands for them.
      - medium
      - The whole run stays at or under 180 CPU minutes. Rows sit on the shortest bench that shows
        them and faults aim at short benches.
-     - wall and CPU time of the CI run, recorded in the README: 153.0 CPU minutes and 56.6 minutes
-       of wall time on 8 cores for the clean-clone .ci/run of commit 5bdda7f, with the model, logic,
-       flow and sta benches and all five planted faults. The model bench fires its eight codes 5 ns
-       apart and tightens the step only across each pulse, and the amp testbench keeps the default step
-       (a run of c3f651d with the tighter step there too took 193.8 CPU minutes).
+     - wall and CPU time of the CI run, recorded in the README: 196.5 CPU minutes and 71.3 minutes of
+       wall time on 8 cores for the clean-clone .ci/run of commit 9c5904c, with every bench and all six
+       planted faults. That is over the 180-minute budget, and it stands on the open list (ci_time).
    * - R19
      - tt and ss_cold with vsw forced to vdd - 0.3 V as a probe: the peak rose to 64 to 70 mV but out
        fell to half 61 to 96 ps after the kill line's 50% point, so the FWHM was 211 ps at tt and
@@ -310,5 +308,5 @@ not built yet name the open item in signoff/pending that stands for them.
      - high
      - CI runs the 8-tap function at tt only, and a make target runs the rest; the whole run is
        measured.
-     - the four-tap part: the clean-clone CI time in the README. The 8-tap part is not built yet
-       (open item mode8 in signoff/pending).
+     - the four-tap part: the clean-clone CI time in the README, now over budget (open item
+       ci_time). The 8-tap part is not built yet (open item mode8 in signoff/pending).

@@ -93,49 +93,36 @@ on the open list `signoff/pending`, which CI prints at the end of every run.
 
 ## Results
 
-The figures below come from one clean-clone `.ci/run` of commit 5bdda7f on this machine (8 cores,
+The figures below come from one clean-clone `.ci/run` of commit 9c5904c on this machine (8 cores,
 23 GB, an empty HOME), whose `signoff run signoff/theta_comb.toml` ran every testbench at every locked
 corner, both supply ends and the mismatch samples, with tc_array simulated from its extraction
 (capacitance only) and every other block as its schematic. signoff labels each row "on the schematic"
 because the other blocks have no layout, but the array in every generator testbench is the extracted
-one. The worst value over the corners is shown, with the corner where it falls. The datasheet
-([doc/datasheet.md](doc/datasheet.md)) gives every row with its range and source.
+one. The generator testbenches ran with the package pins shorted (package = 0), except where a row
+says "with the package". The worst value over the corners is shown, with the corner where it falls.
+The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives every row with its range and source.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Basis pulses fired per trigger (main.pulses) | 4 | 4 | every corner | extracted array | met |
-| Supply power, all taps at 63 | at most 50 mW | 29.6 mW | tt | extracted array | met |
-| Linearity, codes 4 to 63 | at most 2% FS | 0.31% FS | ss_cold | extracted array | met |
-| Linearity, 6 mismatch samples | at most 2% FS | 0.85% FS | tt, sample 4 | extracted array | met |
-| Full-scale peak at the far end | at least 50 mV | 69.4 mV (64.8 mV with the model bench's finer step) | ff_cold | extracted array | met |
-| Correlation with the code-63 pulse | at least 0.95 | 0.968 | ff_cold | extracted array | met |
-| FWHM at code 63, slow corners | at most 250 ps | 206.7 ps | ss_cold, 1.62 V | extracted array | met |
-| FWHM at code 63, tt (stretch) | at most 180 ps | 156.5 ps | tt | extracted array | met |
+| Supply power, all taps at 63 | at most 50 mW | 29.1 mW | tt | extracted array | met |
+| Linearity, codes 4 to 63 | at most 2% FS | 0.40% FS | ss_cold | extracted array | met |
+| Linearity, 6 mismatch samples | at most 2% FS | 0.27% FS | tt, sample 5 | extracted array | met |
+| Full-scale peak at the far end | at least 50 mV | 65.8 mV | ff_cold | extracted array | met |
+| Correlation with the code-63 pulse | at least 0.95 | 0.970 | ff_cold | extracted array | met |
+| FWHM at code 63, slow corners | at most 250 ps | 205.7 ps | ss_cold, 1.62 V | extracted array | met |
+| FWHM at code 63, tt (stretch) | at most 180 ps | 155.7 ps | tt | extracted array | met |
 | Tap delay | 90 to 300 ps | 106.8 to 222.6 ps | ff_cold 1.98 V, ss_cold 1.62 V | schematic delay line | met |
-| Tap delay mismatch sigma, 20 samples | at most 8 ps | 3.04 ps | tt, taps 2 to 3 | schematic delay line | met |
-| Ring-mode tap delay against transient | within 5% | -3.42% | ss_cold | schematic and counter RTL | met |
-| Model against the transistors, eight codes | at most 3% FS | 1.95% FS | ff_cold (1.10% at tt) | model and extracted array | met |
-| Model linearity, codes 4 to 63 | at most 2% FS | 0.78% FS | ss_cold | model | met |
-| Model linearity, codes 2 to 63 (stretch) | at most 2% FS | 0.77% FS | ss_cold | model | met |
+| Tap delay mismatch sigma, 20 samples | at most 8 ps | 2.63 ps | tt, taps 1 to 2 | schematic delay line | met |
+| Ring-mode tap delay against transient | within 5% | -3.43% | ss_cold | schematic and counter RTL | met |
+| Model against the transistors, six codes | at most 3% FS | 1.24% FS | ff_cold (0.82% at best) | model and extracted array | met |
+| Model linearity, codes 4 to 63 | at most 2% FS | 0.86% FS | ss_cold | model | met |
+| Model linearity, codes 2 to 63 (stretch) | at most 2% FS | 0.85% FS | ss_cold | model | met |
 | Counter testbench failures (200 readings) | 0 | 0 | | counter RTL around the model | met |
 | Unknown outputs after reset | 0 | 0 | | counter RTL, Icarus | met |
 | Routed counter violations | 0 | 0 | | OpenROAD flow, sky130hd | met |
 | Counter setup slack, 5% derate | at least 0 | 0.824 ns | ss_hot (ss_n40C_1v60) | routed counter | met |
 | Counter hold slack, 5% derate | at least 0 | 0.200 ns | ff_cold | routed counter | met |
-
-The amp testbench keeps ngspice's default step control, which reads every far-end peak about 5% high
-and makes its linearity a little noisier. The model bench runs the same circuit with a tighter step
-across each pulse and read the code-63 peak at 64.8 mV at ff_cold in this run. A `.ci/run` of commit
-c3f651d, with the tighter step in the amp testbench too, gave a linearity of 0.21% FS at tt and 0.37%
-FS over the mismatch samples, but took 193.8 CPU minutes, over the budget (doc/design_notes.md, far-end
-peaks read high with the default step).
-
-![Far-end pulse at the corners](doc/plots/far_end_pulse_corners.png)
-
-The plot shows tap 1's code-63 pulse at the far-end load at each corner, from the amp testbench of the
-`.ci/run` of commit c3f651d (the finer step), drawn by `scripts/datasheet_plots.py`, the first step of
-`make datasheet-plots`. `make run` draws the main testbench's far-end waveform at tt with
-`scripts/plot_far_end.py`.
 
 Rows of our own:
 
@@ -145,34 +132,47 @@ Rows of our own:
 | Code bits off their weight by over 30% | 0 | 0 | every corner | extracted array | met |
 | X above the tail pair's saturation edge (bias) | at least 50 mV | 135.5 mV | ss_hot 1.62 V | schematic | met |
 | Same, ff at 125 C and 1.62 V | at least 50 mV | 231.7 mV | ff_cold corner at 125 C, 1.62 V | schematic | met |
+| Same, vddd 50 mV below and above vdd | at least 50 mV | 92.8 mV | ss_hot 1.62 V, vddd 50 mV low | schematic | met |
 | Rest leak of the output device | 0.15 to 0.6% | 0.23 to 0.36% | ss_cold 1.62 V | schematic | met |
+| Same, vddd 50 mV below and above vdd | 0.15 to 0.6% | 0.22 to 0.37% | ss_cold 1.62 V, vddd 50 mV high | schematic | met |
 | Tail and cascode Vds past Vdsat (bias) | at least 0 | 21.2 mV, 98.6 mV | ss_cold 1.62 V, ss_hot 1.62 V | schematic | met |
-| Full-scale peak at both supply ends | at least 50 mV | 64.9 mV | ff_cold 1.62 V | extracted array | met |
-| X swing | at most 0.35 V | 0.328 V | ss_hot 1.98 V | extracted array | met |
-| Dump-to-kill interval | 120 to 210 ps | 133.8 to 191.6 ps | ff_cold 1.62 V, ss_hot 1.62 V | extracted array | met |
-| Conduction window | at least 75 ps | 119.1 ps | ff_cold 1.62 V | extracted array | met |
-| Turn-off, kill gate to out at half | at most 50 ps | 62.3 ps | ss_hot 1.62 V | extracted array | open, three attempts |
-| Share of the unit current at the top of the pulse | at least 95% | 86.5% | ss_hot 1.62 V | extracted array | open, three attempts |
-| Share, ff at 125 C and 1.62 V | at least 95% | 85.1% | ff_cold corner at 125 C, 1.62 V | extracted array | open |
+| Full-scale peak at both supply ends | at least 50 mV | 63.7 mV | ff_cold 1.62 V | extracted array | met |
+| Same, through the output pad | at least 50 mV | 62.0 mV | ff_cold 1.62 V | extracted array | met |
+| FWHM through the output pad, slow corners | at most 250 ps | 202.0 ps | ss_cold 1.62 V | extracted array | met |
+| X swing | at most 0.35 V | 0.323 V | ss_hot 1.98 V | extracted array | met |
+| Same, vddd 50 mV below and above vdd | at most 0.35 V | 0.325 V | ss_hot 1.98 V, vddd 50 mV high | extracted array | met |
+| Dump-to-kill interval | 120 to 210 ps | 133.9 to 191.4 ps | ff_cold 1.62 V, ss_hot 1.62 V | extracted array | met |
+| Conduction window | at least 75 ps | 119.0 ps | ff_cold 1.62 V | extracted array | met |
+| Turn-off, kill gate to out at half | at most 50 ps | 59.9 ps | ss_hot 1.62 V | extracted array | open, three attempts |
+| Share of the unit current at the top of the pulse | at least 95% | 87.0% | ss_hot 1.62 V | extracted array | open, three attempts |
+| Share, ff at 125 C and 1.62 V | at least 95% | 85.0% | ff_cold corner at 125 C, 1.62 V | extracted array | open |
 | Cascode margin at X's lowest | at least 50 mV | 89.5 mV | ss_hot 1.62 V | extracted array | met |
-| Far-end excursion at code 0 | at most 0.25 mV | 1.00 mV | ff_cold 1.98 V | extracted array | open, three attempts |
-| Far-end excursion after the falling edge | at most 2 mV | 1.92 mV | ss_hot 1.98 V | extracted array | met |
+| Far-end excursion at code 0, after a full-scale trigger | at most 0.25 mV | 0.89 mV | ff_cold 1.98 V | extracted array | open, three attempts |
+| Same, with the package | at most 0.25 mV | 1.50 mV | ff_cold | extracted array | open |
+| Far-end excursion after the falling edge | at most 2 mV | 2.20 mV | ff_cold 1.98 V | extracted array | open |
+| vddd droop at a full-scale trigger, with the package | at most 20 mV | 13.4 mV | ff_cold | extracted array | met |
+| On-chip vdd excursion at a full-scale trigger, with the package | at most 10 mV | 3.3 mV | ff_cold | extracted array | met |
 | Dump-edge spread over one tap (tc_array configuration) | at most 3 ps | 0.50 ps | ss_cold | extracted array | met |
 
 The rows marked "three attempts" name the records of their attempts in doc/attempts/ through
-`out_of_reach` in signoff/theta_comb.toml; what holds each is in doc/design_notes.md.
+`out_of_reach` in signoff/theta_comb.toml; what holds each is in doc/design_notes.md. The falling-edge
+row was met at 1.92 mV before the supply domains and the pulse testbench's new trigger order, and is
+open now.
 
-The whole clean-clone `.ci/run` of commit 5bdda7f took 56 min 36 s of wall time and 153.0 CPU minutes
-(8,891 s user and 287 s system, from `/usr/bin/time -v bash .ci/run` with an empty HOME), within the
-180 CPU-minute budget, and exited 0. Its tc_array configuration gave SIGNOFF PASS and theta_comb
-SIGNOFF OPEN, with every failure on the open list. With 2 cores and memory for two generator runs at
-once, the same CPU time needs at least 77 minutes of wall time, under CI's 120-minute stop. The planted
-faults ran in that run and each failed its row or check: five code bits of tap 3 tied low fail
-function_typ, a delay stage with its NMOS starvers on vsp fails tap_delay, two code bits swapped where
-a tap feeds its array fail model_linearity, a 31-cycle window in the counter fails logic_bench, and two
-groups swapped in the placement map fail LVS. By the time spans of the run folders, the model bench and
-its fault, which reruns it at every corner, took about 63 of those minutes, the amp testbench 39 and the
-main testbench 30.
+The whole clean-clone `.ci/run` of commit 9c5904c took 71 min 19 s of wall time and 196.5 CPU minutes
+(11,487 s user and 304 s system, from `/usr/bin/time -v bash .ci/run` with an empty HOME) and exited 0.
+Its tc_array configuration gave SIGNOFF PASS and theta_comb SIGNOFF OPEN, with every failure on the
+open list. The CPU time is 16.5 minutes over the 180-minute budget, and that stands on the open list
+too (ci_time). With 2 cores and memory for two generator runs at once, the same CPU time needs at least
+98 minutes of wall time, under CI's 120-minute stop but with little to spare. The amp testbench's finer
+step, the two domains' decoupling networks and the larger extraction raised the cost of every generator run
+(from `signoff sim` runs of this commit's testbenches: amp 379 s at tt against about 240 s before,
+main 374 s at tt, the model bench 363 s at tt and 534 s at ff_cold), and the main testbench went back
+to 100 MHz for all twelve triggers. The planted faults ran in
+that run and each failed its row or check: five code bits of tap 3 tied low fail function_typ, a delay
+stage with its NMOS starvers on vsp fails tap_delay, two code bits swapped where a tap feeds its array
+fail model_linearity, a 31-cycle window in the counter fails logic_bench, vsw's replica dump gate on vdd
+fails bias_leak_domains, and two groups swapped in the placement map fail LVS.
 
 ## Layout
 
@@ -257,7 +257,7 @@ quadrant of the map, which LVS must refuse.
 | Area | 263.6 by 227.8 um, 60,038 um2 (unit cell 28.05 by 28.47 um) | `make layout` |
 | DRC, KLayout and Magic | 0 errors | `signoff run signoff/tc_array.toml` |
 | LVS | 945 devices and 16 ports match, and the planted fault is caught | `signoff run signoff/tc_array.toml` |
-| Dump-edge spread, limit 3 ps, capacitance only | 0.20 to 0.50 ps, worst at ss_cold (tt 0.32 ps) | `signoff run signoff/tc_array.toml` in the clean-clone `.ci/run` of commit dbe727b |
+| Dump-edge spread, limit 3 ps, capacitance only | 0.20 to 0.50 ps, worst at ss_cold (tt 0.31 ps) | `signoff run signoff/tc_array.toml` in the clean-clone `.ci/run` of commit 9c5904c |
 | Dump-edge spread with wire resistance | 4.42 ps at tt, 4.75 ps at ss_cold, 4.33 ps at ff_cold (open) | `signoff sim` of benches/spread.sp from a copy of signoff/tc_array.toml with `parasitics = "rc"`, on the drawing with the guards on vddd and vssd and before the wells |
 | Coupling of the bit lines to vbn | b0 1.0 fF, b3 2.4 fF, b5 7.3 fF (b0 198 fF and b3 22 fF before the vss track and spine) | `signoff extract signoff/tc_array.toml`, then `layout/net_caps.py` |
 | Bit lines to vss | b0 7.8 fF, b5 59.2 fF (225 and 313 fF before the vssd and vddd neighbours and the well) | the same |

@@ -92,21 +92,21 @@ the package" are the pulse testbench's with it. The repair is open.
 |---|---|---|---|---|---|---|---|
 | Basis pulses fired per trigger, all taps at code 63, typical corner alone | at least 4, at most 4 | 4 |  | tt | 4 | met | transistors, extracted array |
 | Basis pulses fired per trigger, all taps at code 63 | at least 4, at most 4 | 4 |  | tt | 4 | met | transistors, extracted array |
-| Supply power, all taps at code 63, 100 MHz trigger | at most 50 | 29.608 | mW | tt | 29.608 | met | transistors, extracted array |
-| Peak amplitude against its best-fit line over codes 4 to 63 | at most 2 | 0.30732 | % FS | ss_cold | 0.14447 to 0.30732 | met | transistors, extracted array |
-| Peak amplitude against its best-fit line, mismatch samples | at most 2 | 0.85422 | % FS | tt sample 4 | 0.25548 to 0.85422 | met | transistors, extracted array |
-| Full-scale peak at the far-end load | at least 50 | 69.388 | mV | ff_cold | 69.388 to 73.7 | met | transistors, extracted array |
-| Correlation of each normalized pulse with the code-63 pulse | at least 0.95 | 0.96766 |  | ff_cold | 0.96766 to 0.99606 | met | transistors, extracted array |
-| Pulse width at half maximum, code 63 | at most 250 | 206.66 | ps | ss_cold vdd=1.62 | 170.12 to 206.66 | met | transistors, extracted array |
-| Pulse width at half maximum, code 63, typical corner | at most 180 | 156.54 | ps | tt | 156.54 | met (stretch) | transistors, extracted array |
-| Delay between consecutive taps | at least 90, at most 300 | 106.77 | ps | ff_cold vdd=1.98 | 106.77 to 222.62 | met | transistors, schematic delay line |
-| Mismatch sigma of the delay from tap 1 to tap 2 | at most 8 | 2.5179 | ps | tt, sigma of 20 samples | 2.5179 | met | transistors, schematic delay line |
-| Mismatch sigma of the delay from tap 2 to tap 3 | at most 8 | 3.0388 | ps | tt, sigma of 20 samples | 3.0388 | met | transistors, schematic delay line |
-| Mismatch sigma of the delay from tap 3 to tap 4 | at most 8 | 2.3399 | ps | tt, sigma of 20 samples | 2.3399 | met | transistors, schematic delay line |
-| Mean tap delay from the ring-mode code against the transient value | at least -5, at most 5 | -3.4243 | % | ss_cold | -3.4243 to 1.2885 | met | transistors (schematic) and counter RTL |
-| Model peak amplitude against the transistors, each code simulated on both | at most 3 | 1.9547 | % FS | ff_cold | 0.5242 to 1.9547 | met | model against transistors with the extracted array |
-| Peak amplitude against its best-fit line over every code from 4 to 63, model | at most 2 | 0.7847 | % FS | ss_cold | 0.5151 to 0.7847 | met | model, parameters from block runs |
-| Peak amplitude against its best-fit line over every code from 2 to 63, model | at most 2 | 0.7735 | % FS | ss_cold | 0.5081 to 0.7735 | met (stretch) | model, parameters from block runs |
+| Supply power, all taps at code 63, 100 MHz trigger | at most 50 | 29.103 | mW | tt | 29.103 | met | transistors, extracted array |
+| Peak amplitude against its best-fit line over codes 4 to 63 | at most 2 | 0.39558 | % FS | ss_cold | 0.21634 to 0.39558 | met | transistors, extracted array |
+| Peak amplitude against its best-fit line, mismatch samples | at most 2 | 0.26636 | % FS | tt sample 5 | 0.11079 to 0.26636 | met | transistors, extracted array |
+| Full-scale peak at the far-end load | at least 50 | 65.765 | mV | ff_cold | 65.765 to 70.634 | met | transistors, extracted array |
+| Correlation of each normalized pulse with the code-63 pulse | at least 0.95 | 0.96989 |  | ff_cold | 0.96989 to 0.99438 | met | transistors, extracted array |
+| Pulse width at half maximum, code 63 | at most 250 | 205.72 | ps | ss_cold vdd=1.62 | 169.52 to 205.72 | met | transistors, extracted array |
+| Pulse width at half maximum, code 63, typical corner | at most 180 | 155.7 | ps | tt | 155.7 | met (stretch) | transistors, extracted array |
+| Delay between consecutive taps | at least 90, at most 300 | 106.78 | ps | ff_cold vdd=1.98 | 106.78 to 222.62 | met | transistors, schematic delay line |
+| Mismatch sigma of the delay from tap 1 to tap 2 | at most 8 | 2.6339 | ps | tt, sigma of 20 samples | 2.6339 | met | transistors, schematic delay line |
+| Mismatch sigma of the delay from tap 2 to tap 3 | at most 8 | 1.9974 | ps | tt, sigma of 20 samples | 1.9974 | met | transistors, schematic delay line |
+| Mismatch sigma of the delay from tap 3 to tap 4 | at most 8 | 2.0895 | ps | tt, sigma of 20 samples | 2.0895 | met | transistors, schematic delay line |
+| Mean tap delay from the ring-mode code against the transient value | at least -5, at most 5 | -3.4272 | % | ss_cold | -3.4272 to 1.2854 | met | transistors (schematic) and counter RTL |
+| Model peak amplitude against the transistors, each code simulated on both | at most 3 | 1.2361 | % FS | ff_cold | 0.8208 to 1.2361 | met | model against transistors with the extracted array |
+| Peak amplitude against its best-fit line over every code from 4 to 63, model | at most 2 | 0.8648 | % FS | ss_cold | 0.5155 to 0.8648 | met | model, parameters from block runs |
+| Peak amplitude against its best-fit line over every code from 2 to 63, model | at most 2 | 0.8528 | % FS | ss_cold | 0.5093 to 0.8528 | met (stretch) | model, parameters from block runs |
 | Failures of the self-checking counter testbench around the model | at least 0, at most 0 | 0 |  | tt | 0 | met | counter RTL around the model, Icarus |
 | Unknown outputs after reset in Icarus | at least 0, at most 0 | 0 |  | tt | 0 | met | counter RTL around the model, Icarus |
 | Violations of the routed counter | at least 0, at most 0 | 0 |  | tt | 0 | met | routed counter |
@@ -119,38 +119,45 @@ the package" are the pulse testbench's with it. The repair is open.
 | Tail device Vds past its Vdsat | at least 0 | 21.154 | mV | ss_cold vdd=1.62 | 21.154 to 77.227 | met | transistors, schematic |
 | Cascode device Vds past its Vdsat | at least 0 | 98.564 | mV | ss_hot vdd=1.62 | 98.564 to 651.34 | met | transistors, schematic |
 | Tail node above the tail pair's saturation edge, ff at 125 C and 1.62 V | at least 50 | 231.66 | mV | ff_cold temp=125 vdd=1.62 | 231.66 | met | transistors, schematic |
-| Full-scale peak at the far-end load, tap 1 alone, at both supply ends | at least 50 | 64.921 | mV | ff_cold vdd=1.62 | 64.921 to 74.796 | met | transistors, extracted array |
-| Tail-node swing of one cell during a full-scale pulse | at most 0.35 | 0.32803 | V | ss_hot vdd=1.98 | 0.23212 to 0.32803 | met | transistors, extracted array |
-| Dump-to-kill interval of one cell, dump gate's 50% fall to kill gate's 50% rise | at least 120, at most 210 | 133.82 | ps | ff_cold vdd=1.62 | 133.82 to 191.58 | met | transistors, extracted array |
-| Conduction window, the dump-to-kill interval less the tail node's fall to 90% | at least 75 | 119.09 | ps | ff_cold vdd=1.62 | 119.09 to 163.66 | met | transistors, extracted array |
-| Kill gate's 50% rise to out back at half of its full-scale excursion | at most 50 | 62.261 | ps | ss_hot vdd=1.62 | 33.074 to 62.261 | missed | transistors, extracted array |
-| Share of 63 unit currents reaching out at the top of a full-scale pulse | at least 95 | 86.503 | % | ss_hot vdd=1.62 | 86.503 to 100.59 | missed | transistors, extracted array |
-| Share of 63 unit currents reaching out, ff at 125 C and 1.62 V | at least 95 | 85.135 | % | ff_cold temp=125 vdd=1.62 | 85.135 | missed | transistors, extracted array |
-| Cascode Vds past its Vdsat at the tail node's lowest | at least 50 | 89.499 | mV | ss_hot vdd=1.62 | 89.499 to 652.62 | met | transistors, extracted array |
-| Far-end excursion with every code at 0 while every kill line fires | at most 0.25 | 1 | mV | ff_cold vdd=1.98 | 0.23 to 1 | missed | transistors, extracted array |
-| Far-end excursion after the falling trigger edge, tap 1 at 63 | at most 2 | 1.923 | mV | ss_hot vdd=1.98 | 0.816 to 1.923 | met | transistors, extracted array |
+| Rest leak of the output device with vddd 50 mV below and above vdd | at least 0.15, at most 0.6 | 0.21673 | % | ss_cold vdd=1.62 vddd_offset=0.05 | 0.21673 to 0.37208 | met | transistors, schematic |
+| Tail node above the tail pair's saturation edge with vddd 50 mV below and above vdd | at least 50 | 92.818 | mV | ss_hot vdd=1.62 vddd_offset=-0.05 | 92.818 to 771.04 | met | transistors, schematic |
+| Full-scale peak at the far-end load, tap 1 alone, at both supply ends | at least 50 | 63.659 | mV | ff_cold vdd=1.62 | 63.659 to 73.929 | met | transistors, extracted array |
+| Tail-node swing of one cell during a full-scale pulse | at most 0.35 | 0.3226 | V | ss_hot vdd=1.98 | 0.23004 to 0.3226 | met | transistors, extracted array |
+| Dump-to-kill interval of one cell, dump gate's 50% fall to kill gate's 50% rise | at least 120, at most 210 | 133.9 | ps | ff_cold vdd=1.62 | 133.9 to 191.43 | met | transistors, extracted array |
+| Conduction window, the dump-to-kill interval less the tail node's fall to 90% | at least 75 | 119.02 | ps | ff_cold vdd=1.62 | 119.02 to 163.68 | met | transistors, extracted array |
+| Kill gate's 50% rise to out back at half of its full-scale excursion | at most 50 | 59.865 | ps | ss_hot vdd=1.62 | 31.836 to 59.865 | missed | transistors, extracted array |
+| Share of 63 unit currents reaching out at the top of a full-scale pulse | at least 95 | 86.976 | % | ss_hot vdd=1.62 | 86.976 to 99.405 | missed | transistors, extracted array |
+| Share of 63 unit currents reaching out, ff at 125 C and 1.62 V | at least 95 | 85.026 | % | ff_cold temp=125 vdd=1.62 | 85.026 | missed | transistors, extracted array |
+| Cascode Vds past its Vdsat at the tail node's lowest | at least 50 | 89.468 | mV | ss_hot vdd=1.62 | 89.468 to 652.63 | met | transistors, extracted array |
+| Far-end excursion at code 0 on a trigger that follows a full-scale one | at most 0.25 | 0.894 | mV | ff_cold vdd=1.98 | 0.26 to 0.894 | missed | transistors, extracted array |
+| Far-end excursion after the falling trigger edge, tap 1 at 63 | at most 2 | 2.197 | mV | ff_cold vdd=1.98 | 0.821 to 2.197 | missed | transistors, extracted array |
+| Full-scale peak at the far-end load through the output pad and bond wire, tap 1 alone | at least 50 | 62.042 | mV | ff_cold pad=1 vdd=1.62 | 62.042 | met | transistors, extracted array |
+| Pulse width at half maximum through the output pad and bond wire, code 63 | at most 250 | 202.02 | ps | ss_cold pad=1 vdd=1.62 | 201.23 to 202.02 | met | transistors, extracted array |
+| Tail-node swing during a full-scale pulse with vddd 50 mV below and above vdd | at most 0.35 | 0.32467 | V | ss_hot vdd=1.98 vddd_offset=0.05 | 0.32034 to 0.32467 | met | transistors, extracted array |
+| Largest droop of vddd against vssd on the chip over a full-scale trigger, with the package | at most 20 | 13.429 | mV | ff_cold package=1 | 11.739 to 13.429 | met | transistors, extracted array |
+| Largest excursion of on-chip vdd against the board's ground over a full-scale trigger, with the package | at most 10 | 3.315 | mV | ff_cold package=1 | 2.199 to 3.315 | met | transistors, extracted array |
+| Far-end excursion at code 0 on a trigger that follows a full-scale one, with the package | at most 0.25 | 1.499 | mV | ff_cold package=1 | 0.886 to 1.499 | missed | transistors, extracted array |
 
-Generated by scripts/datasheet_table.py from the table of the clean-clone `.ci/run` of commit 5bdda7f.
+Generated by scripts/datasheet_table.py from the table of the clean-clone `.ci/run` of commit 9c5904c.
 
-Every figure above comes from the clean-clone `.ci/run` of commit 5bdda7f, the worst over the four
+Every figure above comes from the clean-clone `.ci/run` of commit 9c5904c, the worst over the four
 corners (tt, ss_hot and ss_cold at 1.62 V, ff_cold at 1.98 V), both supply ends where a row asks for
 them, and the mismatch samples. "Extracted array" means that each tap's array was simulated from its
 extraction (capacitance only) and the other blocks as schematics. signoff's own table labels every row
-"on the schematic" because the other blocks have no layout.
+"on the schematic" because the other blocks have no layout. The generator testbenches ran with the
+package pins shorted, except the three rows that say "with the package".
 
-The amp testbench runs with ngspice's default step control, which reads every far-end peak about 5%
-high, so its full-scale peak (69.4 mV at ff_cold) is high by that much. The model bench runs the same
-circuit with a tighter step across each pulse, and in the same `.ci/run` it read the code-63 peak at
-64.8 mV at ff_cold, 67.5 mV at tt, 70.6 mV at ss_hot and 68.9 mV at ss_cold. A `.ci/run` of commit
-c3f651d, whose amp testbench had the tighter step, gave 64.8 mV, a linearity of 0.21% FS at tt and 0.37%
-FS over the mismatch samples, and a correlation of 0.966. The default step also makes the linearity
-noisier (0.85% FS in mismatch sample 4 here).
+The amp testbench steps finely across each pulse (trtol 0.25), which read every far-end peak within
+0.41% of a run with a 2 ps step ceiling at tt (schematic array, with the package; doc/design_notes.md).
+The default step had read the peaks about 5% high until the previous release.
 
-The rows from "t1 to t4 rise in order" down are the project's own, not the specification's. Four of them
-are missed: the turn-off, the two share rows and the code-0 excursion. The output pole of about 1.5 pF
-on out holds the first three, and the trigger and kill lines' kick into vsw the last. The turn-off,
-share and quiet rows stand after three recorded attempts each (doc/attempts/), and all four are on the
-open list, signoff/pending. None of them is a row of the specification.
+The rows from "t1 to t4 rise in order" down are the project's own, not the specification's. Six of them
+are missed: the turn-off, the two share rows, the code-0 excursion with and without the package, and
+the falling-edge excursion. The output pole of about 1.5 pF on out holds the first three, the trigger
+and kill lines' kick into vsw the code-0 excursion, and the package's feedthrough the same excursion
+with the package. The turn-off, share and quiet rows stand after three recorded attempts each
+(doc/attempts/), and all six are on the open list, signoff/pending. None of them is a row of the
+specification.
 
 ## Curves
 

@@ -507,6 +507,19 @@ pins shorted (deck parameter package = 0), the rows quiet_package, vddd_droop an
 pulse testbench with the package, and the open list holds the rest (doc/attempts/package_1.md to
 package_3.md).
 
+**Quiet with and without the package.** The clean-clone `.ci/run` of commit 9c5904c read the code-0
+excursion of the pulse testbench, after a full-scale trigger, on the extracted array:
+
+| Corner | Pins shorted | With the package |
+|---|---|---|
+| tt, 1.8 V | 0.60 mV | 0.89 mV |
+| ff_cold, 1.98 V | 0.89 mV | 1.50 mV |
+| ss_hot, 1.62 and 1.98 V | 0.35 and 0.61 mV | not run |
+| ss_cold, 1.62 and 1.98 V | 0.26 and 0.67 mV | not run |
+
+The package adds 0.29 mV at tt and 0.61 mV at ff_cold, against the 0.1 mV that it may add. That is the
+open item package_benches.
+
 ## Far-end readings against a converged step
 
 The amp testbench now tightens the step across each pulse itself (trtol from 150 ps to 1.15 ns after
@@ -549,6 +562,16 @@ second, so that quiet is read after a full-scale pulse. Its falling-edge excursi
 ff_cold and 1.98 V with the package pins shorted (1.92 mV at worst before, run of 5bdda7f), over the
 row's 2 mV. What changed it was not isolated. It stands on the open list with the falling-edge repair
 of the cell, which was not done this round.
+
+## CI time over budget
+
+The clean-clone `.ci/run` of commit 9c5904c took 196.5 CPU minutes (71 min 19 s of wall time on 8 cores),
+over the 180-minute budget; the run of 5bdda7f had taken 153.0. Three things raised it. The amp
+testbench's trtol 0.25 windows cost about 30% more steps than the default step (329 s against 256 s at tt
+on the schematic array). The decoupling networks and the two domains add nodes to every generator run,
+and the extraction grew with the rails, guards and wells. The main testbench went back from 5 ns slots to
+100 MHz for all twelve triggers, because a code change rings the supplies for about 2 ns. No saving was
+made this round, and the item stands on the open list.
 
 ## Layout history of tc_array
 
