@@ -3,7 +3,7 @@ Theta-Comb main testbench: basis pulses per trigger and supply power
 .include ../cells/tc_tap.spice
 .include board.inc
 
-.param t0=1n tp=10n tsw=4.6n
+.param t0=1n tp=10n tsw=3.0n
 
 * supplies and reference
 * package = 1 puts the package pins between the board and the chip, package = 0 shorts them.
@@ -30,8 +30,9 @@ cring ring_out 0 5f
 
 * code schedule
 * Slot 0 fires nothing, slots 1 to 4 one tap each at 63, slots 5 to 10 walk a single bit through all
-* four taps at once, and slot 11 fires all four at 63. Each bit takes its new value just after the
-* falling edge of the slot before, because a code change rings the package for about 2 ns.
+* four taps at once, and slot 11 fires all four at 63. Each bit changes from 1.7 to 1.9 ns after the
+* falling edge of the slot before, once the taps' trigger lines are low, and 3 ns before its own
+* trigger, because a code change rings the supplies for about 2 ns.
 xc1_0 code1_0 codebit tsw={tsw} e1=1 e5=1 e11=1
 xc1_1 code1_1 codebit tsw={tsw} e1=1 e6=1 e11=1
 xc1_2 code1_2 codebit tsw={tsw} e1=1 e7=1 e11=1

@@ -174,6 +174,12 @@ stage with its NMOS starvers on vsp fails tap_delay, two code bits swapped where
 fail model_linearity, a 31-cycle window in the counter fails logic_bench, vsw's replica dump gate on vdd
 fails bias_leak_domains, and two groups swapped in the placement map fail LVS.
 
+After that run the main testbench's code changes moved from just after each falling edge to 1.7 to
+1.9 ns after it, since `make run`'s far-end plot showed the earlier changes firing taps whose trigger
+lines were still high. `signoff sim signoff/theta_comb.toml main` at the four corners then gave the
+same rows (4 pulses and no code bit off at every corner, 29.1 mW at tt); no whole `.ci/run` was made
+after that change.
+
 ## Layout
 
 One tap's array, tc_array, is drawn by `layout/tc_array.py`, a klayout.db script run by `make layout`

@@ -553,9 +553,10 @@ of tc_decap were in.
 The main testbench went back to a 100 MHz trigger at 50% duty for all twelve triggers. In 5 ns slots
 each code change came 1.5 ns before its trigger, and with the package a code change rang vdd by 2 to
 4 mV for about 2 ns, so the single-bit pulses, less the code-0 pulse, read bit 0 at 0.3 to 0.6 of its
-weight. Each bit now takes its new value just after the falling edge of the slot before. With the
-package pins shorted, at tt on the extracted array, the testbench found every code bit within its
-tolerance, quiet_mv read 0.19 mV and the power 29.1 mW, in 374 s of CPU.
+weight. The bits were then moved to just after the falling edge of the slot before, and the far-end
+waveform of `make run` showed a pulse of 10 to 30 mV at every code change: the taps' trigger lines fall
+up to about 1 ns after trig, and a bit that rises while its tap's line is high fires its cells. Each
+bit now changes from 1.7 to 1.9 ns after the falling edge, 3 ns before its own trigger.
 
 **Falling edge.** The pulse testbench now fires its full-scale trigger first and its code-0 trigger
 second, so that quiet is read after a full-scale pulse. Its falling-edge excursion reads 2.20 mV at
