@@ -18,10 +18,11 @@ def measure(time, trig, far, vdd, codes=CODES):
         raise pm.MeasureError(f"{len(rises)} rising trigger edges, the schedule has {len(codes)}")
     pulses = [pm.pulse_at(time, far, edge, WINDOW) for edge in rises]
     peaks = [pm.refined_peak(time, far, edge, WINDOW) for edge in rises]
-    full = pm.from_edge(pulses[list(codes).index(63)])
+    top = list(codes).index(63)
+    full = pm.from_edge(pulses[top])
     return {
         "linearity_pct_fs": pm.linearity_pct_fs(codes, peaks),
-        "peak_fs_mv": peaks[list(codes).index(63)] * 1e3,
+        "peak_fs_mv": peaks[top] * 1e3,
         "correlation": min(pm.correlation(pm.from_edge(pulse), full) for pulse in pulses),
         "code_peak_mv": np.array(peaks) * 1e3,
     }

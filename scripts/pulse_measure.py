@@ -119,8 +119,9 @@ def peak_index(pulse):
 
 
 def leading_half_time(pulse):
-    """Time of a pulse_at window's first fall through half its peak, from the window's start. The leading
-    edge is steep, so a coarse step moves this crossing far less than it moves the peak on a rippled top."""
+    """Time of a pulse_at window's last fall through half its peak before the peak, from the window's
+    start. The leading edge is steep, so a coarse step moves this crossing far less than it moves the peak
+    on a rippled top."""
     low = peak_index(pulse)
     half = float(pulse[low]) / 2
     if not half < 0:

@@ -337,7 +337,7 @@ def test_main_refuses_a_full_scale_trigger_off_half_duty(last_high):
 
 # leading edge of a pulse
 
-def test_leading_half_time_is_the_first_half_crossing():
+def test_leading_half_time_is_the_half_crossing_before_the_peak():
     time = np.arange(0, 2e-9, pm.STEP)
     pulse = -0.07 * shape(time, 0.8e-9)
     assert pm.leading_half_time(pulse) == pytest.approx(0.8e-9 - 60e-12, abs=0.5e-12)
