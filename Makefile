@@ -51,7 +51,7 @@ run: setup rtl layout
 	$(PYTHON) scripts/plot_far_end.py $(RUN)/spec/main/tt/main_far.txt $(RUN)/main_far_end.png \
 	    "main bench, tt" --source extracted
 	$(PYTHON) scripts/plot_far_end.py $(RUN)/spec/main/tt/main_far.txt $(RUN)/main_far_end_all_taps.png \
-	    "main bench, tt, all four taps at 63" --source extracted --window 110.8 113.5
+	    "main bench, tt, all four taps at 63" --source extracted --window 66.8 69.5
 	@echo "far-end waveforms: $(RUN)/main_far_end.png $(RUN)/main_far_end_all_taps.png"
 
 # model bench at typical, then waveforms synthesized from its parameters

@@ -8,8 +8,8 @@ Theta-Comb amp testbench: tap 1 through eight codes, the others at 0
 .param t0=1n tp=5n tsw=1.5n
 
 * supplies and reference
-* package = 1 puts the package pins between the board and the chip, package = 0 shorts them.
-.param package=0
+* The chip sits behind the package pins (package = 1); package = 0 shorts them for a comparison.
+.param package=1
 xboard vdd vss vddd vssd vdd_board vddd_board board pins={package}
 iref vdd_board iref 100u
 rref vdd_board iref 1meg
@@ -73,9 +73,9 @@ set wr_vecnames
 * run with trtol 0.25 across each pulse
 * ngspice's default truncation-error tolerance (trtol 7) takes steps of about 30 ps across a pulse, and
 * with the package even trtol 2 read the far-end peaks 4 to 8% high. trtol 0.25 read every peak within
-* 0.41% of a run with a 2 ps step ceiling (doc/design_notes.md). Each window runs from 150 ps to 1.15 ns
-* after a rising trigger edge, which covers the front end's edges and the cells' switching at the slow
-* corners too. A window opens and closes at the first step past its stop time, with one stop set at a
+* 0.41% of a run with a 2 ps step ceiling (doc/design_notes.md). Each window runs from 150 ps to 1.45 ns
+* after a rising trigger edge, which covers the front end's edges, the cells' switching and the far-end
+* pulse's top at every corner (it ends about 1.4 ns after the edge at ss_cold). A window opens and closes at the first step past its stop time, with one stop set at a
 * time, because a stop on an exact time was once missed and the run started over from time 0.
 let slots = 8
 let open = 1.15e-9
@@ -85,7 +85,7 @@ let slot = 0
 while slot < slots
   delete all
   option trtol=0.25
-  let close = open + 1.0e-9
+  let close = open + 1.3e-9
   stop when time > $&close
   resume
   delete all

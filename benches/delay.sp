@@ -5,8 +5,8 @@ Theta-Comb delay testbench: tap delays of the delay line with its bias and four 
 .param t0=1n
 
 * supplies and reference
-* package = 1 puts the package pins between the board and the chip, package = 0 shorts them.
-.param package=0
+* The chip sits behind the package pins (package = 1); package = 0 shorts them for a comparison.
+.param package=1
 xboard vdd vss vddd vssd vdd_board vddd_board board pins={package}
 xdecap vdd vss vddd vssd tc_decap
 iref vdd_board iref 100u

@@ -3,17 +3,20 @@ Theta-Comb main testbench: basis pulses per trigger and supply power
 .include ../cells/tc_tap.spice
 .include board.inc
 
-.param t0=1n tp=10n tsw=3.0n
+.param t0=1n tp=6n tsw=1.7n
 
 * supplies and reference
-* package = 1 puts the package pins between the board and the chip, package = 0 shorts them.
-.param package=0
+* The chip sits behind the package pins (package = 1); package = 0 shorts them for a comparison.
+.param package=1
 xboard vdd vss vddd vssd vdd_board vddd_board board pins={package}
 iref vdd_board iref 100u
 rref vdd_board iref 1meg
 
-* trigger at 100 MHz and 50% duty, 100 ps edges through 50 ohm
-vtrig trigsrc 0 pulse(0 {vdd} {t0} 100p 100p 4.9n {tp})
+* trigger, 100 ps edges through 50 ohm
+* Slots 0 to 10 are 6 ns apart and high for 2.5 ns, which the code walk needs and no more. Slot 11 is
+* one period of 100 MHz at 50% duty, for the supply power and the falling-edge excursion.
+vtrig trigsrc trig_last pulse(0 {vdd} {t0} 100p 100p 2.4n {tp} 11)
+vtrig_last trig_last 0 pulse(0 {vdd} {t0 + 11 * tp} 100p 100p 4.9n 10n 1)
 rtrig trigsrc trig 50
 vring ringsrc 0 0
 rring ringsrc ring_en 1k
@@ -30,9 +33,9 @@ cring ring_out 0 5f
 
 * code schedule
 * Slot 0 fires nothing, slots 1 to 4 one tap each at 63, slots 5 to 10 walk a single bit through all
-* four taps at once, and slot 11 fires all four at 63. Each bit changes from 1.7 to 1.9 ns after the
-* falling edge of the slot before, once the taps' trigger lines are low, and 3 ns before its own
-* trigger, because a code change rings the supplies for about 2 ns.
+* four taps at once, and slot 11 fires all four at 63. Each bit changes from 1.6 to 1.8 ns after the
+* falling edge of the slot before, once the taps' trigger lines are low, and 1.7 ns before its own
+* trigger, inside the code-change window of the operating limits.
 xc1_0 code1_0 codebit tsw={tsw} e1=1 e5=1 e11=1
 xc1_1 code1_1 codebit tsw={tsw} e1=1 e6=1 e11=1
 xc1_2 code1_2 codebit tsw={tsw} e1=1 e7=1 e11=1
@@ -60,19 +63,19 @@ xc4_5 code4_5 codebit tsw={tsw} e4=1 e10=1 e11=1
 
 .save v(trig) v(far) v(vdd) v(vdd_board) v(vddd_board) i(v.xboard.vsense_a) i(v.xboard.vsense_d)
 * The edges set the step, and a 400 ps ceiling keeps the idle part of each slot cheap.
-.tran 5p 121n 0 400p
+.tran 5p 77n 0 400p
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-* supply power over trigger 12's period: both domains at the package, iref and the far-end load
+* supply power over slot 11's period: both domains at the package, iref and the far-end load
 let power_a = v(vdd_board) * i(v.xboard.vsense_a)
 let power_d = v(vddd_board) * i(v.xboard.vsense_d)
 let power_load = v(vdd_board) * (v(vdd_board) - v(far)) / 50
-meas tran pa avg power_a from=111n to=121n
-meas tran pd avg power_d from=111n to=121n
-meas tran pl avg power_load from=111n to=121n
+meas tran pa avg power_a from=67n to=77n
+meas tran pd avg power_d from=67n to=77n
+meas tran pl avg power_load from=67n to=77n
 let supply_mw = (pa + pd + pl + v(vdd_board)[0] * 100u) * 1e3
 let analog_mw = pa * 1e3
 let digital_mw = pd * 1e3

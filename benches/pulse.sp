@@ -3,7 +3,7 @@ Theta-Comb pulse testbench: one full-scale pulse of tap 1, then the quiet respon
 .include ../cells/tc_tap.spice
 .include board.inc
 
-.param pad=0 vddd_offset=0 package=0
+.param pad=0 vddd_offset=0 package=1
 
 * supplies through the package, and reference
 xboard vdd vss vddd vssd vdd_board vddd_board board offset={vddd_offset} pins={package}

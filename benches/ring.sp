@@ -8,8 +8,8 @@ Theta-Comb ring testbench: tap delay from the ring-mode count against the transi
 .param window=320n
 
 * supplies and reference
-* package = 1 puts the package pins between the board and the chip, package = 0 shorts them.
-.param package=0
+* The chip sits behind the package pins (package = 1); package = 0 shorts them for a comparison.
+.param package=1
 xboard vdd vss vddd vssd vdd_board vddd_board board pins={package}
 xdecap vdd vss vddd vssd tc_decap
 iref vdd_board iref 100u

@@ -20,10 +20,11 @@ xdamp_a vss damp_a vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.
 xres_a vdd damp_a sky130_fd_pr__res_generic_po w=2 l=2 m=19 $ 2.5 ohm, near the loop's 2.5 ohm against 160 pF, so vdd settles within a period
 
 * vddd to vss
-* Each trigger moves about 1 pC from the lines into vss through the bodies of the cells' NAND devices,
-* and the capacitors above tie only vssd to vss. A damped capacitor from vddd to vss balances that
-* coupling and returns the charge on the chip. It took the code-0 far-end excursion with the package
-* from 1.86 to 0.84 mV at tt, against 0.37 mV with ideal supplies.
+* The lines' last capacitance to the substrate and the array's well junctions still move charge between
+* the domains at every trigger, and the vddd capacitors' bodies tie vssd to vss. A damped capacitor from
+* vddd to vss balances that coupling and returns the charge on the chip, not through the package.
+* Without it the code-0 far-end excursion with the package was 3.3 mV at tt and 1.8 V, and with the vddd
+* capacitors in a deep n-well as well 9.4 mV at 1.98 V.
 xcross vss cross vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=1880 $ 600 pF in 75,200 um2, half of it gave 0.99 mV
 xres_x vddd cross sky130_fd_pr__res_generic_po w=2 l=2 m=96 $ 0.5 ohm, damps the mode of the two domains against each other
 

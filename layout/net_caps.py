@@ -1,10 +1,15 @@
-"""Wire capacitance of each port net of an extracted netlist, the coupling between named pairs, and the
-junction capacitance of the drains and sources on each net."""
+"""Wire capacitance of each port net of an extracted netlist, the coupling between named pairs and from
+the switched lines to each supply rail, and the junction capacitance of the drains and sources on each
+net."""
 
 import sys
 from collections import Counter
 
 PAIRS = [("trig", "kill"), ("trig", "vsw"), ("kill", "vsw"), ("out", "vsw"), ("out", "trig"), ("out", "kill")]
+
+# lines that switch with a trigger or a code change, against the rails their charge returns through
+SWITCHED = ["trig", "kill", "b0", "b1", "b2", "b3", "b4", "b5"]
+RAILS = ["vss", "vssd", "vddd", "vdd"]
 
 # Zero-bias junction coefficients of the kit's tt models in fF/um2, fF/um and fF/um (cjs, cjsws, cjswgs).
 # With permod = 1 the perimeter pd or ps includes the gate edge, which takes cjswgs instead of cjsws.
@@ -54,6 +59,10 @@ def main(path, named):
     print()
     for first, second in PAIRS:
         print(f"{first + ' to ' + second:16} {pair[frozenset((first, second))]:6.2f} fF")
+    print()
+    print(f"{'fF to':8}" + "".join(f"{rail:>8}" for rail in RAILS))
+    for net in SWITCHED:
+        print(f"{net:8}" + "".join(f"{pair[frozenset((net, rail))]:8.2f}" for rail in RAILS))
 
 
 if __name__ == "__main__":

@@ -43,6 +43,7 @@ OUTPUT_PATH = Path("build/gds/tc_array.gds")
 
 # Layers, from the kit's sky130A.lyp
 NWELL = (64, 20)
+DNWELL = (64, 18)
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
@@ -88,6 +89,7 @@ VIA1_SIZE = 0.15            # via.1a
 VIA1_SPACE = 0.17           # via.2
 M1_VIA1 = 0.055             # via.4a
 M1_VIA1_END = 0.085         # via.5a, and m2.5 on met2
+M1_SPACE = 0.14             # met1.2
 M2_SPACE = 0.14             # m2.2
 VIA2_SIZE = 0.2             # via2.1a
 VIA2_SPACE = 0.2            # via2.2
@@ -103,6 +105,10 @@ NWELL_PTAP = 0.13           # diff/tap.11
 NWELL_WIDTH = 0.84          # nwell.1
 NWELL_SPACE = 1.27          # nwell.2a
 NWELL_NTAP = 0.18           # diff/tap.10
+LATCHUP_REACH = 15.0        # LU.2, from a p-tap's contact to any n-diffusion
+DNWELL_OUTSIDE = 0.4        # nwell.5a, the n-well ring beyond the deep n-well's edge
+DNWELL_INSIDE = 1.03        # nwell.5a and nwell.6, the ring within it
+DNWELL_WIDTH = 3.0          # dnwell.2
 IMPLANT_DIFF = 0.125        # nsd/psd enclosure of diff
 
 # Cell plan
@@ -135,9 +141,9 @@ CELL_MARGIN = 0.1
 # Every other neighbour of the bit lines is on the switched rails, since a code change drives the bits
 # from outside, and their charge through vss rang vdd by 2 to 4 mV. So a vssd track lies between b0 and
 # the vss track, which stays for vbn alone, and the row above's top track, next to b5, is vddd.
-# The five PMOS, their n-well and the pull-downs of the NAND2s and the kill inverter sit on the switched
-# rails vddd and vssd, above the local tracks. Every substrate tap stays on vss, since the p-substrate
-# is one net under both domains.
+# The five PMOS and their n-well sit on vddd. The NMOS of the NAND2s and the kill inverter stand in a
+# p-well on vssd over a deep n-well, whose n-well ring on vddd holds the PMOS, so that their junction
+# and gate charge returns to vssd. Every substrate tap outside it stays on vss.
 LOWER_TRACKS = ["b5", "b4", "b3", "b2", "b1", "b0", "vssd_bits", "vss_bits", "vbn", "vcn", "vsw", "vddd_low", "trig", "vssd_guard",
                 "kill", "vddd_shield", "dump_low", "killb_low", "killg_low"]
 UPPER_TRACKS = ["x", "tail", "dump", "killb", "killg", "vssd", "vss", "vdd", "vddd"]
@@ -151,11 +157,14 @@ GUARD_VIA_INSET = 0.5       # guard via2 from each cell side
 WIDE_GAP = {"trig": TRIGGER_GAP - TRACK_SPACE, "vssd_guard": TRIGGER_GAP - TRACK_SPACE,
             "kill": TRIGGER_GAP - TRACK_SPACE, "vddd_shield": TRIGGER_GAP - TRACK_SPACE}
 FEEDS = ["dump", "killb", "killg"]
+BIAS_GATES = ("vbn", "vcn", "vsw")
 
 # An n-well on vddd lies under the trigger and kill lines and their guards, so that the lines' bottom
 # plate and fringe charge returns to vddd and not through the substrate to vss. It parts around the
 # risers of vbn, vcn and vsw, so that they keep their coupling to vss, but runs on under the bit risers.
-# N-taps under the vddd guards tie each piece.
+# Each of the three bias devices sends one riser across, and the three stand together, so the well
+# parts once in each cell. N-taps under the vddd guards tie each piece, and the deep n-well's ring
+# joins the well from above.
 WELL_BAND = ("vddd_low", "vddd_shield")
 WELL_OVERHANG = 0.3         # beyond the outer guards
 WELL_TAP_PITCH = 3.0
@@ -235,6 +244,7 @@ class Unit:
         self.risers = []        # (x, y from, net, up)
         self.bit_risers = []
         self.contact_top = {}
+        self.li_bottom = {}
         self.out_drops = []
         self.npc = db.Region()
         self.plan_tracks()
@@ -261,7 +271,7 @@ class Unit:
 
     def net(self, kind, name, gate=False):
         """In the dummy every terminal goes to the supply of its device's body, vss or the vddd of its
-        n-well. The NMOS gates reach down to the vss track under the bias tracks."""
+        n-well. The NMOS gates join on one bar below the row (join_gates)."""
         if self.dummy:
             if kind == "n":
                 return "vss_bits" if gate else "vss"
@@ -298,11 +308,15 @@ class Unit:
             centre = (ends[2 * n + 1] + ends[2 * n + 2]) / 2
             self.gate(centre, length, width, self.net(kind, gate, gate=True))
 
-        # The tail's dummy poly goes down to the vss track under the bias tracks, off the switched guards.
+        # The tail's dummy poly ties on li to the strip's outer vss contacts below the row, so that no vss
+        # riser crosses the trigger and kill lines and the tail's met1 bar passes over the tie.
         if dummies:
             length = gates[0][1]
-            for centre in (x0 - DUMMY_GAP - length / 2, right + DUMMY_GAP + length / 2):
-                self.gate(centre, length, width, "vss_bits")
+            outer = (ends[1] - LICON_GATE - LICON_SIZE / 2, ends[-1] + LICON_GATE + LICON_SIZE / 2)
+            for centre, x in zip((x0 - DUMMY_GAP - length / 2, right + DUMMY_GAP + length / 2), outer):
+                cut = self.gate(centre, length, width, None)
+                c.box(LI, min(centre, x) - LICON_SIZE / 2, cut - LICON_SIZE / 2, max(centre, x) + LICON_SIZE / 2, cut + LICON_SIZE / 2)
+                c.box(LI, x - LICON_SIZE / 2, cut, x + LICON_SIZE / 2, self.li_bottom[x])
         return right
 
     def diffusion_contact(self, x, bottom, top, end):
@@ -312,6 +326,7 @@ class Unit:
             c.square(LICON, x, y, LICON_SIZE)
         li_bottom, li_top = cuts[0] - LICON_SIZE / 2 - LI_END, cuts[-1] + LICON_SIZE / 2 + LI_END
         c.box(LI, x - LICON_SIZE / 2, li_bottom, x + LICON_SIZE / 2, li_top)
+        self.li_bottom[x] = li_bottom
         mcons = column(li_bottom, li_top, MCON_SIZE, MCON_SPACE, 0)
         for y in mcons:
             c.square(MCON, x, y, MCON_SIZE)
@@ -330,17 +345,36 @@ class Unit:
         self.npc.insert(db.Box(nm(centre - half), nm(cut - half), nm(centre + half), nm(cut + half)))
         c.box(LI, centre - LICON_SIZE / 2, cut - LICON_SIZE / 2 - LI_END - 0.02,
               centre + LICON_SIZE / 2, cut + LICON_SIZE / 2 + LI_END + 0.02)
-        c.square(MCON, centre, cut, MCON_SIZE)
-        riser = (centre, cut + MCON_SIZE / 2 + M1_MCON_END, net, False)
-        (self.bit_risers if net == "bit" else self.risers).append(riser)
+        if net is not None:
+            c.square(MCON, centre, cut, MCON_SIZE)
+            riser = (centre, cut + MCON_SIZE / 2 + M1_MCON_END, net, False)
+            (self.bit_risers if net == "bit" else self.risers).append(riser)
+        return cut
 
-    def tap(self, kind, x0):
+    def tap(self, kind, x0, net=None, height=None):
+        """A p-tap (kind p) on vss or an n-tap on vddd, unless net is given; in the dummy always those."""
         c, y0 = self.canvas, self.row_bottom
-        right = x0 + TAP_WIDTH
-        c.box(TAP, x0, y0, right, y0 + self.row_height)
-        start = self.diffusion_contact((x0 + right) / 2, y0, y0 + self.row_height, LICON_TAP_END)
-        self.risers.append(((x0 + right) / 2, start, "vss" if kind == "p" else "vddd", True))
+        right, top = x0 + TAP_WIDTH, y0 + (height or self.row_height)
+        c.box(TAP, x0, y0, right, top)
+        start = self.diffusion_contact((x0 + right) / 2, y0, top, LICON_TAP_END)
+        supply = "vss" if kind == "p" else "vddd"
+        self.risers.append(((x0 + right) / 2, start, supply if self.dummy else net or supply, True))
         return right
+
+    def isolated_well(self, hole, right, top):
+        """The deep n-well under the switching NMOS and the PMOS, and its n-well ring on vddd around the
+        p-well hole. The ring holds the PMOS and reaches down to join the line well."""
+        c = self.canvas
+        bottom = self.well_band()[1]
+        deep = (hole[0] - DNWELL_INSIDE, bottom + DNWELL_OUTSIDE, right - DNWELL_OUTSIDE, top - DNWELL_OUTSIDE)
+        if hole[1] - deep[1] < DNWELL_INSIDE or deep[3] - hole[3] < DNWELL_INSIDE:
+            sys.exit("the deep n-well's ring has no room above or below the isolated p-well")
+        if min(deep[2] - deep[0], deep[3] - deep[1]) < DNWELL_WIDTH:
+            sys.exit("the deep n-well is too narrow")
+        c.box(DNWELL, *deep)
+        ring = db.Region(db.Box(nm(deep[0] - DNWELL_OUTSIDE), nm(bottom), nm(right), nm(top)))
+        ring -= db.Region(db.Box(*(nm(value) for value in hole)))
+        c.cell.shapes(c.layout.layer(*NWELL)).insert(ring)
 
     # the row, left to right
     def draw(self):
@@ -357,7 +391,11 @@ class Unit:
         x = self.device("n", x, CASCODE, "vcn", "tail", "x") + STRIP_GAP
         x = self.device("n", x, OUTPUT, "vsw", "out", "x") + STRIP_GAP
         x = self.device("n", x, DUMP, "dump_low", "vdd", "x") + STRIP_GAP
-        x = self.device("n", x, KILL, "killg_low", "vdd", "x") + STRIP_GAP
+        x = self.device("n", x, KILL, "killg_low", "vdd", "x")
+        substrate_right = x
+        if substrate_right - (TAP_EDGE + TAP_WIDTH / 2) > LATCHUP_REACH:
+            sys.exit("the kill device lies beyond the latch-up reach of the substrate tap")
+        x += STRIP_GAP
 
         # feedthroughs from the diffusion tracks down to the gate tracks
         feed_x = {}
@@ -366,15 +404,19 @@ class Unit:
             x += STRIPE + FEED_SPACE
         x += STRIP_GAP - FEED_SPACE
 
+        # The switching NMOS stand in a p-well on vssd over a deep n-well, clear of its ring's left side.
+        # The substrate tap at the cell's left is then the only one within reach of the kill device.
+        ring = NWELL_NDIFF + DNWELL_OUTSIDE + DNWELL_INSIDE + NWELL_NDIFF
+        x = max(x, substrate_right + ring)
+        nand_left = x
         x = self.strip("n", x, NAND_N[0], [("trig", NAND_N[1]), ("bit", NAND_N[1]), ("bit", NAND_N[1]), ("kill", NAND_N[1])],
                        ["dump", None, "vssd", None, "killb"]) + STRIP_GAP
         x = self.device("n", x, KINV_N, "killb_low", "vssd", "killg")
         nmos_right = x
 
-        # a second ptap keeps every ndiff within the latch-up distance of one
         x += DIFF_SPACE
-        x = self.tap("p", x)
-        x += NWELL_PTAP + NWELL_PDIFF
+        isolated_tap = self.tap("p", x, "vssd", NAND_N[0])
+        x = isolated_tap + NWELL_PTAP + NWELL_PDIFF
         pmos_left = x
         x = self.device("p", x, KINV_P, "killb_low", "vddd", "killg") + STRIP_GAP
 
@@ -383,13 +425,20 @@ class Unit:
         x = self.device("p", x, NAND_PB, "bit", "vddd", "dump") + STRIP_GAP
         x = self.strip("p", x, KAND_PT[0], [("bit", KAND_PB[1]), ("kill", KAND_PT[1])], ["vddd", "killb", "vddd"]) + DIFF_SPACE
         ntap_left = x
-        x = self.tap("n", x)
+
+        # The n-well ends just above the tallest PMOS, so that out's line near the top of the row passes
+        # over the substrate and not over vddd. The deep n-well reaches the PMOS top, since a p-diffusion
+        # may not straddle its edge.
+        pmos_height = max(KINV_P[0] / KINV_P[2], NAND_PT[0] / NAND_PT[2], NAND_PB[0] / NAND_PB[2], KAND_PT[0])
+        x = self.tap("n", x, height=pmos_height)
         well_right = x + NWELL_PDIFF
         self.width = well_right + WELL_EDGE
 
         # wells and implants
         y0, y1 = self.row_bottom, self.row_bottom + self.row_height
-        c.box(NWELL, pmos_left - NWELL_PDIFF, y0 - NWELL_PDIFF, well_right, y1 + NWELL_PDIFF)
+        hole = (nand_left - NWELL_NDIFF, y0 - NWELL_NDIFF, isolated_tap + NWELL_PTAP,
+                y0 + max(NAND_N[0], KINV_N[0]) + NWELL_NDIFF)
+        self.isolated_well(hole, well_right, y0 + pmos_height + max(NWELL_PDIFF, DNWELL_OUTSIDE))
         implant_bottom, implant_top = y0 - IMPLANT_DIFF, y1 + IMPLANT_DIFF
         split_n = (ptap_right + tail_left) / 2
         split_np = nmos_right + DIFF_SPACE / 2
@@ -404,7 +453,7 @@ class Unit:
         c.cell.shapes(c.layout.layer(*NPC)).insert(self.npc.sized(closing).sized(-closing))
 
         self.route(feed_x)
-        self.line_well(y0 - NWELL_PDIFF)
+        self.line_well()
         self.bit_well()
         c.box(BOUNDARY, 0, 0, self.width, self.height)
         return self
@@ -417,8 +466,39 @@ class Unit:
         return self.strip(kind, x0, width / fingers, [(gate, length)] * fingers, contacts)
 
     # met1 risers, tracks and the output drops
+    def join_gates(self):
+        """A met1 bar below the row joins each bias device's gate contacts and runs on towards the
+        cascode's, and one riser drops from it across the lines, so that the three risers stand close
+        together and the line well parts once around them. In the dummy one bar joins every NMOS gate
+        and meets a vss contact, with no riser."""
+        c = self.canvas
+        height = MCON_SIZE + 2 * M1_MCON_END
+        down = [riser for riser in self.risers if not riser[3]]
+        if self.dummy:
+            group = [riser for riser in down if riser[2] == "vss_bits"]
+            low, high, start = min(x for x, _, _, _ in group), max(x for x, _, _, _ in group), group[0][1]
+            c.box(MET1, low - STRIPE / 2, start - height, high + STRIPE / 2, start)
+            x, top = next((x, top) for x, top, net, up in self.risers if up and net == "vss" and low < x < high)
+            c.box(MET1, x - STRIPE / 2, start - height, x + STRIPE / 2, top)
+            self.risers = [riser for riser in self.risers if riser not in group]
+            return
+
+        groups = sorted(([riser for riser in down if riser[2] == net] for net in BIAS_GATES), key=lambda group: group[0][0])
+        spans = [(min(x for x, _, _, _ in group), max(x for x, _, _, _ in group)) for group in groups]
+        target = min(x for x, _, net, _ in down if net == "vcn")
+        pitch = STRIPE + M1_SPACE
+        for n, group in enumerate(groups):
+            low, high = spans[n]
+            reach_low = spans[n - 1][1] + pitch if low > target else low
+            reach_high = spans[n + 1][0] - pitch if high < target else high
+            keep = min(max(target, reach_low), reach_high)
+            start = group[0][1]
+            c.box(MET1, min(low, keep) - STRIPE / 2, start - height, max(high, keep) + STRIPE / 2, start)
+            self.risers = [riser for riser in self.risers if riser not in group] + [(keep, start, group[0][2], False)]
+
     def route(self, feed_x):
         c = self.canvas
+        self.join_gates()
         reach = {}
         for x, start, net, up in self.risers:
             if net == "out":
@@ -462,17 +542,14 @@ class Unit:
         return (self.track_y[low] - self.track_w[low] / 2 - WELL_OVERHANG,
                 self.track_y[high] + self.track_w[high] / 2 + WELL_OVERHANG)
 
-    def line_well(self, device_well_bottom):
+    def line_well(self):
         c = self.canvas
         bottom, top = self.well_band()
-        if device_well_bottom - top < NWELL_SPACE:
-            sys.exit("the line well comes too close to the devices' n-well")
 
-        # Gaps around the risers of other nets, each a full well space wide. The dummy gates' risers to
-        # vss_bits need none, since vss is the substrate under the well anyway.
+        # Gaps around the risers of other nets, each a full well space wide.
         # The tail bias risers keep the well further off, since their fringe reaches it well beyond the gap.
         crossing = [(x, net) for x, _, net, up in self.risers
-                    if not up and net not in TRIGGER_LINES | GUARDS | {"vss_bits"} and self.track_y.get(net, 0) < bottom]
+                    if not up and net not in TRIGGER_LINES | GUARDS and self.track_y.get(net, 0) < bottom]
         pieces, left = [], 0.0
         for x, net in sorted(crossing):
             half = STRIPE / 2 + BIAS_KEEPOUT if net in ("vbn", "vcn") else NWELL_SPACE / 2
@@ -745,13 +822,21 @@ def main():
                     crossing = TRIGGER_CROSSING if track in TRIGGER_LINES else unit.track_w[track]
                     via2_stack(top, x, row_y[r] + y, spine, crossing)
 
-    # The line well goes on under the trigger and kill spines, in each row's band and between the vddd
-    # spines' centres, which no other net's spine or crossing passes over.
+    # The line well runs on across the channel in each row's band, under the trigger and kill crossings,
+    # and parts around the vbn and vcn spines. Between the vddd spines' centres it also runs up from
+    # each band to the next row's, clear of that row's vbn and vcn crossings.
     vddd_x = [left + centre for net, centre, _ in spines if net == "vddd"][:2]
     vssd_x = next(left + centre for net, centre, _ in spines if net == "vssd" and vddd_x[0] < left + centre < vddd_x[1])
+    bias_spines = [(left + centre, spine) for net, centre, spine in spines if net in ("vbn", "vcn")]
+    parting = (min(x - spine / 2 for x, spine in bias_spines) - BIAS_KEEPOUT,
+               max([x + spine / 2 + BIAS_KEEPOUT for x, spine in bias_spines] + [vddd_x[0]]))
     band = unit.well_band()
+    crossing_bottom = min(unit.track_y[net] - unit.track_w[net] / 2 for net in ("vbn", "vcn")) - BIAS_KEEPOUT
     for r in range(8):
-        top.box(NWELL, vddd_x[0], row_y[r] + band[0], vddd_x[1], row_y[r] + band[1])
+        top.box(NWELL, left, row_y[r] + band[0], parting[0], row_y[r] + band[1])
+        top.box(NWELL, parting[1], row_y[r] + band[0], left + channel, row_y[r] + band[1])
+        if r > 0:
+            top.box(NWELL, vddd_x[0], row_y[r] + band[1], vddd_x[1], row_y[r - 1] + crossing_bottom)
         for guard in WELL_BAND:
             well_tap(top, vssd_x, row_y[r] + units[r % 2].track_y[guard])
 

@@ -1,5 +1,6 @@
 """Model bench: block runs for the model's parameters, the model in Icarus, then the whole generator at
-the amp bench's first six codes, compared code by code."""
+the amp bench's first six codes, compared code by code. With the argument 'groups' it stops after the
+group run and prints how far each code group's charge lies from its binary weight."""
 
 import os
 import re
@@ -94,7 +95,7 @@ def icarus(work, params):
     return mp.read_sweep(run.stdout)
 
 
-def main():
+def main(groups_only=False):
     work = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -106,15 +107,20 @@ def main():
     log = ngspice(work, "load", fill("benches/model/load.sp", paths))
     c_array = read_value(log, "c_out")
     r_term = read_value(log, "r_term")
+    groups = fill("benches/model/groups.sp", {**paths, "C_ARRAYS": f"{3 * c_array:.6e}"})
+    ngspice(work, "groups", tightened(groups, mp.GROUPS + 1))
+    time, columns = pm.read_wrdata(os.path.join(work, "groups.txt"), mp.GROUP_COLUMNS)
+    params = mp.extract(time, columns, r_term)
+    if groups_only:
+        for group, weight in enumerate(params["weight"]):
+            print(f"weight_{group} = {weight:.5f}")
+        print(f"weight_error_pct = {mp.weight_error_pct(params['weight']):.4f}")
+        return
     log = ngspice(work, "delay", fill("benches/model/delay.sp", paths))
     taps = [read_value(log, f"tap_{k}_ps") for k in range(1, 5)]
     ring_period = read_value(log, "ring_period_ps")
-    groups = fill("benches/model/groups.sp", {**paths, "C_ARRAYS": f"{3 * c_array:.6e}"})
-    ngspice(work, "groups", tightened(groups, mp.GROUPS + 1))
 
     # parameters
-    time, columns = pm.read_wrdata(os.path.join(work, "groups.txt"), mp.GROUP_COLUMNS)
-    params = mp.extract(time, columns, r_term)
     params.update(tap_ps=taps, ring_period_ps=ring_period)
     params_path = os.path.join(work, "model_params.txt")
     mp.write_params(params_path, params)
@@ -147,8 +153,11 @@ def main():
 
 
 if __name__ == "__main__":
+    if sys.argv[1:] not in ([], ["groups"]):
+        print(f"model bench: unknown arguments {' '.join(sys.argv[1:])}, only 'groups' is known", file=sys.stderr)
+        sys.exit(2)
     try:
-        main()
+        main(groups_only=sys.argv[1:] == ["groups"])
     except (BenchError, FigureError, pm.MeasureError, mp.ModelError, KeyError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -155,3 +155,11 @@ def worst(errors):
     if not len(errors):
         raise ModelError("no errors to judge")
     return max(abs(error) for error in errors)
+
+
+def weight_error_pct(weights):
+    """Largest departure of a group's weight from its binary weight of 2**group units, in %."""
+    weights = np.asarray(weights, dtype=float)
+    if weights.shape != (GROUPS,) or not np.all(np.isfinite(weights)):
+        raise ModelError(f"{weights.size} group weights, not {GROUPS} finite ones")
+    return float(np.max(np.abs(weights / 2.0 ** np.arange(GROUPS) - 1.0)) * 100.0)

@@ -142,6 +142,24 @@ def test_worst_picks_the_largest_magnitude_in_any_order(errors):
     assert mp.worst(errors) == pytest.approx(2.5)
 
 
+@pytest.mark.parametrize("order", [[0, 1, 2, 3, 4, 5], [5, 4, 3, 2, 1, 0]])
+def test_weight_error_finds_the_worst_group_in_any_order(order):
+    binary = np.array([1.0, 2.0, 4.0, 8.0, 16.0, 32.0])
+    departure = np.array([-0.05, 0.01, 0.0, 0.02, -0.01, 0.03])[order]
+    assert mp.weight_error_pct(binary * (1 + departure)) == pytest.approx(5.0)
+
+
+def test_weight_error_sees_two_swapped_groups():
+    swapped = np.array([0.95, 1.94, 7.92, 3.95, 15.9, 32.3])
+    assert mp.weight_error_pct(swapped) == pytest.approx(98.0)
+
+
+@pytest.mark.parametrize("weights", [[1.0, 2.0, 4.0, 8.0, 16.0], [1.0, 2.0, 4.0, float("nan"), 16.0, 32.0], []])
+def test_weight_error_fails_on_a_missing_or_garbled_group(weights):
+    with pytest.raises(mp.ModelError):
+        mp.weight_error_pct(weights)
+
+
 def test_agreement_fails_without_code_63():
     with pytest.raises(mp.ModelError):
         mp.agreement(CODES[:-1], np.ones(7), np.ones(64))

@@ -45,9 +45,9 @@ def waveform(shots, on_fall=False, sign=1.0):
     return train(shots, edges, [HIGH] * len(shots), edges[-1] + PERIOD, on_fall, sign)
 
 
-# The main bench's triggers: 100 MHz at 50% duty
-MAIN_SLOT = 10e-9
-MAIN_HIGH = 5e-9
+# The main bench's triggers: 6 ns slots high for 2.5 ns, then one period of 100 MHz at 50% duty
+MAIN_SLOT = 6e-9
+MAIN_HIGH = 2.5e-9
 
 
 def main_edges(count=12):

@@ -457,8 +457,8 @@ returned to the same node. The generator now has two domains. vdd and vss carry 
 dump and kill drains, the termination and the tail bias (vbn, vcn). vddd and vssd carry the delay line,
 the tap front ends, every cell's NAND2s and kill inverter, and the switching bias: vsn sits on vssd,
 vsp on vddd, and vsw's replica dump gate, trickle and capacitors on vddd, so that vsw follows the cells'
-dump gates in level and droop. The NMOS of the NAND2s and the kill inverter keep their body on vss,
-because the array's p-substrate is one net, and take their sources from vssd. Every generator testbench,
+dump gates in level and droop. The NMOS of the NAND2s and the kill inverter take their sources from
+vssd, and now their body too, in a deep n-well (below). Every generator testbench,
 and the delay and ring testbenches, now feeds the chip through the package model of benches/board.inc:
 two pins of 1 nH and 0.2 ohm for each of vdd, vss, vddd and vssd, from board sources decoupled by
 100 nF, with the far-end load and the line returned on the board side.
@@ -491,34 +491,46 @@ bit tracks, took the bit lines' capacitance to vss from 225 to 8 fF (b0) and fro
 The bit lines had rung the package at every code change, 2 to 4 mV on vdd for about 2 ns. The vss track
 beside vbn stays, so vbn keeps no coupling to a switching rail.
 
-**Trigger feedthrough through the package is still too large.** With the package, on the extracted array
-at tt, the amp testbench's correlation was 0.891 with the guards and the well under the lines, and
-0.916 with the bit shields too, against the specification's 0.95. Each trigger still moves the analog
-domain against the board. After a code-0 trigger the far end swings about 1.6 mV peak to peak over 2 ns,
-and it follows each pulse too, so a code-4 pulse is no longer the shape of the code-63 pulse. The main
-testbench's single-bit pulses, less the code-0 pulse, read bit 0 at 0.47 to 0.64 of its weight, since
-the swing depends on what the supplies did in the slot before. The cross capacitor matters most. Without
-it the code-0 excursion in the main testbench at tt was 3.8 mV, and with 2 ohm in place of 0.5 ohm 1.8 mV,
-against 0.79 mV with 0.5 ohm. What is left comes from the lines' remaining 70 to 80 fF each to the
-substrate and the NAND NMOS bodies on vss, which the kit's plain p-substrate ties to the output's
-reference. A deep n-well under each cell's switching NMOS, with its own vssd body, is the next repair,
-and it changes the cell's drawing. Until it is built, every generator testbench runs with the package
-pins shorted (deck parameter package = 0), the rows quiet_package, vddd_droop and vdd_excursion read the
-pulse testbench with the package, and the open list holds the rest (doc/attempts/package_1.md to
-package_3.md).
+**Switching NMOS in a deep n-well.** With the package, on the extracted array at tt, the amp testbench's
+correlation was 0.891 with the guards and the well under the lines, and 0.916 with the bit shields too,
+against the specification's 0.95. Each trigger still moved the analog domain against the board, through
+the NAND2 and kill-inverter NMOS bodies on vss and the lines' remaining capacitance to the substrate.
+Moving both to vssd by hand in the extracted netlist gave 0.953 with the bodies alone and 0.971 with the
+line capacitance as well, so the drawing now puts the five switching NMOS of every cell in a p-well on
+vssd over a deep n-well. Its n-well ring on vddd holds the cell's PMOS and merges with the well under
+the trigger and kill lines. The tail's dummy poly now ties on li to its own vss contacts, so no vss riser
+crosses the lines, and the three bias risers cross them side by side, so the line well parts once a cell.
+Per array, trig to vss fell from 59.8 to 16.0 fF, kill from 69.5 to 22.2 fF and b5 from 59.2 to 43.3 fF.
+Magic sends about 28% of a metal line's edge capacitance to the global substrate even 5 um inside a
+well, which sets the floor. The deep n-well and its ring add 0.15 um to the cell's width (60,311 um2 in
+all), and the ring's rules (0.4 um outside and 1.03 um inside the deep n-well's edge, 4.5 um to any
+other n-well) are checked by the drawing script. vddd to vss grew from 1.98 to 2.88 pF an array. With the
+package the amp testbench then read a correlation of 0.969 at tt and 0.971 at ff_cold.
 
-**Quiet with and without the package.** The clean-clone `.ci/run` of commit 9c5904c read the code-0
-excursion of the pulse testbench, after a full-scale trigger, on the extracted array:
+**Code changes moved the whole chip.** The pulse testbench's code change, 1.5 ns before its code-0
+trigger, moved every on-chip supply against the board by about 14 mV at tt and 1.98 V, and far-end
+excursions of 12 mV, because the bit lines (up to about 1 pF each) were charged straight from the code
+pins and their charge returned through the package's supply pins. The main testbench's single-bit
+pulses read bit 0 and bit 1 at 0.56 to 0.89 of their weight for the same reason. Every tap now buffers
+its six code bits on the chip (tc_codebuf, two inverters on vddd and vssd), so a pin sees about 5 fF and
+the line charge stays on the chip. A code source referenced to the chip's vssd, standing in for the
+buffer, took the code-0 excursion at tt and 1.98 V from 1.06 to 0.74 mV, against 0.73 mV with the pins
+shorted. The buffer's first driver, 4 and 2 um, left b5 short of its level 1.5 ns after a change, and
+the group run read group 5 at 34.5 units against 32. With 12 and 6 um every group weight lies within
+0.63% of its binary weight at tt, closer than with the pins driven through 1 kohm (5.7%), which had never
+quite settled either.
 
-| Corner | Pins shorted | With the package |
-|---|---|---|
-| tt, 1.8 V | 0.60 mV | 0.89 mV |
-| ff_cold, 1.98 V | 0.89 mV | 1.50 mV |
-| ss_hot, 1.62 and 1.98 V | 0.35 and 0.61 mV | not run |
-| ss_cold, 1.62 and 1.98 V | 0.26 and 0.67 mV | not run |
+**The cross capacitor stays.** With the deep n-well and the buffers in, removing the damped capacitor
+from vddd to vss raised the code-0 excursion at tt to 2.6 to 3.5 mV and vdd's excursion to 6 to 8 mV.
+Moving the vddd decoupling's NMOS into a deep n-well as well, so that nothing but the wells ties the two
+domains on the chip, made it 9.4 mV, with 19 mV on vdd. The lines' last 16 to 22 fF to the substrate and
+the wells' junctions then find their way back to vddd and vssd only through the package. The 600 pF
+through 0.5 ohm gives that charge a return on the chip, and the vddd decoupling keeps its body on vss.
 
-The package adds 0.29 mV at tt and 0.61 mV at ff_cold, against the 0.1 mV that it may add. That is the
-open item package_benches.
+**Package in every testbench.** Every generator testbench, and the delay and ring testbenches, now run
+with the package (deck parameter package = 1 by default), and the rows read it. The quiet row now reads
+the package, and quiet_ideal reads the same figure with the pins shorted at tt and ff_cold, 1.98 V,
+where quiet is largest.
 
 ## Far-end readings against a converged step
 
