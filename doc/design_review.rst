@@ -201,11 +201,11 @@ not built yet name the open item in signoff/pending that stands for them.
        (tc_decap). The package model of benches/board.inc (two pins of 1 nH and 0.2 ohm for each
        supply, board sources decoupled by 100 nF) in every generator bench, with the far-end load
        returned on the board side.
-     - partly. Every generator bench and the delay and ring benches carry the package model, with
-       a deck parameter package; the pulse bench's rows quiet_package, vddd_droop and vdd_excursion
-       run with it. The other rows still run with the package pins shorted, because with the package
-       the amp bench's correlation fell to 0.916 at tt: open item package_benches in signoff/pending,
-       with its attempts in doc/attempts/package_1.md to package_3.md.
+     - Every generator bench and the delay and ring benches run on the package model (deck
+       parameter package = 1), and every row reads it. Two repairs made that hold: the cells' switching
+       NMOS in a deep n-well on vssd, and on-chip buffers on the code inputs
+       (doc/attempts/package_4.md and package_5.md). The quiet, falling and code_bits rows are open
+       with their causes in signoff/pending.
    * - R21
      - Main bench at 100 MHz and 50% duty with all four taps at 63: the far-end excursion after a
        falling edge is 2.8 to 4.2 mV, opposite in sign to the pulse, while the row of our own reads
@@ -289,8 +289,9 @@ not built yet name the open item in signoff/pending that stands for them.
      - high
      - vddd returns through vssd, with pins of its own, and quiet is read on a code-0 trigger that
        follows a full-scale one.
-     - pulse bench rows quiet and quiet_package, both read on a code-0 trigger after a full-scale
-       one, without and with the package; quiet_package is open (signoff/pending).
+     - pulse bench rows quiet (with the package) and quiet_ideal (pins shorted, tt and ff_cold at
+       1.98 V), both read on a code-0 trigger after a full-scale one; both are open (signoff/pending)
+       on the rest leak's cause, and the package adds under 0.1 mV (doc/design_notes.md).
    * - R33
      - Eight taps on an inductor line with the termination left at out: taps near out see 16 ohm,
        taps at the open end give 91 mV with echoes.

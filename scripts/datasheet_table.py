@@ -18,6 +18,7 @@ SOURCES = {
     "ring": "transistors (schematic) and counter RTL",
     "bias": "transistors, schematic",
     "model": "model against transistors with the extracted array",
+    "groups": "transistors, one tap with the extracted array",
     "logic": "counter RTL around the model, Icarus",
     "flow": "routed counter",
     "sta": "routed counter at the schematic's ring period",

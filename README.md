@@ -21,6 +21,7 @@ synthesized waveforms. The datasheet, for those who integrate the IP, is [doc/da
  code1..code4 (static) --------------------------->[tap 1]     [tap 2]      [tap 3]      [tap 4]
                      front end: trigger line driver, kill timer (vsn current into a MIM capacitor),
                                 kill line driver
+                     code buffers: six inverter pairs that drive the bit lines from vddd
                      array (drawn): 63 unit cells, each with a NAND2 (trigger, bit) on its dump gate
                                 and a NAND2 (kill, bit) and inverter on its kill gate
  iref ->[bias]= vbn vcn vsn vsp, vsw from a replica of the cell at rest (decoupled) = every tap and stage
@@ -62,13 +63,13 @@ capacitance: 300 pF on vddd with 300 pF more through 1 ohm, 160 pF on vdd with 3
 2.5 ohm, and 600 pF from vddd to vss through 0.5 ohm, which returns the switching charge that reaches vss
 on the chip. The series resistors damp the package's resonance.
 
-The testbenches carry the package of benches/board.inc (two pins of 1 nH and 0.2 ohm for each of vdd,
-vss, vddd and vssd, board sources decoupled by 100 nF, the far-end load on the board's vdd) and the
-output pad (150 fF, then a 1 nH, 0.2 ohm bond wire). With the package, each trigger still moves the
-analog domain against the board, and the small codes lose their shape (correlation 0.916 at tt against
-0.95). The rows therefore run with the package pins shorted (deck parameter package = 0) until that is
-repaired, and three rows of our own read the pulse testbench with the package. This is on the open list
-(signoff/pending, package_benches) with its three attempts in doc/attempts/.
+Every generator testbench runs on the package of benches/board.inc (two pins of 1 nH and 0.2 ohm for
+each of vdd, vss, vddd and vssd, board sources decoupled by 100 nF, the far-end load on the board's vdd),
+and the pulse testbench can add the output pad (150 fF, then a 1 nH, 0.2 ohm bond wire). Two parts of the
+drawing and the tap keep the switching charge off the output's reference. Each cell's NAND2 and
+kill-inverter NMOS stand in a p-well on vssd over a deep n-well, and each tap buffers its six code bits
+on the chip, so that a code change charges the bit lines from vddd and vssd rather than through the
+package. The quiet row reads the package, and quiet_ideal reads the same figure with the pins shorted.
 
 ## Set-up
 
@@ -200,25 +201,28 @@ share the central four positions with the two cells of bit 1.
 | 5 | 5 | 4 | 5 | 5 | 4 | 5 | 5 |
 
 A unit cell holds its 15 transistors in one row with vertical gates, NMOS on the left and the PMOS of
-the two NAND2s and the kill inverter in an n-well on the right, with a substrate tap at each end of the
-NMOS and a well tap at the right. The cascode, output, dump and kill devices are each drawn as two
+the two NAND2s and the kill inverter in an n-well on the right, with a substrate tap at the left and a
+well tap at the right. The five NMOS of the NAND2s and the kill inverter stand in a p-well on vssd, tapped
+on its right, over a deep n-well whose n-well ring on vddd holds the PMOS. The cascode, output, dump and kill devices are each drawn as two
 fingers around one shared x diffusion, with their other terminal on the two outer diffusions, since
 those junctions set most of C_X. The dump NAND's bit PMOS is drawn the same way around a shared dump
 diffusion. Every gate contact drops on met1 to a track below the row, and every diffusion contact rises
 to a met2 track above it. The bias, bit and supply lines (vbn, vcn, vsw, b0 to b5, vdd, vss, vddd, vssd)
 run as met2 tracks through every cell of a row, and a cell reaches its own bit line through one via on
-each of its five bit gates. The five PMOS and their well sit on vddd, and the NAND2s' and kill inverter's
-NMOS take their sources from vssd, while every substrate tap stays on vss. A vss track lies between the
+each of its five bit gates. The five PMOS and their well sit on vddd, the NAND2s' and kill inverter's
+NMOS take source and body from vssd, and the substrate tap stays on vss. A vss track lies between the
 bit tracks and vbn, and a vss spine between the bit spines and vbn's in the channel: a code change would
 otherwise kick vbn, which sits behind the bias's 30 ns filter, and move every tail (see
 doc/design_notes.md, linearity with the extracted array). The bit lines' own neighbours are on the
 switching domain (a vssd track beside b0, a vddd track beside b5, and an n-well on vssd under the bit
 tracks), so that a code change draws its charge from vddd and vssd. The tail's four fingers have a dummy
-poly finger on each side, tied to vss, in every cell.
+poly finger on each side, tied on li to the tail's outer vss contacts, so that no vss riser crosses the
+trigger and kill lines.
 
 The trigger and kill lines are met3 tracks 0.6 um wide. Each runs between two guards drawn on both met2
 and met3 (vddd, vssd and vddd, 1.5 um away), so that neither couples into the other or into vsw, and an
-n-well on vddd lies under both lines. The lines' capacitance therefore returns to the supplies of their
+n-well on vddd lies under both lines, merged with the deep n-well's ring above and carried across the
+channel. The three bias risers cross the lines side by side, so the well parts once a cell. The lines' capacitance therefore returns to the supplies of their
 drivers, not to vss. Their risers step 0.6 um away from the neighbouring bit risers before they drop to
 the line. The lower of the two lines has the longer risers, so alternate rows swap them and both lines
 carry the same load.
@@ -260,14 +264,14 @@ quadrant of the map, which LVS must refuse.
 
 | Figure | Value | Command |
 |---|---|---|
-| Area | 263.6 by 227.8 um, 60,038 um2 (unit cell 28.05 by 28.47 um) | `make layout` |
+| Area | 264.8 by 227.8 um, 60,311 um2 (unit cell 28.20 by 28.47 um) | `make layout` |
 | DRC, KLayout and Magic | 0 errors | `signoff run signoff/tc_array.toml` |
 | LVS | 945 devices and 16 ports match, and the planted fault is caught | `signoff run signoff/tc_array.toml` |
-| Dump-edge spread, limit 3 ps, capacitance only | 0.20 to 0.50 ps, worst at ss_cold (tt 0.31 ps) | `signoff run signoff/tc_array.toml` in the clean-clone `.ci/run` of commit 9c5904c |
-| Dump-edge spread with wire resistance | 4.42 ps at tt, 4.75 ps at ss_cold, 4.33 ps at ff_cold (open) | `signoff sim` of benches/spread.sp from a copy of signoff/tc_array.toml with `parasitics = "rc"`, on the drawing with the guards on vddd and vssd and before the wells |
+| Dump-edge spread, limit 3 ps, capacitance only | 0.20 to 0.50 ps, worst at ss_cold (tt 0.32 ps) | `signoff run signoff/tc_array.toml` on the drawing with the deep n-well |
+| Dump-edge spread with wire resistance | 4.42 ps at tt, 4.75 ps at ss_cold, 4.33 ps at ff_cold (open) | `signoff sim` of benches/spread.sp from a copy of signoff/tc_array.toml with `parasitics = "rc"`, on the drawing with the guards on vddd and vssd, before the wells and the deep n-well, not rerun since |
 | Coupling of the bit lines to vbn | b0 1.0 fF, b3 2.4 fF, b5 7.3 fF (b0 198 fF and b3 22 fF before the vss track and spine) | `signoff extract signoff/tc_array.toml`, then `layout/net_caps.py` |
-| Bit lines to vss | b0 7.8 fF, b5 59.2 fF (225 and 313 fF before the vssd and vddd neighbours and the well) | the same |
-| Trigger and kill lines to vss | trig 71 fF, kill 82 fF of 488 and 493 fF of wire (245 and 247 fF with guards on vss and vdd) | the same |
+| Bit lines to vss | b0 6.6 fF, b5 43.3 fF (225 and 313 fF before the vssd and vddd neighbours and the wells) | the same |
+| Trigger and kill lines to vss | trig 16.0 fF, kill 22.2 fF of 479 and 483 fF of wire (245 and 247 fF with guards on vss and vdd) | the same |
 
 The extracted capacitances of each net, and how they moved from one drawing to the next, are in
 doc/design_notes.md (section "Layout history of tc_array").
@@ -280,8 +284,8 @@ The picture is drawn by `layout/plot_layout.py` (`make layout-plot`).
 
 | Path | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block: tc_unit, tc_array, tc_frontend, tc_delay, tc_bias, tc_term, tc_decap, and the levels above, tc_tap and theta_comb |
-| `benches/` | ngspice testbenches (main, amp, pulse, delay, ring, bias, jitter, and spread for the drawn array), the board side (package, output pad, line and code sources), and the command benches: model (`benches/model/`, driven by `scripts/model_bench.py`), logic (`benches/logic/`), flow and sta |
+| `cells/` | one SPICE subcircuit a block: tc_unit, tc_array, tc_frontend, tc_codebuf, tc_delay, tc_bias, tc_term, tc_decap, and the levels above, tc_tap and theta_comb |
+| `benches/` | ngspice testbenches (main, amp, pulse, delay, ring, bias, jitter, and spread for the drawn array), the board side (package, output pad, line and code sources), and the command benches: model and groups (`benches/model/`, driven by `scripts/model_bench.py`), logic (`benches/logic/`), flow and sta |
 | `rtl/tc_ring_counter.sv` | ring-period counter for production test |
 | `rtl/tc_model.sv` | real-number model of the generator |
 | `flow/` | the counter's configuration, constraints and run script for the stock OpenROAD flow |
