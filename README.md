@@ -94,13 +94,37 @@ on the open list `signoff/pending`, which CI prints at the end of every run.
 
 ## Results
 
+The generator now runs on the package in every testbench, with the deep n-well and the code buffers.
+A clean-clone `.ci/run` of commit 08fd6e0 (empty HOME, two signoff jobs) was started and had not
+finished when this round ended. The figures it had reached, and `signoff sim` runs of the same commit's
+design, all on the extracted array with the package, are these:
+
+| Row | Limit | Figure | Where | Run |
+|---|---|---|---|---|
+| Basis pulses fired per trigger | 4 | 4 | every corner | clean-clone run of 08fd6e0 |
+| Supply power, all taps at 63 | at most 50 mW | 29.4 mW | tt | the same |
+| Linearity, codes 4 to 63 | at most 2% FS | 0.62 to 0.80% FS | ff_cold worst | the same |
+| Linearity, mismatch samples 1 and 2 | at most 2% FS | 0.84 and 0.67% FS | tt | the same, samples 3 to 6 not reached |
+| Full-scale peak at the far end | at least 50 mV | 67.5 mV | ff_cold | the same |
+| Correlation with the code-63 pulse | at least 0.95 | 0.961 | ff_cold (0.970 tt, 0.985 ss) | the same |
+| Code bits off their weight by over 30% (own row) | 0 | 4, 4, 2, 1 | tt, ss_cold, ss_hot, ff_cold | the same, open |
+| Group weights against binary (own row) | at most 10% | 0.63% | tt | `signoff sim ... groups --corner tt` |
+| Far-end excursion at code 0 (own row) | at most 0.25 mV | 0.75 mV, 0.72 mV with the pins shorted | ff_cold 1.98 V | `signoff sim ... pulse --corner ff_cold`, open |
+| Far-end excursion after the falling edge (own row) | at most 2 mV | 3.09 mV | ff_cold 1.98 V | the same, open |
+| Full-scale peak through the output pad (own row) | at least 50 mV | 61.8 mV | ff_cold 1.62 V | the same |
+| vddd droop, vdd excursion at a full-scale trigger (own rows) | at most 20 and 10 mV | 13.6 and 3.1 mV | ff_cold 1.98 V | the same |
+
+The package adds 0.03 mV to the code-0 excursion at ff_cold and 1.98 V, under the 0.1 mV that it may
+add. The pulse testbench at the other corners, the delay, ring, bias and model benches and the planted
+faults were not reached with this commit's design, and the older run's figures below stand for them.
+
 The figures below come from one clean-clone `.ci/run` of commit 9c5904c on this machine (8 cores,
 23 GB, an empty HOME), whose `signoff run signoff/theta_comb.toml` ran every testbench at every locked
 corner, both supply ends and the mismatch samples, with tc_array simulated from its extraction
 (capacitance only) and every other block as its schematic. signoff labels each row "on the schematic"
 because the other blocks have no layout, but the array in every generator testbench is the extracted
 one. The generator testbenches ran with the package pins shorted (package = 0), except where a row
-says "with the package". The worst value over the corners is shown, with the corner where it falls.
+says "with the package", and the cells had neither the deep n-well nor the code buffers. The worst value over the corners is shown, with the corner where it falls.
 The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives every row with its range and source.
 
 | Row | Limit | Worst | Where | Source | Status |

@@ -15,15 +15,15 @@ and the ring-period counter tc_ring_counter measures the tap delay against a 100
  ring_en ------------>[closing NAND]<-[starved inverter]<------+------------+------------+
                                                   v            v            v            v
  code1..code4 ------------------------------->[tap 1]     [tap 2]      [tap 3]      [tap 4]
-                                     each tap: front end (trigger line, kill timer, kill line)
-                                               and a 63-cell current-steering array
+                                     each tap: front end (trigger line, kill timer, kill line),
+                                               six code buffers and a 63-cell current-steering array
  iref ->[bias]-> vbn vcn vsw vsn vsp               |            |            |            |
                                                    +------------+-----+------+------------+
                                         vdd -[50 ohm poly]------------+ out
  ring_out <-[buffer]<- t4        tc_ring_counter: ring_clk, clk_ref, start -> count[9:0], done
 
  vdd, vss:   tails, cascodes, dump and kill drains, termination, vbn, vcn
- vddd, vssd: delay line, front ends, the cells' NAND2s and kill inverters, vsn, vsp, vsw
+ vddd, vssd: delay line, front ends, code buffers, the cells' NAND2s and kill inverters, vsn, vsp, vsw
 ```
 
 A tap's array holds 63 unit cells in groups of 1, 2, 4, 8, 16 and 32, one group a code bit. At rest each
@@ -36,9 +36,9 @@ full-scale tap (code 63) thus sinks about 3 mA from out for about 150 ps.
 | Pin | Direction | Level | Use |
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | tails, cascodes, dump and kill drains, termination, tail bias |
-| vddd, vssd | supply | 1.62 to 1.98 V, within 50 mV of vdd | delay line, tap front ends, the cells' NAND2s and kill inverters, switching bias |
+| vddd, vssd | supply | 1.62 to 1.98 V, within 50 mV of vdd | delay line, tap front ends, code buffers, the cells' NAND2s and kill inverters, switching bias |
 | trig | input | CMOS | every rising edge fires the enabled taps (100 MHz nominal) |
-| code1[5:0] to code4[5:0] | input | CMOS, static | amplitude code of each tap, 0 disables the tap |
+| code1[5:0] to code4[5:0] | input | CMOS, static, about 5 fF | amplitude code of each tap, 0 disables the tap |
 | ring_en | input | CMOS | closes the delay line into a ring; trig and every code must be low |
 | iref | input | 100 uA into the pin | bias reference |
 | out | output | vdd less 0 to 80 mV | pulse output, back-terminated 50 ohm |
@@ -80,11 +80,15 @@ one behind a poly resistor that damps the package's resonance.
 | vdd to vss | 160 pF | 320 pF through 2.5 ohm | 60,000 um2 |
 | vddd to vss | | 600 pF through 0.5 ohm | 75,200 um2 |
 
-The capacitor from vddd to vss returns on the chip the switching charge that reaches vss through the
-substrate. The performance rows below are taken with the package pins shorted, because with the
-package of the operating conditions each trigger still moves vdd and vss against the board, and the
-small codes lose their shape (correlation 0.916 at tt, on the extracted array). The rows marked "with
-the package" are the pulse testbench's with it. The repair is open.
+The capacitor from vddd to vss returns on the chip the switching charge that still crosses between the
+domains, through the lines' last capacitance to the substrate and the wells' junctions. The cells'
+NAND2 and kill-inverter NMOS stand in a p-well on vssd over a deep n-well, and each tap drives its bit
+lines from on-chip code buffers, so that neither a trigger nor a code change returns its charge through
+vss or through the package. Every testbench now runs with the package of the operating conditions.
+The performance table below is still the one of commit 9c5904c, taken with the package pins shorted and
+before the deep n-well and the code buffers. The clean-clone run of this design had not finished when
+the table was due, and the figures it and `signoff sim` gave with the package are in the README's
+results. With the package the main testbench finds bit 0 off its weight at every corner, which is open.
 
 ## Performance
 

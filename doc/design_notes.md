@@ -552,8 +552,16 @@ code-63 peak at 72.30 mV, the linearity at 0.35% FS and the correlation at 0.970
 carries a wiggle of about 50 ps on its top from the lumped line, and its first dip is the peak, so
 10 ps steps there read it high. The amp testbench and the model's group run now use trtol 0.25. The
 same comparison on the extracted array at tt and ff_cold was started with the package and stopped
-unfinished after 36 CPU minutes each, when the testbenches moved to the package pins shorted; it was not
-run again, so the 0.5% is shown on the schematic array at tt only.
+unfinished after 36 CPU minutes each, when the testbenches moved to the package pins shorted. With the
+deep n-well and the code buffers it was started again twice. The first pair ran into signoff's
+40-minute limit on the amp bench, and the second, run by hand and cut to the first six codes, was
+stopped at 30 CPU minutes to leave the cores to the clean-clone CI run. A 2 ps ceiling takes about
+0.3 s of CPU a step with four extracted arrays, so each corner needs over an hour. The 0.5% is still
+shown on the schematic array at tt only, and the item stands on the open list (reading_step_extracted).
+
+The windows now close 1.45 ns after each rising edge, not 1.15 ns. At ss_hot and ss_cold the far-end
+peak comes 1.15 to 1.17 ns after the trigger source's edge and the pulse ends about 1.4 ns after it,
+so the old windows closed on the peak itself.
 
 **Supply ringing set the step, and the first comparison read nothing.** The first package decoupling
 rang at about 450 MHz through every 5 ns slot, and the deck settled into either of two states, ringing
@@ -568,7 +576,18 @@ each code change came 1.5 ns before its trigger, and with the package a code cha
 weight. The bits were then moved to just after the falling edge of the slot before, and the far-end
 waveform of `make run` showed a pulse of 10 to 30 mV at every code change: the taps' trigger lines fall
 up to about 1 ns after trig, and a bit that rises while its tap's line is high fires its cells. Each
-bit now changes from 1.7 to 1.9 ns after the falling edge, 3 ns before its own trigger.
+bit then changed from 1.7 to 1.9 ns after the falling edge, 3 ns before its own trigger.
+
+With the code buffers the twelve 10 ns slots cost more than the walk needs, so slots 0 to 10 are now
+6 ns apart and high for 2.5 ns, and slot 11 alone is one period of 100 MHz at 50% duty, for the supply
+power and the falling-edge excursion (77 ns in place of 121 ns). Each bit changes from 1.6 to 1.8 ns
+after the falling edge and 1.7 ns before its trigger, inside the code-change window. With the package
+neither schedule holds bit 0. At tt the 6 ns slots read bit 0 at 1.37 to 1.57 of its weight and the
+10 ns slots at 0.13 to 0.43, with bits 1 to 5 within 8% in the first and 40% in the second
+(`signoff sim` of both decks at tt, extracted array). Bit 0's pulse is about 1.1 mV, and the
+code-independent response of a slot that follows a pulse and a code change differs from the first
+slot's by up to about 0.5 mV either way, depending on where the package's ringing stands at the trigger.
+That is the quiet row's cause seen at bit 0, and code_bits stands on the open list with it.
 
 **Falling edge.** The pulse testbench now fires its full-scale trigger first and its code-0 trigger
 second, so that quiet is read after a full-scale pulse. Its falling-edge excursion reads 2.20 mV at
@@ -583,8 +602,18 @@ over the 180-minute budget; the run of 5bdda7f had taken 153.0. Three things rai
 testbench's trtol 0.25 windows cost about 30% more steps than the default step (329 s against 256 s at tt
 on the schematic array). The decoupling networks and the two domains add nodes to every generator run,
 and the extraction grew with the rails, guards and wells. The main testbench went back from 5 ns slots to
-100 MHz for all twelve triggers, because a code change rings the supplies for about 2 ns. No saving was
-made this round, and the item stands on the open list.
+100 MHz for all twelve triggers, because a code change rings the supplies for about 2 ns.
+
+The package then raised every generator run again, the amp testbench to about 540 s at tt on its own,
+since the supplies move in every slot. Two savings were made. The bit-wiring fault (two code bits
+swapped where a tap feeds its array) now fails a one-tap group run at tt (the groups bench, about 90 s
+and row group_weights) instead of the model bench at all four corners, about 25 CPU minutes before the
+package. The main testbench walks its code bits in 6 ns slots and simulates 77 ns instead of 121 ns.
+The pulse testbench's package rows now read the corners' own runs, and two runs with the pins shorted
+(quiet_ideal) take the place of the two with the package. A clean-clone run of commit 08fd6e0 was started with two
+signoff jobs, while two reference runs for the step comparison held the other cores, and it had not
+finished when this round ended. Its main and amp testbench figures are in the README. The new total is
+not measured, and ci_time stays on the open list.
 
 ## Layout history of tc_array
 
