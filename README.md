@@ -104,9 +104,13 @@ design, all on the extracted array with the package, are these:
 | Basis pulses fired per trigger | 4 | 4 | every corner | clean-clone run of 08fd6e0 |
 | Supply power, all taps at 63 | at most 50 mW | 29.4 mW | tt | the same |
 | Linearity, codes 4 to 63 | at most 2% FS | 0.62 to 0.80% FS | ff_cold worst | the same |
-| Linearity, mismatch samples 1 and 2 | at most 2% FS | 0.84 and 0.67% FS | tt | the same, samples 3 to 6 not reached |
+| Linearity, 6 mismatch samples | at most 2% FS | 0.66 to 0.84% FS | tt, sample 1 worst | the same |
 | Full-scale peak at the far end | at least 50 mV | 67.5 mV | ff_cold | the same |
 | Correlation with the code-63 pulse | at least 0.95 | 0.961 | ff_cold (0.970 tt, 0.985 ss) | the same |
+| Tap delay, both supply ends | 90 to 300 ps | 106.9 to 222.6 ps | ff_cold 1.98 V, ss_cold 1.62 V | the same, schematic delay line |
+| Ring-mode tap delay against transient | within 5% | -3.51 to +1.22% | ss_cold, ff_cold | the same |
+| Model against the transistors, six codes | at most 3% FS | 1.06% and 0.87% FS | tt and ss_hot (ss_cold, ff_cold not reached) | the same |
+| Model linearity, codes 4 to 63 | at most 2% FS | 0.18% and 0.17% FS | tt and ss_hot | the same |
 | Code bits off their weight by over 30% (own row) | 0 | 4, 4, 2, 1 | tt, ss_cold, ss_hot, ff_cold | the same, open |
 | Group weights against binary (own row) | at most 10% | 0.63% | tt | `signoff sim ... groups --corner tt` |
 | Far-end excursion at code 0 (own row) | at most 0.25 mV | 0.75 mV, 0.72 mV with the pins shorted | ff_cold 1.98 V | `signoff sim ... pulse --corner ff_cold`, open |
@@ -115,8 +119,10 @@ design, all on the extracted array with the package, are these:
 | vddd droop, vdd excursion at a full-scale trigger (own rows) | at most 20 and 10 mV | 13.6 and 3.1 mV | ff_cold 1.98 V | the same |
 
 The package adds 0.03 mV to the code-0 excursion at ff_cold and 1.98 V, under the 0.1 mV that it may
-add. The pulse testbench at the other corners, the delay, ring, bias and model benches and the planted
-faults were not reached with this commit's design, and the older run's figures below stand for them.
+add. The pulse testbench at tt, ss_hot and ss_cold met every row but quiet, share, turn-off and the
+falling edge, which were open before. The rest of the pulse runs, the bias and groups benches, the
+counter benches and the planted faults had not been reached, and the older run's figures below stand
+for them.
 
 The figures below come from one clean-clone `.ci/run` of commit 9c5904c on this machine (8 cores,
 23 GB, an empty HOME), whose `signoff run signoff/theta_comb.toml` ran every testbench at every locked
