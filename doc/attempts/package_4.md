@@ -1,6 +1,6 @@
 # Attempt 4 on the trigger feedthrough through the package
 
-Open item: package_benches in signoff/pending (the generator testbenches ran with the package pins shorted), and the quiet row with the package.
+Open item: package_benches in signoff/pending (the generator testbenches ran with the package pins shorted), closed after attempt 5, and the quiet row with the package.
 
 Cause named: as in attempt 3, the NAND2 and kill-inverter NMOS bodies on vss and the trigger, kill and bit lines' remaining capacitance to the substrate, which return each trigger's switching charge through the output's reference.
 
