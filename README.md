@@ -109,8 +109,8 @@ design, all on the extracted array with the package, are these:
 | Correlation with the code-63 pulse | at least 0.95 | 0.961 | ff_cold (0.970 tt, 0.985 ss) | the same |
 | Tap delay, both supply ends | 90 to 300 ps | 106.9 to 222.6 ps | ff_cold 1.98 V, ss_cold 1.62 V | the same, schematic delay line |
 | Ring-mode tap delay against transient | within 5% | -3.51 to +1.22% | ss_cold, ff_cold | the same |
-| Model against the transistors, six codes | at most 3% FS | 1.06% and 0.87% FS | tt and ss_hot (ss_cold, ff_cold not reached) | the same |
-| Model linearity, codes 4 to 63 | at most 2% FS | 0.18% and 0.17% FS | tt and ss_hot | the same |
+| Model against the transistors, six codes | at most 3% FS | 1.34% FS | ff_cold (0.70% at best) | the same |
+| Model linearity, codes 4 to 63 | at most 2% FS | 0.40% FS | ss_cold | the same |
 | Code bits off their weight by over 30% (own row) | 0 | 4, 4, 2, 1 | tt, ss_cold, ss_hot, ff_cold | the same, open |
 | Group weights against binary (own row) | at most 10% | 0.63% | tt | `signoff sim ... groups --corner tt` |
 | Far-end excursion at code 0 (own row) | at most 0.25 mV | 0.75 mV, 0.72 mV with the pins shorted | ff_cold 1.98 V | `signoff sim ... pulse --corner ff_cold`, open |
