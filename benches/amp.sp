@@ -73,9 +73,10 @@ set wr_vecnames
 * run with trtol 0.25 across each pulse
 * ngspice's default truncation-error tolerance (trtol 7) takes steps of about 30 ps across a pulse, and
 * with the package even trtol 2 read the far-end peaks 4 to 8% high. trtol 0.25 read every peak within
-* 0.41% of a run with a 2 ps step ceiling (doc/design_notes.md). Each window runs from 150 ps to 1.45 ns
-* after a rising trigger edge, which covers the front end's edges, the cells' switching and the far-end
-* pulse's top at every corner (it ends about 1.4 ns after the edge at ss_cold). A window opens and closes at the first step past its stop time, with one stop set at a
+* 0.41% of a run with a 2 ps step ceiling at tt, with windows to 1.15 ns (doc/design_notes.md). Each
+* window now runs from 150 ps to 1.45 ns after a rising trigger edge, which covers the front end's edges,
+* the cells' switching and the far-end pulse's top at every corner (it ends about 1.4 ns after the edge
+* at ss_cold). A window opens and closes at the first step past its stop time, with one stop set at a
 * time, because a stop on an exact time was once missed and the run started over from time 0.
 let slots = 8
 let open = 1.15e-9

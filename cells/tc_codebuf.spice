@@ -1,7 +1,7 @@
 * Theta-Comb code input buffers
 .subckt tc_codebuf vddd vssd c0 c1 c2 c3 c4 c5 b0 b1 b2 b3 b4 b5
 
-* The bit lines of the drawn array carry up to about 0.6 pF each. Driven straight from the pins, their
+* The bit lines of the drawn array carry up to about 1 pF each. Driven straight from the pins, their
 * charge at a code change returned through the package's supply pins and moved the whole chip against
 * the board, so each pin now sees one small gate and the lines are charged from vddd and vssd.
 xbit0 vddd vssd c0 b0 tc_codebuf_bit
