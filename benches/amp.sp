@@ -32,8 +32,6 @@ cring ring_out 0 5f
 
 * tap 1 codes 4 8 15 16 32 63 31 47 in slots 0 to 7; each bit source reaches its new value 1.5 ns
 * before its trigger, after the falling-edge excursion of the slot before
-* The model bench simulates slots 0 to 5 alone, so the codes that pin each group's weight, and full
-* scale, come first.
 xc1_0 code1_0 codebit tsw={tsw} e2=1 e5=1 e6=1 e7=1
 xc1_1 code1_1 codebit tsw={tsw} e2=1 e5=1 e6=1 e7=1
 xc1_2 code1_2 codebit tsw={tsw} e0=1 e2=1 e5=1 e6=1 e7=1

@@ -33,33 +33,35 @@ cring ring_out 0 5f
 
 * code schedule
 * Slot 0 fires nothing, slots 1 to 4 one tap each at 63, slots 5 to 10 walk a single bit through all
-* four taps at once, and slot 11 fires all four at 63. Each bit changes from 1.6 to 1.8 ns after the
-* falling edge of the slot before, once the taps' trigger lines are low, and 1.7 ns before its own
-* trigger, inside the code-change window of the operating limits.
-xc1_0 code1_0 codebit tsw={tsw} e1=1 e5=1 e11=1
-xc1_1 code1_1 codebit tsw={tsw} e1=1 e6=1 e11=1
-xc1_2 code1_2 codebit tsw={tsw} e1=1 e7=1 e11=1
-xc1_3 code1_3 codebit tsw={tsw} e1=1 e8=1 e11=1
-xc1_4 code1_4 codebit tsw={tsw} e1=1 e9=1 e11=1
-xc1_5 code1_5 codebit tsw={tsw} e1=1 e10=1 e11=1
-xc2_0 code2_0 codebit tsw={tsw} e2=1 e5=1 e11=1
-xc2_1 code2_1 codebit tsw={tsw} e2=1 e6=1 e11=1
-xc2_2 code2_2 codebit tsw={tsw} e2=1 e7=1 e11=1
-xc2_3 code2_3 codebit tsw={tsw} e2=1 e8=1 e11=1
-xc2_4 code2_4 codebit tsw={tsw} e2=1 e9=1 e11=1
-xc2_5 code2_5 codebit tsw={tsw} e2=1 e10=1 e11=1
-xc3_0 code3_0 codebit tsw={tsw} e3=1 e5=1 e11=1
-xc3_1 code3_1 codebit tsw={tsw} e3=1 e6=1 e11=1
-xc3_2 code3_2 codebit tsw={tsw} e3=1 e7=1 e11=1
-xc3_3 code3_3 codebit tsw={tsw} e3=1 e8=1 e11=1
-xc3_4 code3_4 codebit tsw={tsw} e3=1 e9=1 e11=1
-xc3_5 code3_5 codebit tsw={tsw} e3=1 e10=1 e11=1
-xc4_0 code4_0 codebit tsw={tsw} e4=1 e5=1 e11=1
-xc4_1 code4_1 codebit tsw={tsw} e4=1 e6=1 e11=1
-xc4_2 code4_2 codebit tsw={tsw} e4=1 e7=1 e11=1
-xc4_3 code4_3 codebit tsw={tsw} e4=1 e8=1 e11=1
-xc4_4 code4_4 codebit tsw={tsw} e4=1 e9=1 e11=1
-xc4_5 code4_5 codebit tsw={tsw} e4=1 e10=1 e11=1
+* four taps at once, from bit 5 down to bit 0, and slot 11 fires all four at 63. The walk goes down
+* because a pulse's aftermath behind the package still moves the far end at the next trigger, by up to
+* 0.8 mV/ns after a full-scale pulse, so bit 0 (about 1 mV) follows bit 1 and not a full-scale slot.
+* Each bit changes from 1.6 to 1.8 ns after the falling edge of the slot before, once the taps'
+* trigger lines are low, and 1.7 ns before its own trigger, inside the code-change window.
+xc1_0 code1_0 codebit tsw={tsw} e1=1 e10=1 e11=1
+xc1_1 code1_1 codebit tsw={tsw} e1=1 e9=1 e11=1
+xc1_2 code1_2 codebit tsw={tsw} e1=1 e8=1 e11=1
+xc1_3 code1_3 codebit tsw={tsw} e1=1 e7=1 e11=1
+xc1_4 code1_4 codebit tsw={tsw} e1=1 e6=1 e11=1
+xc1_5 code1_5 codebit tsw={tsw} e1=1 e5=1 e11=1
+xc2_0 code2_0 codebit tsw={tsw} e2=1 e10=1 e11=1
+xc2_1 code2_1 codebit tsw={tsw} e2=1 e9=1 e11=1
+xc2_2 code2_2 codebit tsw={tsw} e2=1 e8=1 e11=1
+xc2_3 code2_3 codebit tsw={tsw} e2=1 e7=1 e11=1
+xc2_4 code2_4 codebit tsw={tsw} e2=1 e6=1 e11=1
+xc2_5 code2_5 codebit tsw={tsw} e2=1 e5=1 e11=1
+xc3_0 code3_0 codebit tsw={tsw} e3=1 e10=1 e11=1
+xc3_1 code3_1 codebit tsw={tsw} e3=1 e9=1 e11=1
+xc3_2 code3_2 codebit tsw={tsw} e3=1 e8=1 e11=1
+xc3_3 code3_3 codebit tsw={tsw} e3=1 e7=1 e11=1
+xc3_4 code3_4 codebit tsw={tsw} e3=1 e6=1 e11=1
+xc3_5 code3_5 codebit tsw={tsw} e3=1 e5=1 e11=1
+xc4_0 code4_0 codebit tsw={tsw} e4=1 e10=1 e11=1
+xc4_1 code4_1 codebit tsw={tsw} e4=1 e9=1 e11=1
+xc4_2 code4_2 codebit tsw={tsw} e4=1 e8=1 e11=1
+xc4_3 code4_3 codebit tsw={tsw} e4=1 e7=1 e11=1
+xc4_4 code4_4 codebit tsw={tsw} e4=1 e6=1 e11=1
+xc4_5 code4_5 codebit tsw={tsw} e4=1 e5=1 e11=1
 
 .save v(trig) v(far) v(vdd) v(vdd_board) v(vddd_board) i(v.xboard.vsense_a) i(v.xboard.vsense_d)
 * The edges set the step, and a 400 ps ceiling keeps the idle part of each slot cheap.

@@ -7,7 +7,7 @@ import pulse_measure as pm
 # Trigger schedule of benches/main.sp
 QUIET = 0
 SINGLE = [1, 2, 3, 4]
-BITS = [5, 6, 7, 8, 9, 10]
+BITS = [10, 9, 8, 7, 6, 5]  # slot of bit 0, bit 1, ... bit 5: the walk goes down from bit 5
 ALL = 11
 TRIGGERS = 12
 WINDOW = 2.4e-9

@@ -1,5 +1,5 @@
 """Model bench: block runs for the model's parameters, the model in Icarus, then the whole generator at
-the amp bench's first six codes, compared code by code. With the argument 'groups' it stops after the
+three codes of the amp bench, compared code by code. With the argument 'groups' it stops after the
 group run and prints how far each code group's charge lies from its binary weight."""
 
 import os
@@ -16,10 +16,11 @@ from sta_figures import FigureError, read_value
 
 ROOT = os.getcwd()
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-# The amp bench's first six slots: a code for each group from 4 up, groups 1 and 2 together in 15, and
-# full scale. Its last two codes are sums of these and would only lengthen the run.
-SLOTS = 6
-CODES = amp_post.CODES[:SLOTS]
+# The smallest code of the linearity range, the largest group alone and full scale, in the amp bench's
+# deck with tap 1's code sources rewritten. The group run already pins every group's weight.
+CODES = [4, 32, 63]
+SLOTS = len(CODES)
+TAP1_CODE = re.compile(r"^xc1_(\d) code1_\1 codebit tsw=\{tsw\}[ e0-9=]*$", re.MULTILINE)
 
 
 class BenchError(Exception):
@@ -67,16 +68,33 @@ def replaced(text, old, new):
     return text.replace(old, new)
 
 
+def code_sources(text, codes):
+    """The amp deck with tap 1's code bits set for codes in slots 0, 1, ..."""
+    if len(TAP1_CODE.findall(text)) != 6:
+        raise BenchError("benches/amp.sp does not have one code source for each of tap 1's six bits")
+
+    def source(match):
+        bit = int(match.group(1))
+        slots = "".join(f" e{slot}=1" for slot, code in enumerate(codes) if code >> bit & 1)
+        return f"xc1_{bit} code1_{bit} codebit tsw={{tsw}}{slots}"
+
+    return TAP1_CODE.sub(source, text)
+
+
 def transistor_deck(header, netlist):
-    """benches/amp.sp with the corner's models and cells included, its own includes made absolute and its
-    run cut after the first SLOTS slots. Its own windows already tighten the step across each pulse."""
-    text = open(os.path.join(ROOT, "benches/amp.sp")).read()
+    """benches/amp.sp with the corner's models and cells included, its own includes made absolute, tap 1
+    at CODES and its run cut after their slots. Its own windows already tighten the step across each pulse."""
+    text = code_sources(open(os.path.join(ROOT, "benches/amp.sp")).read(), CODES)
     title, rest = text.split("\n", 1)
     rest = rest.replace(".include ../", f".include {ROOT}/").replace(".include board.inc",
                                                                       f".include {ROOT}/benches/board.inc")
     rest = replaced(rest, ".tran 5p 41n 0 400p", f".tran 5p {1 + 5 * SLOTS}n 0 400p")
     rest = replaced(rest, "let slots = 8", f"let slots = {SLOTS}")
-    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
+    start = rest.find("* bias disturbance")
+    end = rest.find("wrdata amp_far.txt")
+    if start < 0 or end < start:
+        raise BenchError("benches/amp.sp has no bias-disturbance measures ahead of its wrdata line")
+    return f"{title}\n.include {header}\n.include {netlist}\n{rest[:start]}{rest[end:]}"
 
 
 def icarus(work, params):
@@ -139,7 +157,7 @@ def main(groups_only=False):
     print(f"linearity_pct_fs = {pm.linearity_pct_fs(codes[4:], model_peaks[4:]):.4f}")
     print(f"linearity_code2_pct_fs = {pm.linearity_pct_fs(codes[2:], model_peaks[2:]):.4f}")
 
-    # whole generator at the first codes of the amp bench
+    # whole generator at three codes
     ngspice(work, "generator", transistor_deck(header, netlist))
     time, columns = pm.read_wrdata(os.path.join(work, "amp_far.txt"), pm.COLUMNS)
     transistor = amp_post.measure(time, columns["v(trig)"], columns["v(far)"], columns["v(vdd)"], CODES)

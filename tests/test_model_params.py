@@ -190,17 +190,42 @@ def test_tightened_replaces_the_one_run_line(monkeypatch):
         model_bench.tightened(deck.replace("run\n", ""), 8)
 
 
-def test_transistor_deck_is_the_amp_bench_cut_after_six_slots(monkeypatch):
+def test_transistor_deck_is_the_amp_bench_cut_after_three_slots(monkeypatch):
     import model_bench
 
     monkeypatch.setattr(model_bench, "ROOT", str(Path(__file__).resolve().parents[1]))
     text = model_bench.transistor_deck("/kit/header.spice", "/run/netlist.spice")
     lines = text.split("\n")
     assert lines[1:3] == [".include /kit/header.spice", ".include /run/netlist.spice"]
-    assert ".tran 5p 31n 0 400p" in lines and "let slots = 6" in lines
+    assert ".tran 5p 16n 0 400p" in lines and "let slots = 3" in lines
+    assert "meas tran" not in text and text.count("wrdata amp_far.txt") == 1
     assert [line.strip() for line in lines].count("run") == 1
     assert "option trtol=0.25" in text and "@SLOTS@" not in text
     assert not any(line.startswith(".include ../") or line == ".include board.inc" for line in lines)
+
+
+def tap1_codes(text, slots):
+    """Tap 1's code in each slot, read back from the deck's code sources."""
+    codes = [0] * slots
+    for line in text.split("\n"):
+        if line.startswith("xc1_"):
+            bit = int(line[4])
+            for slot in range(slots):
+                if f" e{slot}=1" in line:
+                    codes[slot] |= 1 << bit
+    return codes
+
+
+def test_code_sources_set_tap_1_to_each_code_in_turn():
+    import model_bench
+
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "amp.sp").read_text()
+    assert tap1_codes(deck, 8) == amp_post.CODES
+    assert tap1_codes(model_bench.code_sources(deck, [63, 4, 32]), 3) == [63, 4, 32]
+    assert tap1_codes(model_bench.code_sources(deck, model_bench.CODES), 3) == model_bench.CODES
+    lines = [line for line in deck.split("\n") if not line.startswith("xc1_5")]
+    with pytest.raises(model_bench.BenchError, match="six bits"):
+        model_bench.code_sources("\n".join(lines), model_bench.CODES)
 
 
 def test_transistor_deck_fails_when_the_amp_bench_changes_its_run(monkeypatch, tmp_path):
@@ -214,12 +239,9 @@ def test_transistor_deck_fails_when_the_amp_bench_changes_its_run(monkeypatch, t
         model_bench.transistor_deck("header", "netlist")
 
 
-def test_model_bench_codes_pin_every_group_and_full_scale():
+def test_model_bench_codes_span_the_linearity_range_to_full_scale():
     import model_bench
 
-    assert 63 in model_bench.CODES
-    assert model_bench.CODES == amp_post.CODES[:len(model_bench.CODES)]
-    # groups 1 and 2 are too small to tell apart at the far end, so they count as one
-    bits = np.array([[int((code & 3) != 0)] + [code >> bit & 1 for bit in range(2, 6)]
-                     for code in model_bench.CODES])
-    assert np.linalg.matrix_rank(bits) == 5
+    assert model_bench.CODES == sorted(model_bench.CODES)
+    assert model_bench.CODES[0] == 4 and model_bench.CODES[-1] == 63
+    assert set(model_bench.CODES) <= set(amp_post.CODES)

@@ -71,7 +71,7 @@ def main_shots(gain=None, cells=None):
     shots = [shot([0, 0, 0, 0])]
     for tap in range(4):
         shots.append(shot([63 if other == tap else 0 for other in range(4)]))
-    for bit in range(6):
+    for bit in reversed(range(6)):
         shots.append(shot([2**bit] * 4))
     shots.append(shot([63] * 4))
     return shots
@@ -137,7 +137,7 @@ def test_main_bit_weights_take_the_code_zero_response_off():
 
 def test_main_bit_weights_see_a_step_in_one_slot_only():
     time, trig, far, vdd = main_waveform(main_shots())
-    far -= 1.5e-3 * shape(time, main_edges()[6] + 0.4e-9, 400e-12)
+    far -= 1.5e-3 * shape(time, main_edges()[main_post.BITS[1]] + 0.4e-9, 400e-12)
     assert main_post.measure(time, trig, far, vdd)["code_bit_errors"] >= 1
 
 
@@ -193,9 +193,11 @@ def test_amp_correlation_takes_the_worst_code_either_way():
 
 
 def test_amp_measures_the_model_bench_codes_alone():
-    codes = amp_post.CODES[:6]
+    import model_bench
+
+    codes = model_bench.CODES
     peaks = [code * FULL_MV / 63 for code in codes]
-    peaks[codes.index(8)] *= 1.1
+    peaks[codes.index(32)] *= 1.1
     figures = amp_post.measure(*amp_waveform(peaks), codes=codes)
     assert figures["peak_fs_mv"] == pytest.approx(FULL_MV, rel=1e-3)
     assert figures["code_peak_mv"] == pytest.approx(peaks, rel=2e-3)

@@ -587,7 +587,17 @@ neither schedule holds bit 0. At tt the 6 ns slots read bit 0 at 1.37 to 1.57 of
 (`signoff sim` of both decks at tt, extracted array). Bit 0's pulse is about 1.1 mV, and the
 code-independent response of a slot that follows a pulse and a code change differs from the first
 slot's by up to about 0.5 mV either way, depending on where the package's ringing stands at the trigger.
-That is the quiet row's cause seen at bit 0, and code_bits stands on the open list with it.
+
+**Code bits on the package.** The far-end waveform of the clean-clone run of 08fd6e0 (main testbench,
+tt) shows where that difference comes from. Over the 300 ps ahead of each trigger the far end still
+falls at 0.71 to 0.83 mV/ns after a single tap at 63, at 0.53 mV/ns after bit 4 and at 1.38 mV/ns after
+bit 5, but at under 0.17 mV/ns after a code-0 trigger or bits 0 to 3. A pulse's aftermath (its
+falling-edge excursion and vdd ringing at about 850 MHz, ±0.6 mV on chip 3 ns after the falling edge)
+grows with the pulse, and the walk went up from bit 0, so bit 0's 1.1 mV pulse came right after the
+full-scale pulse of tap 4 and read 1.37 to 1.57 of its weight. The walk now goes down from bit 5, so
+each bit follows one at most twice its size and bit 0 follows bit 1. The same `signoff sim` at tt then
+read bit 0 at 1.08 to 1.15 of its weight, every other bit within 11%, and no bit error. The aftermath
+itself is the falling and quiet rows' concern and is still open there.
 
 **Falling edge.** The pulse testbench now fires its full-scale trigger first and its code-0 trigger
 second, so that quiet is read after a full-scale pulse. Its falling-edge excursion reads 2.20 mV at
