@@ -595,8 +595,9 @@ bit 5, but at under 0.17 mV/ns after a code-0 trigger or bits 0 to 3. A pulse's 
 falling-edge excursion and vdd ringing at about 850 MHz, ±0.6 mV on chip 3 ns after the falling edge)
 grows with the pulse, and the walk went up from bit 0, so bit 0's 1.1 mV pulse came right after the
 full-scale pulse of tap 4 and read 1.37 to 1.57 of its weight. The walk now goes down from bit 5, so
-each bit follows one at most twice its size and bit 0 follows bit 1. The same `signoff sim` at tt then
-read bit 0 at 1.08 to 1.15 of its weight, every other bit within 11%, and no bit error. The aftermath
+each bit follows one at most twice its size and bit 0 follows bit 1. `signoff sim` of the main testbench then
+read bit 0 at 1.08 to 1.15 of its weight at tt and at 0.97 to 1.16 over the four corners, every other
+bit within 13%, and no bit error at any corner. The aftermath
 itself is the falling and quiet rows' concern and is still open there.
 
 **Falling edge.** The pulse testbench now fires its full-scale trigger first and its code-0 trigger
