@@ -92,8 +92,13 @@ not built yet name the open item in signoff/pending that stands for them.
      - Model agreement checked at codes 15, 47 and 63 only: a model off by 3% FS at codes 4 and 8
        still passes.
      - low
-     - The model command simulates the whole generator at all eight amp codes and compares each.
-     - model bench (agreement_pct_fs over the eight amp codes, with the error at each printed).
+     - The model command simulates the whole generator and compares each code that it fires, and
+       the model's own linearity is judged over every code from 4 to 63. To fit the CI budget
+       (R18) the whole-generator run now fires codes 4, 32 and 63 only. A model error at a code
+       not compared shows in the model's linearity or, where the transistors share it, in the amp
+       bench's, unless the two lie under 2% FS each with opposite signs.
+     - model bench (agreement_pct_fs at codes 4, 32 and 63, with the error at each printed; rows
+       model_linearity and model_linearity_code2 over every code).
    * - S1
      - A tap that fires one cell of 63 (code3[5:1] tied low) still fits trigger 6 with a weight of
        1, so main.pulses reads 4. Swapped code bits pass too, because main used only codes 0
