@@ -82,6 +82,10 @@ OpenROAD, OpenSTA and Yosys, and the `signoff` command installed):
 | `make run` | installs the Python packages, builds the counter and draws the array, runs the main testbench at tt on the extracted array, prints its figures (pulses among them) and draws the far-end waveform to `build/run/main_far_end.png`, with trigger 12 (all four taps at 63) alone in `build/run/main_far_end_all_taps.png` |
 | `make test` | installs the Python packages, runs the unit tests of the measurement scripts, draws the array (`make layout`), takes the counter through the stock OpenROAD flow (`make flow`), then `signoff run` on every configuration in `signoff/` |
 
+`make run` was run once on a clean clone of commit 4a34d9c with an empty HOME. It took 14 min 13 s of
+wall time (848 s of CPU), printed pulses = 4 and drew both plots, which name the extracted array as
+their source.
+
 Longer runs are make targets of their own: `make waveforms` runs the model bench at tt and synthesizes
 waveforms from its parameters (written to `build/waveforms/`, plots to `doc/plots/`), `make jitter`
 estimates the tap-delay jitter from .noise at the four corners, and `make datasheet-plots` draws the
@@ -94,122 +98,77 @@ on the open list `signoff/pending`, which CI prints at the end of every run.
 
 ## Results
 
-The generator now runs on the package in every testbench, with the deep n-well and the code buffers.
-A clean-clone `.ci/run` of commit 08fd6e0 (empty HOME, two signoff jobs) was started and had not
-finished when this round ended. The figures it had reached, and `signoff sim` runs of the same commit's
-design, all on the extracted array with the package, are these:
-
-| Row | Limit | Figure | Where | Run |
-|---|---|---|---|---|
-| Basis pulses fired per trigger | 4 | 4 | every corner | clean-clone run of 08fd6e0 |
-| Supply power, all taps at 63 | at most 50 mW | 29.4 mW | tt | the same |
-| Linearity, codes 4 to 63 | at most 2% FS | 0.62 to 0.80% FS | ff_cold worst | the same |
-| Linearity, 6 mismatch samples | at most 2% FS | 0.66 to 0.84% FS | tt, sample 1 worst | the same |
-| Full-scale peak at the far end | at least 50 mV | 67.5 mV | ff_cold | the same |
-| Correlation with the code-63 pulse | at least 0.95 | 0.961 | ff_cold (0.970 tt, 0.985 ss) | the same |
-| Tap delay, both supply ends | 90 to 300 ps | 106.9 to 222.6 ps | ff_cold 1.98 V, ss_cold 1.62 V | the same, schematic delay line |
-| Ring-mode tap delay against transient | within 5% | -3.51 to +1.22% | ss_cold, ff_cold | the same |
-| Model against the transistors, six codes | at most 3% FS | 1.34% FS | ff_cold (0.70% at best) | the same |
-| Model linearity, codes 4 to 63 | at most 2% FS | 0.40% FS | ss_cold | the same |
-| Code bits off their weight by over 30% (own row) | 0 | 4, 4, 2, 1 | tt, ss_cold, ss_hot, ff_cold | the same, open |
-| Group weights against binary (own row) | at most 10% | 0.63% | tt | `signoff sim ... groups --corner tt` |
-| Far-end excursion at code 0 (own row) | at most 0.25 mV | 0.75 mV, 0.72 mV with the pins shorted | ff_cold 1.98 V | `signoff sim ... pulse --corner ff_cold`, open |
-| Far-end excursion after the falling edge (own row) | at most 2 mV | 3.09 mV | ff_cold 1.98 V | the same, open |
-| Full-scale peak through the output pad (own row) | at least 50 mV | 61.8 mV | ff_cold 1.62 V | the same |
-| vddd droop, vdd excursion at a full-scale trigger (own rows) | at most 20 and 10 mV | 13.6 and 3.1 mV | ff_cold 1.98 V | the same |
-
-The package adds 0.03 mV to the code-0 excursion at ff_cold and 1.98 V, under the 0.1 mV that it may
-add. The pulse testbench at tt, ss_hot and ss_cold met every row but quiet, share, turn-off and the
-falling edge, which were open before. The rest of the pulse runs, the bias and groups benches, the
-counter benches and the planted faults had not been reached, and the older run's figures below stand
-for them.
-
-The figures below come from one clean-clone `.ci/run` of commit 9c5904c on this machine (8 cores,
-23 GB, an empty HOME), whose `signoff run signoff/theta_comb.toml` ran every testbench at every locked
-corner, both supply ends and the mismatch samples, with tc_array simulated from its extraction
-(capacitance only) and every other block as its schematic. signoff labels each row "on the schematic"
-because the other blocks have no layout, but the array in every generator testbench is the extracted
-one. The generator testbenches ran with the package pins shorted (package = 0), except where a row
-says "with the package", and the cells had neither the deep n-well nor the code buffers. The worst value over the corners is shown, with the corner where it falls.
-The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives every row with its range and source.
+The figures below come from one clean-clone `.ci/run` of commit 1f7cbae on this machine (8 cores,
+23 GB, an empty HOME, `JOBS=2` so that signoff ran two testbenches at a time, as on a 2-core CI
+machine). Every generator testbench ran on the package model, with each tap's array simulated from its
+extraction (capacitance only) and the other blocks as schematics. signoff labels each row "on the
+schematic" because those blocks have no layout. The worst value over the four corners, both supply ends
+where a row asks for them and the mismatch samples is shown. The datasheet
+([doc/datasheet.md](doc/datasheet.md)) gives every row with its range.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Basis pulses fired per trigger (main.pulses) | 4 | 4 | every corner | extracted array | met |
-| Supply power, all taps at 63 | at most 50 mW | 29.1 mW | tt | extracted array | met |
-| Linearity, codes 4 to 63 | at most 2% FS | 0.40% FS | ss_cold | extracted array | met |
-| Linearity, 6 mismatch samples | at most 2% FS | 0.27% FS | tt, sample 5 | extracted array | met |
-| Full-scale peak at the far end | at least 50 mV | 65.8 mV | ff_cold | extracted array | met |
-| Correlation with the code-63 pulse | at least 0.95 | 0.970 | ff_cold | extracted array | met |
-| FWHM at code 63, slow corners | at most 250 ps | 205.7 ps | ss_cold, 1.62 V | extracted array | met |
-| FWHM at code 63, tt (stretch) | at most 180 ps | 155.7 ps | tt | extracted array | met |
-| Tap delay | 90 to 300 ps | 106.8 to 222.6 ps | ff_cold 1.98 V, ss_cold 1.62 V | schematic delay line | met |
+| Basis pulses fired per trigger, all taps at 63 | 4 | 4 | every corner | extracted array | met |
+| Supply power, all taps at 63, 100 MHz | at most 50 mW | 29.7 mW | tt | extracted array | met |
+| Linearity, codes 4 to 63 | at most 2% FS | 0.80% FS | ff_cold | extracted array | met |
+| Linearity, 6 mismatch samples | at most 2% FS | 0.84% FS | tt, sample 1 | extracted array | met |
+| Full-scale peak at the far end | at least 50 mV | 67.5 mV | ff_cold | extracted array | met |
+| Correlation with the code-63 pulse | at least 0.95 | 0.961 | ff_cold | extracted array | met |
+| FWHM at code 63, slow corners | at most 250 ps | 205.9 ps | ss_cold, 1.62 V | extracted array | met |
+| FWHM at code 63, tt (stretch) | at most 180 ps | 155.4 ps | tt | extracted array | met |
+| Tap delay, both supply ends | 90 to 300 ps | 106.9 to 222.6 ps | ff_cold 1.98 V, ss_cold 1.62 V | schematic delay line | met |
 | Tap delay mismatch sigma, 20 samples | at most 8 ps | 2.63 ps | tt, taps 1 to 2 | schematic delay line | met |
-| Ring-mode tap delay against transient | within 5% | -3.43% | ss_cold | schematic and counter RTL | met |
-| Model against the transistors, six codes | at most 3% FS | 1.24% FS | ff_cold (0.82% at best) | model and extracted array | met |
-| Model linearity, codes 4 to 63 | at most 2% FS | 0.86% FS | ss_cold | model | met |
-| Model linearity, codes 2 to 63 (stretch) | at most 2% FS | 0.85% FS | ss_cold | model | met |
-| Counter testbench failures (200 readings) | 0 | 0 | | counter RTL around the model | met |
-| Unknown outputs after reset | 0 | 0 | | counter RTL, Icarus | met |
-| Routed counter violations | 0 | 0 | | OpenROAD flow, sky130hd | met |
-| Counter setup slack, 5% derate | at least 0 | 0.824 ns | ss_hot (ss_n40C_1v60) | routed counter | met |
-| Counter hold slack, 5% derate | at least 0 | 0.200 ns | ff_cold | routed counter | met |
+| Ring-mode tap delay against transient | within 5% | -3.51% | ss_cold | schematic and counter RTL | met |
+| Model against the transistors, codes 4, 32 and 63 | at most 3% FS | 1.34% FS | ff_cold | model and extracted array | met |
+| Model linearity, codes 4 to 63 | at most 2% FS | 0.40% FS | ss_cold | model | met |
+| Model linearity, codes 2 to 63 (stretch) | at most 2% FS | 0.39% FS | ss_cold | model | met |
+| Counter testbench failures, unknown outputs after reset, routed violations | 0 | 0 | | counter RTL and flow | met |
+| Counter setup and hold slack, 5% derate | at least 0 | 0.824 and 0.200 ns | ss_hot, ff_cold | routed counter | met |
 
-Rows of our own:
+Every row of the specification is met. Of the rows of our own, these are missed, each on the open list
+(signoff/pending) with its cause:
 
-| Row | Limit | Worst | Where | Source | Status |
-|---|---|---|---|---|---|
-| t1 to t4 rise in order (delay.ordered) | 1 | 1 | every corner | schematic | met |
-| Code bits off their weight by over 30% | 0 | 0 | every corner | extracted array | met |
-| X above the tail pair's saturation edge (bias) | at least 50 mV | 135.5 mV | ss_hot 1.62 V | schematic | met |
-| Same, ff at 125 C and 1.62 V | at least 50 mV | 231.7 mV | ff_cold corner at 125 C, 1.62 V | schematic | met |
-| Same, vddd 50 mV below and above vdd | at least 50 mV | 92.8 mV | ss_hot 1.62 V, vddd 50 mV low | schematic | met |
-| Rest leak of the output device | 0.15 to 0.6% | 0.23 to 0.36% | ss_cold 1.62 V | schematic | met |
-| Same, vddd 50 mV below and above vdd | 0.15 to 0.6% | 0.22 to 0.37% | ss_cold 1.62 V, vddd 50 mV high | schematic | met |
-| Tail and cascode Vds past Vdsat (bias) | at least 0 | 21.2 mV, 98.6 mV | ss_cold 1.62 V, ss_hot 1.62 V | schematic | met |
-| Full-scale peak at both supply ends | at least 50 mV | 63.7 mV | ff_cold 1.62 V | extracted array | met |
-| Same, through the output pad | at least 50 mV | 62.0 mV | ff_cold 1.62 V | extracted array | met |
-| FWHM through the output pad, slow corners | at most 250 ps | 202.0 ps | ss_cold 1.62 V | extracted array | met |
-| X swing | at most 0.35 V | 0.323 V | ss_hot 1.98 V | extracted array | met |
-| Same, vddd 50 mV below and above vdd | at most 0.35 V | 0.325 V | ss_hot 1.98 V, vddd 50 mV high | extracted array | met |
-| Dump-to-kill interval | 120 to 210 ps | 133.9 to 191.4 ps | ff_cold 1.62 V, ss_hot 1.62 V | extracted array | met |
-| Conduction window | at least 75 ps | 119.0 ps | ff_cold 1.62 V | extracted array | met |
-| Turn-off, kill gate to out at half | at most 50 ps | 59.9 ps | ss_hot 1.62 V | extracted array | open, three attempts |
-| Share of the unit current at the top of the pulse | at least 95% | 87.0% | ss_hot 1.62 V | extracted array | open, three attempts |
-| Share, ff at 125 C and 1.62 V | at least 95% | 85.0% | ff_cold corner at 125 C, 1.62 V | extracted array | open |
-| Cascode margin at X's lowest | at least 50 mV | 89.5 mV | ss_hot 1.62 V | extracted array | met |
-| Far-end excursion at code 0, after a full-scale trigger | at most 0.25 mV | 0.89 mV | ff_cold 1.98 V | extracted array | open, three attempts |
-| Same, with the package | at most 0.25 mV | 1.50 mV | ff_cold | extracted array | open |
-| Far-end excursion after the falling edge | at most 2 mV | 2.20 mV | ff_cold 1.98 V | extracted array | open |
-| vddd droop at a full-scale trigger, with the package | at most 20 mV | 13.4 mV | ff_cold | extracted array | met |
-| On-chip vdd excursion at a full-scale trigger, with the package | at most 10 mV | 3.3 mV | ff_cold | extracted array | met |
-| Dump-edge spread over one tap (tc_array configuration) | at most 3 ps | 0.50 ps | ss_cold | extracted array | met |
+| Row of our own | Limit | Worst | Where |
+|---|---|---|---|
+| Turn-off, kill gate to out at half | at most 50 ps | 60.8 ps | ss_hot 1.62 V |
+| Share of the unit current at the top of the pulse | at least 95% | 87.7% | ss_hot 1.62 V |
+| Same, ff at 125 C and 1.62 V | at least 95% | 86.1% | ff_cold corner at 125 C |
+| Far-end excursion at code 0 after a full-scale trigger | at most 0.25 mV | 0.752 mV | ss_cold 1.98 V |
+| Same, package pins shorted | at most 0.25 mV | 0.721 mV | ff_cold 1.98 V |
+| Far-end excursion after the falling edge | at most 2 mV | 3.09 mV | ff_cold 1.98 V |
 
-The rows marked "three attempts" name the records of their attempts in doc/attempts/ through
-`out_of_reach` in signoff/theta_comb.toml; what holds each is in doc/design_notes.md. The falling-edge
-row was met at 1.92 mV before the supply domains and the pulse testbench's new trigger order, and is
-open now.
+The output pole of about 1.5 pF on out holds the first three, and the trigger and kill lines' kick into
+vsw the code-0 excursion. The turn-off, share and quiet rows stand after three recorded attempts each
+(doc/attempts/). With the package the code-0 excursion at 1.98 V reads 0.741 mV at tt and 0.747 mV at
+ff_cold, against 0.603 and 0.721 mV with the pins shorted, so the package adds 0.14 mV at tt, more than
+the 0.1 mV it may add; that is on the open list too. Every other row of our own is met, among them the
+code bits (none off its weight by 30% at any corner), the group weights (0.63% at tt), the output pad
+rows (61.8 mV and 202.8 ps), the domain-offset rows, and vddd's droop and vdd's excursion at a
+full-scale trigger (13.8 and 3.1 mV at worst).
 
-The whole clean-clone `.ci/run` of commit 9c5904c took 71 min 19 s of wall time and 196.5 CPU minutes
-(11,487 s user and 304 s system, from `/usr/bin/time -v bash .ci/run` with an empty HOME) and exited 0.
-Its tc_array configuration gave SIGNOFF PASS and theta_comb SIGNOFF OPEN, with every failure on the
-open list. The CPU time is 16.5 minutes over the 180-minute budget, and that stands on the open list
-too (ci_time). With 2 cores and memory for two generator runs at once, the same CPU time needs at least
-98 minutes of wall time, under CI's 120-minute stop but with little to spare. The amp testbench's finer
-step, the two domains' decoupling networks and the larger extraction raised the cost of every generator run
-(from `signoff sim` runs of this commit's testbenches: amp 379 s at tt against about 240 s before,
-main 374 s at tt, the model bench 363 s at tt and 534 s at ff_cold), and the main testbench went back
-to 100 MHz for all twelve triggers. The planted faults ran in
-that run and each failed its row or check: five code bits of tap 3 tied low fail function_typ, a delay
-stage with its NMOS starvers on vsp fails tap_delay, two code bits swapped where a tap feeds its array
-fail model_linearity, a 31-cycle window in the counter fails logic_bench, vsw's replica dump gate on vdd
-fails bias_leak_domains, and two groups swapped in the placement map fail LVS.
+The amp testbench steps finely across each pulse (trtol 0.25). Against a copy with a 2 ps step ceiling,
+on the extracted array with the package, every far-end peak read within 0.21% at tt. At ff_cold every
+peak from code 8 up read within 0.48%, and code 4 read 1.10% low (0.05 mV, 0.07% of full scale), which
+is open (doc/design_notes.md, "Far-end readings against a converged step").
 
-After that run the main testbench's code changes moved from just after each falling edge to 1.7 to
-1.9 ns after it, since `make run`'s far-end plot showed the earlier changes firing taps whose trigger
-lines were still high. `signoff sim signoff/theta_comb.toml main` at the four corners then gave the
-same rows (4 pulses and no code bit off at every corner, 29.1 mW at tt); no whole `.ci/run` was made
-after that change.
+The whole clean-clone `.ci/run` of commit 1f7cbae took 2 h 21 min 44 s of wall time and 267.2 CPU
+minutes (15,648 s user and 386 s system, from `/usr/bin/time -v bash .ci/run`) and exited 0. That is
+87 minutes over the 180-minute budget, and with two jobs at a time, as a 2-core machine runs them, the
+wall time is over CI's 120-minute stop as well. It stands on the open list (ci_time). By the run
+folders' log times, one thread a run, the amp testbench took 100.7 minutes (10 runs), the pulse
+testbench 51.0 (17 runs), the main testbench 38.9 (4 runs), the model bench 35.7 (4 corners), the ring
+testbench 12.6, and the planted faults 12.8 minutes of wall time, most of it one main run. A step of a
+whole-generator run costs about 0.2 s of CPU, most of it in the 1,472 transistor instances of each
+extracted array, since every drawn finger is extracted as a device of its own (LVS matches 945 once
+parallel fingers are merged). doc/design_notes.md ("CI time over budget") lists what this round saved
+and what is left to try.
+
+The planted faults ran in that run and each failed its row or check: five code bits of tap 3 tied low
+fail function_typ, a delay stage with its NMOS starvers on vsp fails tap_delay, two code bits swapped
+where a tap feeds its array fail group_weights, a 31-cycle window in the counter fails logic_bench,
+vsw's replica dump gate on vdd fails bias_leak_domains, and two groups swapped in the placement map fail
+LVS. tc_array's own configuration gave SIGNOFF PASS, and theta_comb SIGNOFF OPEN, with every failure on
+the open list.
 
 ## Layout
 

@@ -534,10 +534,10 @@ where quiet is largest.
 
 ## Far-end readings against a converged step
 
-The amp testbench now tightens the step across each pulse itself (trtol from 150 ps to 1.15 ns after
+The amp testbench tightens the step across each pulse itself (trtol 0.25 from 150 ps to 1.45 ns after
 each rising trigger edge, the windows that the model bench used to splice in), and the model bench runs
-it as it is, cut after its first six codes. With the package in the testbench, the trtol 2 windows read
-the far-end peaks 4 to 8% high against a copy with a 2 ps step ceiling, and tighter windows show why.
+it at three of its codes. With the package in the testbench, the trtol 2 windows read the far-end peaks
+4 to 8% high against a copy with a 2 ps step ceiling, and tighter windows show why.
 
 | Window trtol | Code 4 | Code 8 | Code 15 | Code 16 | Code 32 | Code 63 | Code 31 | Code 47 | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -550,14 +550,38 @@ These are `signoff sim` runs of the amp testbench at tt with the package and the
 peak against the same deck with `.tran 1p 41n 0 2p` (20,730 steps, 1061 s). The reference read the
 code-63 peak at 72.30 mV, the linearity at 0.35% FS and the correlation at 0.970. The far-end pulse
 carries a wiggle of about 50 ps on its top from the lumped line, and its first dip is the peak, so
-10 ps steps there read it high. The amp testbench and the model's group run now use trtol 0.25. The
-same comparison on the extracted array at tt and ff_cold was started with the package and stopped
-unfinished after 36 CPU minutes each, when the testbenches moved to the package pins shorted. With the
-deep n-well and the code buffers it was started again twice. The first pair ran into signoff's
-40-minute limit on the amp bench, and the second, run by hand and cut to the first six codes, was
-stopped at 30 CPU minutes to leave the cores to the clean-clone CI run. A 2 ps ceiling takes about
-0.3 s of CPU a step with four extracted arrays, so each corner needs over an hour. The 0.5% is still
-shown on the schematic array at tt only, and the item stands on the open list (reading_step_extracted).
+10 ps steps there read it high. The amp testbench and the model's group run now use trtol 0.25.
+
+**On the extracted array.** The same comparison was run on the extracted array with the package, the
+deep n-well and the code buffers at tt and ff_cold. The reference is the amp testbench's deck from
+signoff's run folder with `.tran 1p 31n 0 2p` and no windows, cut after the first six codes and run
+with ngspice directly (2,476 and 2,453 s of CPU), because signoff stops the amp bench at 40 minutes. The
+peaks against it are those of the clean-clone run of 08fd6e0, whose circuit is the present one.
+
+| Corner | Code 4 | Code 8 | Code 15 | Code 16 | Code 32 | Code 63 | Reference at code 63 |
+|---|---|---|---|---|---|---|---|
+| tt | -0.21% | +0.12% | -0.12% | -0.05% | -0.09% | -0.08% | 69.31 mV |
+| ff_cold | -1.10% | -0.48% | -0.32% | -0.22% | -0.18% | -0.18% | 67.61 mV |
+
+At tt every peak lies within 0.21%. At ff_cold every peak from code 15 up lies within 0.32%, code 8
+within 0.48%, but code 4 reads 1.10% low (4.244 against 4.292 mV, 0.07% of full scale), and the
+linearity over these six codes 0.743% FS against the reference's 0.725% FS. The error is the same 0.04 to 0.06 mV at every
+code, which points at the far end's own level rather than at the pulse. Three runs at ff_cold tested
+that, each against the same reference:
+
+1. Windows opened at the trigger source's edge instead of 150 ps after it, in case the fast corner's
+   front end switched before the window: code 4 read -1.25% (31 ns, 815 s of CPU). Not the cause.
+2. trtol 0.1 in place of 0.25 in the windows: code 4 read -0.85% and code 8 -0.43% (11 ns, 429 s).
+   The step is a small part of it.
+3. reltol 1e-4 in place of the project's 1e-3, windows unchanged: code 4 read +0.08% and code 8
+   +0.04% (11 ns in 684 s of CPU, where the CI run's amp testbench at ff_cold spends about 230 s on
+   the same span).
+
+The cause is the tolerance. ngspice holds each node to reltol times its own voltage, and the far end
+sits at 1.98 V at ff_cold, so its Newton and truncation tolerance is about 2 mV against a code-4 pulse
+of 4.3 mV. Tightening reltol in every run would about triple the CPU of the generator testbenches and
+break the CI budget, so the amp testbench keeps reltol 1e-3 and code 4 at ff_cold stays on the open
+list (reading_step_extracted) with this figure. Codes 31 and 47 were not run with the 2 ps ceiling.
 
 The windows now close 1.45 ns after each rising edge, not 1.15 ns. At ss_hot and ss_cold the far-end
 peak comes 1.15 to 1.17 ns after the trigger source's edge and the pulse ends about 1.4 ns after it,
@@ -625,6 +649,35 @@ The pulse testbench's package rows now read the corners' own runs, and two runs 
 signoff jobs, while two reference runs for the step comparison held the other cores, and it had not
 finished when this round ended. Its main and amp testbench figures are in the README. The new total is
 not measured, and ci_time stays on the open list.
+
+**Measured with the package (commit 1f7cbae).** Two savings went in this round. The main testbench's
+code walk goes down instead of up, which costs nothing, and the model bench fires three codes (4, 32 and
+63) on the whole generator instead of six, 8.9 minutes a corner on average for the whole bench. The clean-clone
+`.ci/run`, run with `JOBS=2` as on a 2-core machine, then took 267.2 CPU minutes and 2 h 21 min 44 s
+of wall time, exit 0 (README). By the run folders' log times:
+
+| Testbench | Runs | Minutes |
+|---|---|---|
+| amp | 10 | 100.7 |
+| pulse | 17 | 51.0 |
+| main | 4 | 38.9 |
+| model | 4 | 35.7 |
+| ring | 4 | 12.6 |
+| planted faults (wall time of the check) | 5 | 12.8 |
+| groups, delay, bias, sta and the tc_array configuration | | about 10 |
+
+Four runs at once cost more CPU than two. The amp testbench at tt took 386 s in this run, and 673 s in
+the partial run of 08fd6e0, which had four ngspice jobs on the machine. Each whole-generator run holds
+about 4.8 GB and they share the 32 MB cache and the memory bus. A step costs about 0.2 s of CPU with the
+four extracted arrays, since each array's extraction holds 1,472 transistor instances, one for every
+drawn finger, where LVS matches 945 once parallel fingers are merged.
+
+Left to try, none of it done yet:
+- an extraction of tc_array with each device's fingers merged into one instance, which signoff takes as
+  the project's own (`extracted`), to cut the devices that every step evaluates by about a third;
+- amp windows that close 0.1 ns after each pulse ends rather than at a fixed 1.45 ns, 12% fewer steps at
+  tt and 21% at ff_cold by this run's own waveforms, and none at the slow corners;
+- the pulse testbench's 17 runs cut to the combinations where a row binds.
 
 ## Layout history of tc_array
 
