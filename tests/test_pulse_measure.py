@@ -374,3 +374,16 @@ def test_main_spacing_follows_the_leading_edges_when_a_top_ripples():
     figures = main_post.measure(time, trig, far, vdd)
     assert figures["tap_edge_spacing_ps"] == pytest.approx([150] * 3, abs=6)
     assert figures["pulses"] == 4
+
+
+def test_main_deck_fires_each_bit_in_the_slot_that_main_post_reads():
+    deck = (SCRIPTS.parent / "benches" / "main.sp").read_text()
+    slots = {}
+    for line in deck.split("\n"):
+        if line.startswith("xc") and " codebit " in line:
+            name = line.split()[0]
+            tap, bit = int(name[2]), int(name[4])
+            slots[tap, bit] = sorted(int(word[1:].split("=")[0]) for word in line.split() if word.endswith("=1"))
+    assert len(slots) == 24
+    for (tap, bit), fired in slots.items():
+        assert fired == sorted([main_post.SINGLE[tap - 1], main_post.BITS[bit], main_post.ALL])
