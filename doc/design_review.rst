@@ -301,7 +301,8 @@ not built yet name the open item in signoff/pending that stands for them.
        follows a full-scale one.
      - pulse bench rows quiet (with the package) and quiet_ideal (pins shorted, tt and ff_cold at
        1.98 V), both read on a code-0 trigger after a full-scale one; both are open (signoff/pending)
-       on the rest leak's cause, and the package adds under 0.1 mV (doc/design_notes.md).
+       on the rest leak's cause. At 1.98 V the package adds 0.03 mV at ff_cold but 0.14 to
+       0.21 mV at tt, ss_hot and ss_cold, over the 0.1 mV allowed (open item package_quiet).
    * - R33
      - Eight taps on an inductor line with the termination left at out: taps near out see 16 ohm,
        taps at the open end give 91 mV with echoes.

@@ -156,9 +156,10 @@ scale (doc/design_notes.md, "Far-end readings against a converged step"). That o
 The rows from "t1 to t4 rise in order" down are the project's own, not the specification's. Six of them
 are missed: the turn-off, the two share rows, the code-0 excursion with and without the package, and
 the falling-edge excursion. The output pole of about 1.5 pF on out holds the first three, and the
-trigger and kill lines' kick into vsw the code-0 excursion. With the package, the code-0 excursion at
-1.98 V reads 0.741 mV at tt and 0.747 mV at ff_cold, against 0.603 and 0.721 mV with the pins shorted,
-so the package adds 0.14 mV at tt. The turn-off, share and quiet rows stand after three recorded
+trigger and kill lines' kick into vsw the code-0 excursion. At 1.98 V the package adds 0.21 mV to the code-0
+excursion at ss_cold (0.752 against 0.545 mV with the pins shorted), 0.20 mV at ss_hot, 0.14 mV at tt
+and 0.03 mV at ff_cold, where 0.1 mV is allowed (the pins-shorted figures at ss_hot and ss_cold are
+from `signoff sim` runs of commit 1f7cbae). The turn-off, share and quiet rows stand after three recorded
 attempts each (doc/attempts/), and all six are on the open list, signoff/pending. None of them is a row
 of the specification.
 

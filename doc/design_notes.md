@@ -527,6 +527,13 @@ domains on the chip, made it 9.4 mV, with 19 mV on vdd. The lines' last 16 to 22
 the wells' junctions then find their way back to vddd and vssd only through the package. The 600 pF
 through 0.5 ohm gives that charge a return on the chip, and the vddd decoupling keeps its body on vss.
 
+**What the package adds to quiet.** With the pins shorted the code-0 excursion at 1.98 V reads 0.545,
+0.510, 0.603 and 0.721 mV at ss_cold, ss_hot, tt and ff_cold, and with the package 0.752, 0.706, 0.741
+and 0.747 mV (clean-clone run of 1f7cbae, and `signoff sim` with package = 0 at ss_cold and ss_hot).
+The package therefore adds 0.21 mV at ss_cold, 0.20 at ss_hot and 0.14 at tt, over the 0.1 mV that it
+may add, and 0.03 mV at ff_cold, the one corner where the two had been compared before. Its cause is
+not analysed yet, and it stands on the open list (package_quiet).
+
 **Package in every testbench.** Every generator testbench, and the delay and ring testbenches, now run
 with the package (deck parameter package = 1 by default), and the rows read it. The quiet row now reads
 the package, and quiet_ideal reads the same figure with the pins shorted at tt and ff_cold, 1.98 V,
