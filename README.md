@@ -139,12 +139,13 @@ Every row of the specification is met. Of the rows of our own, these are missed,
 
 The output pole of about 1.5 pF on out holds the first three, and the trigger and kill lines' kick into
 vsw the code-0 excursion. The turn-off, share and quiet rows stand after three recorded attempts each
-(doc/attempts/). The package may add at most 0.1 mV to the code-0 excursion, and at 1.98 V it adds 0.21 mV at
-ss_cold (0.752 against 0.545 mV with the pins shorted), 0.20 mV at ss_hot, 0.14 mV at tt and 0.03 mV
-at ff_cold; that is on the open list too (package_quiet, with the runs that gave each figure). Every other row of our own is met, among them the
-code bits (none off its weight by 30% at any corner), the group weights (0.63% at tt), the output pad
-rows (61.8 mV and 202.8 ps), the domain-offset rows, and vddd's droop and vdd's excursion at a
-full-scale trigger (13.8 and 3.1 mV at worst).
+(doc/attempts/). The package may add at most 0.1 mV to the code-0 excursion, and at 1.98 V it adds
+0.21 mV at ss_cold (0.752 against 0.545 mV with the pins shorted), 0.20 mV at ss_hot, 0.14 mV at tt and
+0.03 mV at ff_cold. That is on the open list too (package_quiet, with the runs that gave each figure).
+
+Every other row of our own is met, among them the code bits (none off its weight by 30% at any corner),
+the group weights (0.63% at tt), the output pad rows (61.8 mV and 202.8 ps), the domain-offset rows,
+and vddd's droop and vdd's excursion at a full-scale trigger (13.8 and 3.1 mV at worst).
 
 The amp testbench steps finely across each pulse (trtol 0.25). Against a copy with a 2 ps step ceiling,
 on the extracted array with the package, every far-end peak read within 0.21% at tt. At ff_cold every
