@@ -531,8 +531,11 @@ through 0.5 ohm gives that charge a return on the chip, and the vddd decoupling 
 0.510, 0.603 and 0.721 mV at ss_cold, ss_hot, tt and ff_cold, and with the package 0.752, 0.706, 0.741
 and 0.747 mV (clean-clone run of 1f7cbae, and `signoff sim` with package = 0 at ss_cold and ss_hot).
 The package therefore adds 0.21 mV at ss_cold, 0.20 at ss_hot and 0.14 at tt, over the 0.1 mV that it
-may add, and 0.03 mV at ff_cold, the one corner where the two had been compared before. Its cause is
-not analysed yet, and it stands on the open list (package_quiet).
+may add, and 0.03 mV at ff_cold, the one corner where the two had been compared before. At ss_cold the
+largest excursion with the package is a dip 0.16 ns after the code-0 trigger's rising edge, when the
+trigger lines' drivers draw their edge current from vddd, while with the pins shorted the largest comes
+0.6 ns after the falling edge (the pulse testbench's quiet_min at 5.71 ns against 7.74 ns). No repair
+has been tried, and it stands on the open list (package_quiet).
 
 **Package in every testbench.** Every generator testbench, and the delay and ring testbenches, now run
 with the package (deck parameter package = 1 by default), and the rows read it. The quiet row now reads
