@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell cores=$$(nproc); memory=$$(awk '/MemAvailable/ {print int($$2 / 5500000)}' /proc/meminfo); \
 	[ "$$memory" -ge 1 ] || memory=1; [ "$$memory" -lt "$$cores" ] && cores=$$memory; echo $$cores)
 
-.PHONY: all setup rtl layout layout-plot flow unit test run waveforms jitter datasheet-plots clean
+.PHONY: all setup rtl layout extracted layout-plot flow unit test run waveforms jitter datasheet-plots clean
 
 all: rtl
 
@@ -28,6 +28,11 @@ $(RTL_BUILD)/tc_ring_counter.vvp: rtl/tc_ring_counter.sv
 layout: setup
 	$(PYTHON) layout/tc_array.py
 
+# Magic's extraction with each device's parallel fingers merged, which signoff/theta_comb.toml simulates
+extracted: layout
+	$(SIGNOFF) extract signoff/tc_array.toml tc_array
+	$(PYTHON) layout/merge_fingers.py build/extracted/tc_array.spice build/extracted/tc_array_merged.spice
+
 layout-plot: layout
 	$(PYTHON) layout/plot_layout.py build/gds/tc_array.gds doc/plots/tc_array_layout.png
 
@@ -40,13 +45,13 @@ unit: setup
 	$(PYTHON) -m pytest -q tests
 
 # unit tests, then every signoff configuration, whole
-test: unit rtl layout flow
+test: unit rtl extracted flow
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run -j $(JOBS) $$config || status=1; \
 	done; exit $$status
 
 # main bench at typical on the extracted array, with a plot of the far-end waveform
-run: setup rtl layout
+run: setup rtl extracted
 	$(SIGNOFF) sim signoff/theta_comb.toml main --corner tt --out $(RUN)
 	$(PYTHON) scripts/plot_far_end.py $(RUN)/spec/main/tt/main_far.txt $(RUN)/main_far_end.png \
 	    "main bench, tt" --source extracted
@@ -57,7 +62,7 @@ run: setup rtl layout
 # model bench at typical, then waveforms synthesized from its parameters
 WAVEFORMS := build/waveforms
 
-waveforms: setup
+waveforms: setup extracted
 	$(SIGNOFF) sim signoff/theta_comb.toml model --corner tt --out $(WAVEFORMS)/run
 	$(PYTHON) scripts/model_plots.py $(WAVEFORMS)/run/spec/model/tt $(WAVEFORMS) doc/plots
 
