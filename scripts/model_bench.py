@@ -16,10 +16,15 @@ from sta_figures import FigureError, read_value
 
 ROOT = os.getcwd()
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-# The smallest code of the linearity range, the largest group alone and full scale, in the amp bench's
-# deck with tap 1's code sources rewritten. The group run already pins every group's weight.
-CODES = [4, 32, 63]
+# Full scale, the largest group alone and the smallest code of the linearity range, in the amp bench's
+# deck with tap 1's code sources rewritten. The group run already pins every group's weight. Full scale
+# fires first, from rest, where it reads lowest, and the others follow at 100 MHz.
+CODES = [63, 32, 4]
 SLOTS = len(CODES)
+
+# Both the group run and the comparison fire at the datasheet's fastest trigger, 100 MHz at 50% duty,
+# because at the amp bench's 5 ns slots every pulse at ff_cold reads 1 to 1.4 mV high.
+PERIOD_NS = 10
 TAP1_CODE = re.compile(r"^xc1_(\d) code1_\1 codebit tsw=\{tsw\}[ e0-9=]*$", re.MULTILINE)
 
 
@@ -51,9 +56,10 @@ def ngspice(work, name, text):
     return log
 
 
-def tightened(text, slots):
-    """A deck whose one 'run' line becomes the run with trtol 0.25 across each trigger's pulse."""
-    windows = open(os.path.join(ROOT, "benches/model/windows.ctl")).read().replace("@SLOTS@", str(slots))
+def tightened(text, slots, period_ns):
+    """A deck whose one 'run' line becomes the run with trtol 0.25 across each trigger's pulse, for
+    triggers period_ns apart."""
+    windows = fill("benches/model/windows.ctl", {"SLOTS": slots, "PERIOD": f"{period_ns}e-9"})
     lines = text.split("\n")
     runs = [index for index, line in enumerate(lines) if line.strip() == "run"]
     if len(runs) != 1:
@@ -83,13 +89,17 @@ def code_sources(text, codes):
 
 def transistor_deck(header, netlist):
     """benches/amp.sp with the corner's models and cells included, its own includes made absolute, tap 1
-    at CODES and its run cut after their slots. Its own windows already tighten the step across each pulse."""
+    at CODES, its trigger at PERIOD_NS and 50% duty, and its run cut after their slots. Its own windows
+    already tighten the step across each pulse."""
     text = code_sources(open(os.path.join(ROOT, "benches/amp.sp")).read(), CODES)
     title, rest = text.split("\n", 1)
     rest = rest.replace(".include ../", f".include {ROOT}/").replace(".include board.inc",
                                                                       f".include {ROOT}/benches/board.inc")
-    rest = replaced(rest, ".tran 5p 41n 0 400p", f".tran 5p {1 + 5 * SLOTS}n 0 400p")
+    rest = replaced(rest, ".param t0=1n tp=5n tsw=1.5n", f".param t0=1n tp={PERIOD_NS}n tsw=1.5n")
+    rest = replaced(rest, "100p 100p 2.4n {tp})", f"100p 100p {PERIOD_NS / 2 - 0.1:g}n {{tp}})")
+    rest = replaced(rest, ".tran 5p 41n 0 400p", f".tran 5p {1 + PERIOD_NS * SLOTS}n 0 400p")
     rest = replaced(rest, "let slots = 8", f"let slots = {SLOTS}")
+    rest = replaced(rest, "let open = open + 5e-9", f"let open = open + {PERIOD_NS}e-9")
     start = rest.find("* bias disturbance")
     end = rest.find("wrdata amp_far.txt")
     if start < 0 or end < start:
@@ -126,7 +136,7 @@ def main(groups_only=False):
     c_array = read_value(log, "c_out")
     r_term = read_value(log, "r_term")
     groups = fill("benches/model/groups.sp", {**paths, "C_ARRAYS": f"{3 * c_array:.6e}"})
-    ngspice(work, "groups", tightened(groups, mp.GROUPS + 1))
+    ngspice(work, "groups", tightened(groups, mp.GROUPS + 1, PERIOD_NS))
     time, columns = pm.read_wrdata(os.path.join(work, "groups.txt"), mp.GROUP_COLUMNS)
     params = mp.extract(time, columns, r_term)
     if groups_only:

@@ -7,7 +7,8 @@ import amp_post
 import model_params as mp
 
 STEP = 1e-12
-SLOT = 5e-9
+SLOT = 10e-9
+HIGH = 5e-9
 FIRST_EDGE = 1.2e-9
 VDD = 1.8
 GAIN = 20.0
@@ -36,7 +37,7 @@ def group_run(weights, leak=10e-6):
     current = np.full_like(time, leak)
     for slot in range(7):
         edge = FIRST_EDGE + slot * SLOT
-        t1 += VDD * np.clip((time - edge) / 100e-12 + 0.5, 0, 1) * (time < edge + 2e-9)
+        t1 += VDD * np.clip((time - edge) / 100e-12 + 0.5, 0, 1) * (time < edge + HIGH)
         current += kick(time, edge)
         if slot:
             current += weights[slot - 1] * unit_pulse(time, edge)
@@ -180,24 +181,27 @@ def test_tightened_replaces_the_one_run_line(monkeypatch):
     import model_bench
 
     deck = "title\n.tran 5p 41n 0 400p\n.control\nset wr_vecnames\nrun\nwrdata x.txt v(far)\n.endc\n"
-    text = model_bench.tightened(deck, 8)
+    text = model_bench.tightened(deck, 8, 10)
     assert "\nrun\n" in text and text.count("resume") == 2 and "while slot < 8" in text
+    assert "  let open = open + 10e-9" in text.split("\n")
     assert text.index("option trtol=0.25") < text.index("wrdata x.txt")
-    assert "@SLOTS@" not in text
+    assert "@" not in text
     with pytest.raises(model_bench.BenchError):
-        model_bench.tightened(deck.replace("run\n", "run\nrun\n"), 8)
+        model_bench.tightened(deck.replace("run\n", "run\nrun\n"), 8, 10)
     with pytest.raises(model_bench.BenchError):
-        model_bench.tightened(deck.replace("run\n", ""), 8)
+        model_bench.tightened(deck.replace("run\n", ""), 8, 10)
 
 
-def test_transistor_deck_is_the_amp_bench_cut_after_three_slots(monkeypatch):
+def test_transistor_deck_is_the_amp_bench_at_100_mhz_cut_after_three_slots(monkeypatch):
     import model_bench
 
     monkeypatch.setattr(model_bench, "ROOT", str(Path(__file__).resolve().parents[1]))
     text = model_bench.transistor_deck("/kit/header.spice", "/run/netlist.spice")
     lines = text.split("\n")
     assert lines[1:3] == [".include /kit/header.spice", ".include /run/netlist.spice"]
-    assert ".tran 5p 16n 0 400p" in lines and "let slots = 3" in lines
+    assert ".tran 5p 31n 0 400p" in lines and "let slots = 3" in lines
+    assert ".param t0=1n tp=10n tsw=1.5n" in lines and "  let open = open + 10e-9" in lines
+    assert "vtrig trigsrc 0 pulse(0 {vdd} {t0} 100p 100p 4.9n {tp})" in lines
     assert "meas tran" not in text and text.count("wrdata amp_far.txt") == 1
     assert [line.strip() for line in lines].count("run") == 1
     assert "option trtol=0.25" in text and "@SLOTS@" not in text
@@ -239,9 +243,8 @@ def test_transistor_deck_fails_when_the_amp_bench_changes_its_run(monkeypatch, t
         model_bench.transistor_deck("header", "netlist")
 
 
-def test_model_bench_codes_span_the_linearity_range_to_full_scale():
+def test_model_bench_codes_span_the_linearity_range_with_full_scale_from_rest():
     import model_bench
 
-    assert model_bench.CODES == sorted(model_bench.CODES)
-    assert model_bench.CODES[0] == 4 and model_bench.CODES[-1] == 63
+    assert model_bench.CODES[0] == 63 and min(model_bench.CODES) == 4
     assert set(model_bench.CODES) <= set(amp_post.CODES)

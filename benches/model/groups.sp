@@ -4,7 +4,7 @@ Theta-Comb model group run: one tap fires each code group alone, with the other 
 .include @ROOT@/cells/tc_tap.spice
 .include @ROOT@/benches/board.inc
 
-.param t0=1n tp=5n tsw=1.5n
+.param t0=1n tp=10n tsw=1.5n
 .param c_arrays=@C_ARRAYS@
 
 * supplies and reference
@@ -15,8 +15,10 @@ xdecap vdd vss vddd vssd tc_decap
 iref vdd_board iref 100u
 rref vdd_board iref 1meg
 
-* trigger, 100 ps edges through 50 ohm, high for 2.5 ns
-vtrig trigsrc 0 pulse(0 {vdd} {t0} 100p 100p 2.4n {tp})
+* trigger at 100 MHz and 50% duty, 100 ps edges through 50 ohm
+* At the amp testbench's 5 ns slots every pulse at ff_cold read 1 to 1.4 mV higher than at 100 MHz
+* or from rest, and the weights and unit pulse carried that into the model.
+vtrig trigsrc 0 pulse(0 {vdd} {t0} 100p 100p 4.9n {tp})
 rtrig trigsrc trig 50
 vring ringsrc 0 0
 rring ringsrc ring_en 1k
@@ -52,7 +54,7 @@ xc4 c4 codebit tsw={tsw} e5=1
 xc5 c5 codebit tsw={tsw} e6=1
 
 .save v(trig) v(t1) v(out) v(far) v(vdd) i(vprobe)
-.tran 5p 36n 0 100p
+.tran 5p 71n 0 100p
 
 .control
 set wr_singlescale

@@ -4,8 +4,8 @@
 * the amp testbench at tt. The windows now run to 1.45 ns, so that they also cover the far-end pulse's
 * top at the slow corners. Each window opens and closes
 * at the first step past a stop time, because a stop on an exact time was missed once at ff_cold. The
-* windows follow t0 = 1 ns and tp = 5 ns. The group run takes them from here, and benches/amp.sp carries
-* the same windows in its own control section.
+* windows follow t0 = 1 ns and one trigger every @PERIOD@ s. The group run takes them from here, and
+* benches/amp.sp carries the same windows in its own control section.
 let open = 1.15e-9
 stop when time > $&open
 run
@@ -19,7 +19,7 @@ while slot < @SLOTS@
   delete all
   option trtol=7
   let slot = slot + 1
-  let open = open + 5e-9
+  let open = open + @PERIOD@
   if slot < @SLOTS@
     stop when time > $&open
   end
