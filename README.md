@@ -50,7 +50,9 @@ rising edge. In every cell whose bit is set, the kill line then drives the kill 
 through a NAND2 and an inverter, and the kill device, wider than the output device, takes the current
 away within a few tens of picoseconds. A cell whose bit is 0 keeps both gates still, so idle cells do not
 disturb the output when the lines switch. On the falling trigger edge the dump gate comes back before
-the kill gate falls, and the kill gate falls slowly, so x stays put and the output sees nothing.
+the kill gate falls, and the kill gate falls slowly, so x stays put, and the output sees only a small
+excursion. That excursion is 3.09 mV at ff_cold and 1.98 V with tap 1 at 63 (pulse testbench, extracted
+array, clean-clone run of 1f7cbae), which misses the 2 mV budget and is open.
 
 ## Supplies and package
 

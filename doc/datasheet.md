@@ -62,11 +62,12 @@ full-scale tap (code 63) thus sinks about 3 mA from out for about 150 ps.
 | Temperature | -40 to 125 C |
 | Reference current | 100 uA from a source with at least 1 Mohm |
 | Trigger | up to 100 MHz, 100 ps edges through 50 ohm |
-| Codes and ring_en | static during a trigger, through 1 kohm or less |
+| Codes and ring_en | changed only while trig is low, from 1 ns after its falling edge to 1.5 ns before the next rising edge, through 1 kohm or less. A bit that rises while its tap's trigger line is high fires its cells (10 to 30 mV at the far end). |
 | Load | 50 ohm line (0.5 dB, 100 ps) into 50 ohm to the board's vdd, joined to out directly or through the output pad (150 fF on the chip side, then a 1 nH, 0.2 ohm bond wire) |
 | Counter | sky130_fd_sc_hd, clk_ref 100 MHz |
 
-No trim is needed. Codes must settle before the trigger edge that uses them (1.5 ns was simulated).
+No trim is needed. The taps' trigger lines fall up to about 1 ns after trig, so a code changed sooner
+after the falling edge can still find its line high.
 
 ## Supplies and decoupling
 
