@@ -6,10 +6,13 @@ RTL_BUILD := build/rtl
 RUN := build/run
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# A whole-generator run with the extracted array holds about 4.8 GB, because every kit transistor gets
-# its own model card, so signoff gets one job per 5.5 GB of free memory and never more than the cores.
+# Every kit transistor gets model cards of its own, so a whole-generator run holds about 3.3 GB and is
+# bound by memory bandwidth. Four such runs at once cost about a fifth more CPU than two (318 against
+# 267 CPU minutes for the same circuit), so signoff gets at most two jobs, one per 5.5 GB of free
+# memory and never more than the cores. CI then costs the same CPU on any machine.
 JOBS ?= $(shell cores=$$(nproc); memory=$$(awk '/MemAvailable/ {print int($$2 / 5500000)}' /proc/meminfo); \
-	[ "$$memory" -ge 1 ] || memory=1; [ "$$memory" -lt "$$cores" ] && cores=$$memory; echo $$cores)
+	[ "$$memory" -ge 1 ] || memory=1; [ "$$memory" -lt "$$cores" ] && cores=$$memory; \
+	[ "$$cores" -gt 2 ] && cores=2; echo $$cores)
 
 .PHONY: all setup rtl layout extracted layout-plot flow unit test run waveforms jitter datasheet-plots clean
 

@@ -61,8 +61,9 @@ rc4_4 zero code4_4 1k
 rc4_5 zero code4_5 1k
 
 .save v(trig) v(far) v(vdd) v(vdd_board) v(xdut.vsw) v(xdut.vbn)
-* The edges set the step, and a 400 ps ceiling keeps the idle part of each slot cheap.
-.tran 5p 41n 0 400p
+* The edges set the step, and a 400 ps ceiling keeps the idle part of each slot cheap. The run
+* stops 2.4 ns after the last rising edge, once its pulse has been read and before its falling edge.
+.tran 5p 38.4n 0 400p
 
 .control
 set wr_singlescale

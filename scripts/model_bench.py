@@ -97,7 +97,7 @@ def transistor_deck(header, netlist):
                                                                       f".include {ROOT}/benches/board.inc")
     rest = replaced(rest, ".param t0=1n tp=5n tsw=1.5n", f".param t0=1n tp={PERIOD_NS}n tsw=1.5n")
     rest = replaced(rest, "100p 100p 2.4n {tp})", f"100p 100p {PERIOD_NS / 2 - 0.1:g}n {{tp}})")
-    rest = replaced(rest, ".tran 5p 41n 0 400p", f".tran 5p {1 + PERIOD_NS * SLOTS}n 0 400p")
+    rest = replaced(rest, ".tran 5p 38.4n 0 400p", f".tran 5p {1 + PERIOD_NS * (SLOTS - 1) + 2.4:g}n 0 400p")
     rest = replaced(rest, "let slots = 8", f"let slots = {SLOTS}")
     rest = replaced(rest, "let open = open + 5e-9", f"let open = open + {PERIOD_NS}e-9")
     start = rest.find("* bias disturbance")

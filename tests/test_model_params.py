@@ -199,7 +199,7 @@ def test_transistor_deck_is_the_amp_bench_at_100_mhz_cut_after_three_slots(monke
     text = model_bench.transistor_deck("/kit/header.spice", "/run/netlist.spice")
     lines = text.split("\n")
     assert lines[1:3] == [".include /kit/header.spice", ".include /run/netlist.spice"]
-    assert ".tran 5p 31n 0 400p" in lines and "let slots = 3" in lines
+    assert ".tran 5p 23.4n 0 400p" in lines and "let slots = 3" in lines
     assert ".param t0=1n tp=10n tsw=1.5n" in lines and "  let open = open + 10e-9" in lines
     assert "vtrig trigsrc 0 pulse(0 {vdd} {t0} 100p 100p 4.9n {tp})" in lines
     assert "meas tran" not in text and text.count("wrdata amp_far.txt") == 1
@@ -237,7 +237,7 @@ def test_transistor_deck_fails_when_the_amp_bench_changes_its_run(monkeypatch, t
 
     (tmp_path / "benches").mkdir()
     deck = (Path(__file__).resolve().parents[1] / "benches" / "amp.sp").read_text()
-    (tmp_path / "benches" / "amp.sp").write_text(deck.replace(".tran 5p 41n 0 400p", ".tran 5p 45n 0 400p"))
+    (tmp_path / "benches" / "amp.sp").write_text(deck.replace(".tran 5p 38.4n 0 400p", ".tran 5p 45n 0 400p"))
     monkeypatch.setattr(model_bench, "ROOT", str(tmp_path))
     with pytest.raises(model_bench.BenchError, match="tran"):
         model_bench.transistor_deck("header", "netlist")

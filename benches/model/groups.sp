@@ -54,7 +54,8 @@ xc4 c4 codebit tsw={tsw} e5=1
 xc5 c5 codebit tsw={tsw} e6=1
 
 .save v(trig) v(t1) v(out) v(far) v(vdd) i(vprobe)
-.tran 5p 71n 0 100p
+* The run stops 2.4 ns after the last rising edge, before its falling edge.
+.tran 5p 63.4n 0 100p
 
 .control
 set wr_singlescale

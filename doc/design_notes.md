@@ -433,6 +433,17 @@ at ff_cold (2.49% FS at codes 47 and 63 in a `signoff sim` before the last two c
 code 0 during tap 1's pulse and lift out by up to about 1 mV at ff_cold (the quiet row). The group run
 sees only tap 1's own lines, and the model has no term for the other taps' kick.
 
+**Model parameters at the trigger rate of the datasheet.** The group run fired its seven slots 5 ns
+apart, high for 2.5 ns, which is twice the fastest trigger that the datasheet allows. At that rate every
+pulse at ff_cold reads 1 to 1.4 mV higher than the same code fired at 100 MHz or from rest, and the
+group weights and the unit pulse carried that excess into the model. The comparison fired the amp
+testbench's codes at the same spacing, read the same excess and agreed (1.34% FS), so the error did
+not show. The comparison now fires code 63 from rest, then codes 32 and 4 at 100 MHz and 50% duty.
+With the old group run, `signoff sim` of the model bench at ff_cold read the model 3.88% FS high at
+code 63 (68.39 against 65.84 mV), 2.54% at code 32 and 0.55% at code 4, against the 3% limit. The
+group run now fires its slots 10 ns apart at 50% duty, and the same run read the model's code-63 peak
+at 67.03 mV and its worst error at 1.82% FS (code 63), with 1.79% at code 32 and 0.31% at code 4.
+
 **Code-independent kick.** In the group run, the single cell's charge came out at 0.83 of a unit,
 because the lines' own kick into out (about -10 uA for 60 ps at the trigger edge, and a slow tail)
 is the same whatever the code and weighs most on the smallest group. The run now fires code 0 first,
