@@ -182,11 +182,11 @@ not built yet name the open item in signoff/pending that stands for them.
        time against CI's 120-minute stop.
      - medium
      - The whole run stays at or under 180 CPU minutes. Rows sit on the shortest bench that shows
-       them and faults aim at short benches.
-     - wall and CPU time of the CI run, recorded in the README: 267.2 CPU minutes and 141.7 minutes
-       of wall time with two jobs at a time for the clean-clone .ci/run of commit 1f7cbae, with every
-       bench on the package and all six planted faults. That is over the 180-minute budget and CI's
-       120-minute stop, and it stands on the open list (ci_time).
+       them and faults aim at short benches. The arrays are simulated with their parallel fingers
+       merged, and signoff gets at most two jobs.
+     - wall and CPU time of the CI run, recorded in the README: 148.4 CPU minutes and 78.6 minutes
+       of wall time with two jobs at a time for the clean-clone .ci/run of commit 4fee42f, with every
+       bench on the package and all six planted faults.
    * - R19
      - tt and ss_cold with vsw forced to vdd - 0.3 V as a probe: the peak rose to 64 to 70 mV but out
        fell to half 61 to 96 ps after the kill line's 50% point, so the FWHM was 211 ps at tt and
@@ -320,8 +320,8 @@ not built yet name the open item in signoff/pending that stands for them.
      - high
      - CI runs the 8-tap function at tt only, and a make target runs the rest; the whole run is
        measured.
-     - the four-tap part: the clean-clone CI time in the README, 267.2 CPU minutes and over budget
-       (open item ci_time). The 8-tap part is not built yet (open item mode8 in signoff/pending).
+     - the four-tap part: the clean-clone CI time in the README, 148.4 CPU minutes. The 8-tap part
+       is not built yet (open item mode8 in signoff/pending).
    * - R36
      - The model's group run fires 5 ns apart, twice the fastest trigger, so at ff_cold the model
        reads code 63 3.9% FS above the transistors fired from rest.

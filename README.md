@@ -9,7 +9,9 @@ weighted, delayed basis pulses. For production test, ring_en closes the delay li
 oscillator, and a small SystemVerilog counter measures its period against the tester's 100 MHz clock.
 
 Every circuit is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8. One tap's array is drawn by a
-klayout.db script and signed off from its extraction, and the rest is simulated as schematics. A
+klayout.db script and signed off from its extraction, and the rest is simulated as schematics. The
+generator's testbenches simulate Magic's extraction of the array with each device's parallel fingers
+merged into one instance (`layout/merge_fingers.py`), 945 instances in place of 1,472. A
 real-number SystemVerilog model of the generator (rtl/tc_model.sv) carries full code sweeps and
 synthesized waveforms. The datasheet, for those who integrate the IP, is [doc/datasheet.md](doc/datasheet.md).
 
@@ -52,7 +54,7 @@ away within a few tens of picoseconds. A cell whose bit is 0 keeps both gates st
 disturb the output when the lines switch. On the falling trigger edge the dump gate comes back before
 the kill gate falls, and the kill gate falls slowly, so x stays put, and the output sees only a small
 excursion. That excursion is 3.09 mV at ff_cold and 1.98 V with tap 1 at 63 (pulse testbench, extracted
-array, clean-clone run of 1f7cbae), which misses the 2 mV budget and is open.
+array, clean-clone run of 4fee42f), which misses the 2 mV budget and is open.
 
 ## Supplies and package
 
@@ -81,8 +83,8 @@ OpenROAD, OpenSTA and Yosys, and the `signoff` command installed):
 
 | Command | What it does |
 |---|---|
-| `make run` | installs the Python packages, builds the counter and draws the array, runs the main testbench at tt on the extracted array, prints its figures (pulses among them) and draws the far-end waveform to `build/run/main_far_end.png`, with trigger 12 (all four taps at 63) alone in `build/run/main_far_end_all_taps.png` |
-| `make test` | installs the Python packages, runs the unit tests of the measurement scripts, draws the array (`make layout`), takes the counter through the stock OpenROAD flow (`make flow`), then `signoff run` on every configuration in `signoff/` |
+| `make run` | installs the Python packages, builds the counter, draws and extracts the array, runs the main testbench at tt on the extracted array, prints its figures (pulses among them) and draws the far-end waveform to `build/run/main_far_end.png`, with trigger 12 (all four taps at 63) alone in `build/run/main_far_end_all_taps.png` |
+| `make test` | installs the Python packages, runs the unit tests of the measurement scripts, draws and extracts the array (`make extracted`), takes the counter through the stock OpenROAD flow (`make flow`), then `signoff run` on every configuration in `signoff/` |
 
 `make run` was run once on a clean clone of commit 4a34d9c with an empty HOME. It took 14 min 13 s of
 wall time (848 s of CPU), printed pulses = 4 and drew both plots, which name the extracted array as
@@ -100,20 +102,20 @@ on the open list `signoff/pending`, which CI prints at the end of every run.
 
 ## Results
 
-The figures below come from one clean-clone `.ci/run` of commit 1f7cbae on this machine (8 cores,
-23 GB, an empty HOME, `JOBS=2` so that signoff ran two testbenches at a time, as on a 2-core CI
-machine). Every generator testbench ran on the package model, with each tap's array simulated from its
-extraction (capacitance only) and the other blocks as schematics. signoff labels each row "on the
-schematic" because those blocks have no layout. The worst value over the four corners, both supply ends
-where a row asks for them and the mismatch samples is shown. The datasheet
+The figures below come from one clean-clone `.ci/run` of commit 4fee42f on this machine (8 cores, 23 GB,
+an empty HOME, the Makefile's own JOBS, which gives signoff two testbenches at a time on any machine).
+Every generator testbench ran on the package model, with each tap's array simulated from Magic's
+extraction (capacitance only, parallel fingers merged) and the other blocks as schematics. signoff
+labels each row "on the schematic" because those blocks have no layout. The worst value over the four
+corners, both supply ends where a row asks for them and the mismatch samples is shown. The datasheet
 ([doc/datasheet.md](doc/datasheet.md)) gives every row with its range.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Basis pulses fired per trigger, all taps at 63 | 4 | 4 | every corner | extracted array | met |
 | Supply power, all taps at 63, 100 MHz | at most 50 mW | 29.7 mW | tt | extracted array | met |
-| Linearity, codes 4 to 63 | at most 2% FS | 0.80% FS | ff_cold | extracted array | met |
-| Linearity, 6 mismatch samples | at most 2% FS | 0.84% FS | tt, sample 1 | extracted array | met |
+| Linearity, codes 4 to 63 | at most 2% FS | 0.79% FS | ff_cold | extracted array | met |
+| Linearity, 6 mismatch samples | at most 2% FS | 0.83% FS | tt, sample 3 | extracted array | met |
 | Full-scale peak at the far end | at least 50 mV | 67.5 mV | ff_cold | extracted array | met |
 | Correlation with the code-63 pulse | at least 0.95 | 0.961 | ff_cold | extracted array | met |
 | FWHM at code 63, slow corners | at most 250 ps | 205.9 ps | ss_cold, 1.62 V | extracted array | met |
@@ -121,9 +123,9 @@ where a row asks for them and the mismatch samples is shown. The datasheet
 | Tap delay, both supply ends | 90 to 300 ps | 106.9 to 222.6 ps | ff_cold 1.98 V, ss_cold 1.62 V | schematic delay line | met |
 | Tap delay mismatch sigma, 20 samples | at most 8 ps | 2.63 ps | tt, taps 1 to 2 | schematic delay line | met |
 | Ring-mode tap delay against transient | within 5% | -3.51% | ss_cold | schematic and counter RTL | met |
-| Model against the transistors, codes 4, 32 and 63 | at most 3% FS | 1.34% FS | ff_cold | model and extracted array | met |
-| Model linearity, codes 4 to 63 | at most 2% FS | 0.40% FS | ss_cold | model | met |
-| Model linearity, codes 2 to 63 (stretch) | at most 2% FS | 0.39% FS | ss_cold | model | met |
+| Model against the transistors, code 63 from rest, codes 32 and 4 at 100 MHz | at most 3% FS | 1.85% FS | ss_cold, code 32 | model and extracted array | met |
+| Model linearity, codes 4 to 63 | at most 2% FS | 0.63% FS | ss_cold | model | met |
+| Model linearity, codes 2 to 63 (stretch) | at most 2% FS | 0.62% FS | ss_cold | model | met |
 | Counter testbench failures, unknown outputs after reset, routed violations | 0 | 0 | | counter RTL and flow | met |
 | Counter setup and hold slack, 5% derate | at least 0 | 0.824 and 0.200 ns | ss_hot, ff_cold | routed counter | met |
 
@@ -135,36 +137,37 @@ Every row of the specification is met. Of the rows of our own, these are missed,
 | Turn-off, kill gate to out at half | at most 50 ps | 60.8 ps | ss_hot 1.62 V |
 | Share of the unit current at the top of the pulse | at least 95% | 87.7% | ss_hot 1.62 V |
 | Same, ff at 125 C and 1.62 V | at least 95% | 86.1% | ff_cold corner at 125 C |
-| Far-end excursion at code 0 after a full-scale trigger | at most 0.25 mV | 0.752 mV | ss_cold 1.98 V |
+| Far-end excursion at code 0 after a full-scale trigger | at most 0.25 mV | 0.747 mV | ss_cold 1.98 V |
 | Same, package pins shorted | at most 0.25 mV | 0.721 mV | ff_cold 1.98 V |
 | Far-end excursion after the falling edge | at most 2 mV | 3.09 mV | ff_cold 1.98 V |
 
 The output pole of about 1.5 pF on out holds the first three, and the trigger and kill lines' kick into
 vsw the code-0 excursion. The turn-off, share and quiet rows stand after three recorded attempts each
-(doc/attempts/). The package may add at most 0.1 mV to the code-0 excursion, and at 1.98 V it adds
-0.21 mV at ss_cold (0.752 against 0.545 mV with the pins shorted), 0.20 mV at ss_hot, 0.14 mV at tt and
-0.03 mV at ff_cold. That is on the open list too (package_quiet, with the runs that gave each figure).
+(doc/attempts/). The package may add at most 0.1 mV to the code-0 excursion. At 1.98 V, in the
+clean-clone run of commit 1f7cbae and `signoff sim` runs of that commit, it added 0.21 mV at ss_cold
+(0.752 against 0.545 mV with the pins shorted), 0.20 mV at ss_hot, 0.14 mV at tt and 0.03 mV at
+ff_cold. That is on the open list too (package_quiet, with the runs that gave each figure).
 
 Every other row of our own is met, among them the code bits (none off its weight by 30% at any corner),
-the group weights (0.63% at tt), the output pad rows (61.8 mV and 202.8 ps), the domain-offset rows,
-and vddd's droop and vdd's excursion at a full-scale trigger (13.8 and 3.1 mV at worst).
+the group weights (5.99% at tt, limit 10%), the output pad rows (61.8 mV and 202.8 ps), the
+domain-offset rows, and vddd's droop and vdd's excursion at a full-scale trigger (13.8 and 3.1 mV at
+worst).
 
 The amp testbench steps finely across each pulse (trtol 0.25). Against a copy with a 2 ps step ceiling,
-on the extracted array with the package, every far-end peak read within 0.21% at tt. At ff_cold every
-peak from code 8 up read within 0.48%, and code 4 read 1.10% low (0.05 mV, 0.07% of full scale), which
-is open (doc/design_notes.md, "Far-end readings against a converged step").
+on the extracted array with the package (Magic's netlist with a device for every finger, runs of commit
+08fd6e0), every far-end peak read within 0.21% at tt. At ff_cold every peak from code 8 up read within
+0.48%, and code 4 read 1.10% low (0.05 mV, 0.07% of full scale), which is open (doc/design_notes.md,
+"Far-end readings against a converged step").
 
-The whole clean-clone `.ci/run` of commit 1f7cbae took 2 h 21 min 44 s of wall time and 267.2 CPU
-minutes (15,648 s user and 386 s system, from `/usr/bin/time -v bash .ci/run`) and exited 0. That is
-87 minutes over the 180-minute budget, and with two jobs at a time, as a 2-core machine runs them, the
-wall time is over CI's 120-minute stop as well. It stands on the open list (ci_time). By the run
-folders' log times, one thread a run, the amp testbench took 100.7 minutes (10 runs), the pulse
-testbench 51.0 (17 runs), the main testbench 38.9 (4 runs), the model bench 35.7 (4 corners), the ring
-testbench 12.6, and the planted faults 12.8 minutes of wall time, most of it one main run. A step of a
-whole-generator run costs about 0.2 s of CPU, most of it in the 1,472 transistor instances of each
-extracted array, since every drawn finger is extracted as a device of its own (LVS matches 945 once
-parallel fingers are merged). doc/design_notes.md ("CI time over budget") lists what this round saved
-and what is left to try.
+The whole clean-clone `.ci/run` of commit 4fee42f took 1 h 18 min 33 s of wall time and 148.4 CPU
+minutes (8,699 s user and 203 s system, from `/usr/bin/time -v bash .ci/run`) and exited 0, inside the
+180-minute budget. signoff ran two testbenches at a time, as it does on a 2-core machine, which was not
+itself tried. By the run folders' file times, one thread a run, the amp testbench took 58.5 minutes (10
+runs), the main testbench 26.9 (4 runs), the pulse testbench 23.0 (17 runs) and the model bench 16.6 (4
+corners), and the planted faults 5.8 minutes of wall time. Most of a whole-generator step goes to the
+four arrays' transistors, which Magic extracts as one instance a drawn finger (1,472 an array). Merged
+by `layout/merge_fingers.py` into the 945 that LVS matches, they leave each step about a third fewer
+devices to evaluate. doc/design_notes.md ("CI time") gives the history.
 
 The planted faults ran in that run and each failed its row or check: five code bits of tap 3 tied low
 fail function_typ, a delay stage with its NMOS starvers on vsp fails tap_delay, two code bits swapped
@@ -284,5 +287,5 @@ The picture is drawn by `layout/plot_layout.py` (`make layout-plot`).
 | `scripts/` | post-processing of the main and amp testbenches, the model bench and its parameters, the sta figures, and the plots and table of the datasheet |
 | `tests/` | unit tests of the scripts, with their inputs in `tests/cases/` |
 | `signoff/` | the signoff configurations (the whole generator, and the drawn array on its own), the locked limits and the open list |
-| `layout/` | the script that draws tc_array, the one that draws its picture, and one that sums the wire capacitance of each net of an extracted netlist |
+| `layout/` | the script that draws tc_array, the one that draws its picture, one that merges the parallel fingers of its extraction for simulation, and one that sums the wire capacitance of each net of an extracted netlist |
 | `doc/` | datasheet, design review, design notes, attempt records, and the plots that this README and the datasheet show |

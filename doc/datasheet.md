@@ -93,28 +93,28 @@ vss or through the package. Every testbench runs with the package of the operati
 |---|---|---|---|---|---|---|---|
 | Basis pulses fired per trigger, all taps at code 63, typical corner alone | at least 4, at most 4 | 4 |  | tt | 4 | met | transistors, extracted array |
 | Basis pulses fired per trigger, all taps at code 63 | at least 4, at most 4 | 4 |  | tt | 4 | met | transistors, extracted array |
-| Supply power, all taps at code 63, 100 MHz trigger | at most 50 | 29.675 | mW | tt | 29.675 | met | transistors, extracted array |
-| Peak amplitude against its best-fit line over codes 4 to 63 | at most 2 | 0.79611 | % FS | ff_cold | 0.62431 to 0.79611 | met | transistors, extracted array |
-| Peak amplitude against its best-fit line, mismatch samples | at most 2 | 0.84202 | % FS | tt sample 1 | 0.66271 to 0.84202 | met | transistors, extracted array |
-| Full-scale peak at the far-end load | at least 50 | 67.483 | mV | ff_cold | 67.483 to 71.405 | met | transistors, extracted array |
-| Correlation of each normalized pulse with the code-63 pulse | at least 0.95 | 0.96068 |  | ff_cold | 0.96068 to 0.98595 | met | transistors, extracted array |
-| Pulse width at half maximum, code 63 | at most 250 | 205.85 | ps | ss_cold vdd=1.62 | 169.83 to 205.85 | met | transistors, extracted array |
+| Supply power, all taps at code 63, 100 MHz trigger | at most 50 | 29.671 | mW | tt | 29.671 | met | transistors, extracted array |
+| Peak amplitude against its best-fit line over codes 4 to 63 | at most 2 | 0.78549 | % FS | ff_cold | 0.62242 to 0.78549 | met | transistors, extracted array |
+| Peak amplitude against its best-fit line, mismatch samples | at most 2 | 0.83256 | % FS | tt sample 3 | 0.63946 to 0.83256 | met | transistors, extracted array |
+| Full-scale peak at the far-end load | at least 50 | 67.505 | mV | ff_cold | 67.505 to 71.413 | met | transistors, extracted array |
+| Correlation of each normalized pulse with the code-63 pulse | at least 0.95 | 0.96075 |  | ff_cold | 0.96075 to 0.98598 | met | transistors, extracted array |
+| Pulse width at half maximum, code 63 | at most 250 | 205.87 | ps | ss_cold vdd=1.62 | 170.92 to 205.87 | met | transistors, extracted array |
 | Pulse width at half maximum, code 63, typical corner | at most 180 | 155.37 | ps | tt | 155.37 | met (stretch) | transistors, extracted array |
 | Delay between consecutive taps | at least 90, at most 300 | 106.9 | ps | ff_cold vdd=1.98 | 106.9 to 222.64 | met | transistors, schematic delay line |
 | Mismatch sigma of the delay from tap 1 to tap 2 | at most 8 | 2.6335 | ps | tt, sigma of 20 samples | 2.6335 | met | transistors, schematic delay line |
 | Mismatch sigma of the delay from tap 2 to tap 3 | at most 8 | 2.0006 | ps | tt, sigma of 20 samples | 2.0006 | met | transistors, schematic delay line |
 | Mismatch sigma of the delay from tap 3 to tap 4 | at most 8 | 2.0941 | ps | tt, sigma of 20 samples | 2.0941 | met | transistors, schematic delay line |
 | Mean tap delay from the ring-mode code against the transient value | at least -5, at most 5 | -3.5095 | % | ss_cold | -3.5095 to 1.2249 | met | transistors (schematic) and counter RTL |
-| Model peak amplitude against the transistors, each code simulated on both | at most 3 | 1.3407 | % FS | ff_cold | 0.1721 to 1.3407 | met | model against transistors with the extracted array |
-| Peak amplitude against its best-fit line over every code from 4 to 63, model | at most 2 | 0.3994 | % FS | ss_cold | 0.1461 to 0.3994 | met | model, parameters from block runs |
-| Peak amplitude against its best-fit line over every code from 2 to 63, model | at most 2 | 0.3935 | % FS | ss_cold | 0.1462 to 0.3935 | met (stretch) | model, parameters from block runs |
+| Model peak amplitude against the transistors, each code simulated on both | at most 3 | 1.8524 | % FS | ss_cold | 1.1934 to 1.8524 | met | model against transistors with the extracted array |
+| Peak amplitude against its best-fit line over every code from 4 to 63, model | at most 2 | 0.6309 | % FS | ss_cold | 0.3539 to 0.6309 | met | model, parameters from block runs |
+| Peak amplitude against its best-fit line over every code from 2 to 63, model | at most 2 | 0.6234 | % FS | ss_cold | 0.3508 to 0.6234 | met (stretch) | model, parameters from block runs |
 | Failures of the self-checking counter testbench around the model | at least 0, at most 0 | 0 |  | tt | 0 | met | counter RTL around the model, Icarus |
 | Unknown outputs after reset in Icarus | at least 0, at most 0 | 0 |  | tt | 0 | met | counter RTL around the model, Icarus |
 | Violations of the routed counter | at least 0, at most 0 | 0 |  | tt | 0 | met | routed counter |
 | Counter setup slack at the ring period simulated at each corner, 5% derate | at least 0 | 0.8242 | ns | ss_hot | 0.8242 to 1.0285 | met | routed counter at the schematic's ring period |
 | Counter hold slack at the ring period simulated at each corner, 5% derate | at least 0 | 0.1996 | ns | ff_cold | 0.1996 to 0.6181 | met | routed counter at the schematic's ring period |
 | t1 to t4 rise in order after the rising trig edge, before the falling one | at least 1, at most 1 | 1 |  | tt | 1 | met | transistors, schematic delay line |
-| Largest departure of a code group's charge from its binary weight, tap 1 alone | at most 10 | 0.6267 | % | tt | 0.6267 | met | transistors, one tap with the extracted array |
+| Largest departure of a code group's charge from its binary weight, tap 1 alone | at most 10 | 5.9909 | % | tt | 5.9909 | met | transistors, one tap with the extracted array |
 | Code bits of the four taps whose single-bit pulse is off its weight by more than 30% | at least 0, at most 0 | 0 |  | tt | 0 | met | transistors, extracted array |
 | Tail node with the output on, above the tail pair's saturation edge | at least 50 | 135.46 | mV | ss_hot vdd=1.62 | 135.46 to 728.57 | met | transistors, schematic |
 | Rest leak of the output device, a share of the unit current | at least 0.15, at most 0.6 | 0.2272 | % | ss_cold vdd=1.62 | 0.2272 to 0.35643 | met | transistors, schematic |
@@ -123,44 +123,46 @@ vss or through the package. Every testbench runs with the package of the operati
 | Tail node above the tail pair's saturation edge, ff at 125 C and 1.62 V | at least 50 | 231.66 | mV | ff_cold temp=125 vdd=1.62 | 231.66 | met | transistors, schematic |
 | Rest leak of the output device with vddd 50 mV below and above vdd | at least 0.15, at most 0.6 | 0.21673 | % | ss_cold vdd=1.62 vddd_offset=0.05 | 0.21673 to 0.37208 | met | transistors, schematic |
 | Tail node above the tail pair's saturation edge with vddd 50 mV below and above vdd | at least 50 | 92.818 | mV | ss_hot vdd=1.62 vddd_offset=-0.05 | 92.818 to 771.04 | met | transistors, schematic |
-| Full-scale peak at the far-end load, tap 1 alone, at both supply ends | at least 50 | 63.758 | mV | ff_cold vdd=1.62 | 63.758 to 73.875 | met | transistors, extracted array |
-| Tail-node swing of one cell during a full-scale pulse | at most 0.35 | 0.32439 | V | ss_hot vdd=1.98 | 0.22949 to 0.32439 | met | transistors, extracted array |
-| Dump-to-kill interval of one cell, dump gate's 50% fall to kill gate's 50% rise | at least 120, at most 210 | 135.29 | ps | ff_cold vdd=1.62 | 135.29 to 193.34 | met | transistors, extracted array |
-| Conduction window, the dump-to-kill interval less the tail node's fall to 90% | at least 75 | 118.65 | ps | ff_cold vdd=1.62 | 118.65 to 164.85 | met | transistors, extracted array |
+| Full-scale peak at the far-end load, tap 1 alone, at both supply ends | at least 50 | 63.757 | mV | ff_cold vdd=1.62 | 63.757 to 73.875 | met | transistors, extracted array |
+| Tail-node swing of one cell during a full-scale pulse | at most 0.35 | 0.32439 | V | ss_hot vdd=1.98 | 0.22965 to 0.32439 | met | transistors, extracted array |
+| Dump-to-kill interval of one cell, dump gate's 50% fall to kill gate's 50% rise | at least 120, at most 210 | 135.19 | ps | ff_cold vdd=1.62 | 135.19 to 193.34 | met | transistors, extracted array |
+| Conduction window, the dump-to-kill interval less the tail node's fall to 90% | at least 75 | 119.23 | ps | ff_cold vdd=1.62 | 119.23 to 165.01 | met | transistors, extracted array |
 | Kill gate's 50% rise to out back at half of its full-scale excursion | at most 50 | 60.793 | ps | ss_hot vdd=1.62 | 31.129 to 60.793 | missed | transistors, extracted array |
 | Share of 63 unit currents reaching out at the top of a full-scale pulse | at least 95 | 87.664 | % | ss_hot vdd=1.62 | 87.664 to 99.628 | missed | transistors, extracted array |
 | Share of 63 unit currents reaching out, ff at 125 C and 1.62 V | at least 95 | 86.095 | % | ff_cold temp=125 vdd=1.62 | 86.095 | missed | transistors, extracted array |
 | Cascode Vds past its Vdsat at the tail node's lowest | at least 50 | 87.906 | mV | ss_hot vdd=1.62 | 87.906 to 651.85 | met | transistors, extracted array |
-| Far-end excursion at code 0 on a trigger that follows a full-scale one, with the package | at most 0.25 | 0.752 | mV | ss_cold vdd=1.98 | 0.479 to 0.752 | missed | transistors, extracted array |
-| Far-end excursion after the falling trigger edge, tap 1 at 63 | at most 2 | 3.089 | mV | ff_cold vdd=1.98 | 1.397 to 3.089 | missed | transistors, extracted array |
+| Far-end excursion at code 0 on a trigger that follows a full-scale one, with the package | at most 0.25 | 0.747 | mV | ss_cold vdd=1.98 | 0.466 to 0.747 | missed | transistors, extracted array |
+| Far-end excursion after the falling trigger edge, tap 1 at 63 | at most 2 | 3.089 | mV | ff_cold vdd=1.98 | 1.4 to 3.089 | missed | transistors, extracted array |
 | Full-scale peak at the far-end load through the output pad and bond wire, tap 1 alone | at least 50 | 61.789 | mV | ff_cold pad=1 vdd=1.62 | 61.789 | met | transistors, extracted array |
 | Pulse width at half maximum through the output pad and bond wire, code 63 | at most 250 | 202.82 | ps | ss_cold pad=1 vdd=1.62 | 201.69 to 202.82 | met | transistors, extracted array |
-| Tail-node swing during a full-scale pulse with vddd 50 mV below and above vdd | at most 0.35 | 0.32712 | V | ss_hot vdd=1.98 vddd_offset=0.05 | 0.32225 to 0.32712 | met | transistors, extracted array |
-| Largest droop of vddd against vssd on the chip over a full-scale trigger | at most 20 | 13.824 | mV | ss_hot vdd=1.98 | 9.152 to 13.824 | met | transistors, extracted array |
+| Tail-node swing during a full-scale pulse with vddd 50 mV below and above vdd | at most 0.35 | 0.32712 | V | ss_hot vdd=1.98 vddd_offset=0.05 | 0.32224 to 0.32712 | met | transistors, extracted array |
+| Largest droop of vddd against vssd on the chip over a full-scale trigger | at most 20 | 13.824 | mV | ss_hot vdd=1.98 | 9.151 to 13.824 | met | transistors, extracted array |
 | Largest excursion of on-chip vdd against the board's ground over a full-scale trigger | at most 10 | 3.093 | mV | ff_cold vdd=1.98 | 2.073 to 3.093 | met | transistors, extracted array |
 | Far-end excursion at code 0 on a trigger that follows a full-scale one, package pins shorted | at most 0.25 | 0.721 | mV | ff_cold package=0 vdd=1.98 | 0.603 to 0.721 | missed | transistors, extracted array |
 
-Generated by scripts/datasheet_table.py from the table of the clean-clone `.ci/run` of commit 1f7cbae.
+Generated by scripts/datasheet_table.py from the table of the clean-clone `.ci/run` of commit 4fee42f.
 
-Every figure above comes from the clean-clone `.ci/run` of commit 1f7cbae, the worst over the four
+Every figure above comes from the clean-clone `.ci/run` of commit 4fee42f, the worst over the four
 corners (tt, ss_hot and ss_cold at 1.62 V, ff_cold at 1.98 V), both supply ends where a row asks for
-them, and the mismatch samples. "Extracted array" means that each tap's array was simulated from its
-extraction (capacitance only) and the other blocks as schematics. signoff's own table labels every row
+them, and the mismatch samples. "Extracted array" means that each tap's array was simulated from
+Magic's extraction (capacitance only), with each device's parallel fingers merged into one instance,
+and the other blocks as schematics. signoff's own table labels every row
 "on the schematic" because the other blocks have no layout. Every generator testbench ran with the
 package, except the row that says "package pins shorted".
 
 The amp testbench steps finely across each pulse (trtol 0.25). Against a copy with a 2 ps step ceiling
-on the extracted array with the package, every far-end peak read within 0.21% at tt. At ff_cold every
+on the extracted array with the package (Magic's netlist with every finger an instance of its own, and
+the testbench's runs of commit 08fd6e0), every far-end peak read within 0.21% at tt. At ff_cold every
 peak from code 8 up read within 0.48%, and code 4 read 1.10% low, which is 0.05 mV or 0.07% of full
 scale (doc/design_notes.md, "Far-end readings against a converged step"). That one reading is open.
 
 The rows from "t1 to t4 rise in order" down are the project's own, not the specification's. Six of them
 are missed: the turn-off, the two share rows, the code-0 excursion with and without the package, and
 the falling-edge excursion. The output pole of about 1.5 pF on out holds the first three, and the
-trigger and kill lines' kick into vsw the code-0 excursion. At 1.98 V the package adds 0.21 mV to the code-0
-excursion at ss_cold (0.752 against 0.545 mV with the pins shorted), 0.20 mV at ss_hot, 0.14 mV at tt
-and 0.03 mV at ff_cold, where 0.1 mV is allowed (the pins-shorted figures at ss_hot and ss_cold are
-from `signoff sim` runs of commit 1f7cbae). The turn-off, share and quiet rows stand after three recorded
+trigger and kill lines' kick into vsw the code-0 excursion. At 1.98 V the package added 0.21 mV to the
+code-0 excursion at ss_cold (0.752 against 0.545 mV with the pins shorted), 0.20 mV at ss_hot, 0.14 mV
+at tt and 0.03 mV at ff_cold, where 0.1 mV is allowed. Those figures are from the clean-clone run of
+commit 1f7cbae and, for the pins shorted at ss_hot and ss_cold, from `signoff sim` runs of that commit. The turn-off, share and quiet rows stand after three recorded
 attempts each (doc/attempts/), and all six are on the open list, signoff/pending. None of them is a row
 of the specification.
 
@@ -169,24 +171,25 @@ of the specification.
 ![Far-end pulse at the corners](plots/far_end_pulse_corners.png)
 
 The full-scale pulse of tap 1 at the far-end load at each corner, from the amp testbench's code-63 slot
-in the clean-clone `.ci/run` of commit 1f7cbae (transistors with the extracted array, on the package). The pulse arrives later at the slow corners, where the delay
+in the clean-clone `.ci/run` of commit 4fee42f (transistors with the extracted array, on the package). The pulse arrives later at the slow corners, where the delay
 line and the front end are slower, and its peak varies by a few mV with the termination's resistance.
 
 ![Peak against code](plots/model_peak_vs_code.png)
 
 Peak against tap 1's code from the model's full sweep (line), with the three codes that the model bench
-simulated on the whole generator (circles), at tt, from the model bench of the same `.ci/run` of
-1f7cbae. The model's parameters came from the block runs of that same bench.
+simulated on the whole generator (circles: code 63 from rest, codes 32 and 4 at 100 MHz), at tt, from
+the model bench of the same `.ci/run` of 4fee42f. The model's parameters came from the block runs of
+that same bench.
 
 ![Tap delay over corners](plots/tap_delay_corners.png)
 
 The three intervals between consecutive taps at each corner and supply end (delay testbench, schematic
-delay line, the same `.ci/run` of 1f7cbae).
+delay line, the same `.ci/run` of 4fee42f).
 
 ![Synthesized waveforms](plots/model_waveforms.png)
 
 Far-end waveforms synthesized by the model from the parameters of its bench at tt in the same `.ci/run`
-of 1f7cbae: one tap at 63, all four taps at 63, and a shaped set (21, 63, 63, 21). They come from the
+of 4fee42f: one tap at 63, all four taps at 63, and a shaped set (21, 63, 63, 21). They come from the
 model, not from a transistor simulation. The plots were drawn by `scripts/datasheet_plots.py` and
 `scripts/model_plots.py`, the two steps of `make datasheet-plots`, on that run's build folder. `make
 waveforms` writes the same set from a fresh model bench run.
@@ -252,23 +255,28 @@ pole and scaled by the output resistance (the termination in parallel with the l
 loss, after the tap's delay and the line's delay. In ring mode ring_out toggles at the ring period.
 
 Its parameters are read from a file named by `+tc_params=FILE`, which the model bench writes at each
-corner from its block runs (model_params.txt in the bench's run folder). Without a file the model runs
-with rough typical values that serve only logic testbenches.
+corner from its block runs (model_params.txt in the bench's run folder). The group run fires tap 1 at
+100 MHz and 50% duty, the fastest trigger of the operating conditions, with code 0 in its first slot and
+one code group alone in each slot after it. Without a file the model runs with rough typical values that
+serve only logic testbenches.
 
-| Parameter | Meaning | tt, the clean-clone `.ci/run` of commit 5bdda7f |
+| Parameter | Meaning | tt, the clean-clone `.ci/run` of commit 4fee42f |
 |---|---|---|
-| tap_ps | trigger to each tap's 50% rise | 204.1, 352.2, 499.6, 646.5 ps |
-| weight | charge of each code group in unit cells, from its own pulse less the code-0 pulse | 0.935, 1.929, 3.905, 7.854, 15.918, 32.459 |
+| tap_ps | trigger to each tap's 50% rise | 204.1, 352.2, 499.8, 646.8 ps |
+| weight | charge of each code group in unit cells, from its own pulse less the code-0 pulse | 0.940, 1.939, 3.960, 7.952, 15.932, 32.277 |
 | unit_ua | mean unit-cell current pulse into out, 1 ps samples from the tap's edge | 1,500 samples |
-| pole_ps | output pole, fitted from the tap current to the far-end voltage | 28 ps |
+| pole_ps | output pole, fitted from the tap current to the far-end voltage | 31 ps |
 | r_out_ohm | termination in parallel with the line's 50 ohm | 25.02 ohm |
-| line_gain | line loss, the fitted gain over r_out_ohm | 0.938 |
-| line_ps | line delay, fitted with the pole | 105 ps |
-| ring_period_ps | ring period of the delay run | 1,702.7 ps |
+| line_gain | line loss, the fitted gain over r_out_ohm | 0.956 |
+| line_ps | line delay, fitted with the pole | 103 ps |
+| ring_period_ps | ring period of the delay run | 1,703.7 ps |
 
-Against the whole generator at the eight amp codes, the model is within 1.10% FS at tt and within 1.95%
-FS at every corner (limit 3%), in the `.ci/run` of commit 5bdda7f. Its full sweep is within 0.78% FS of
-its best-fit line over codes 4 to 63 and 0.77% over codes 2 to 63 (limit 2%). The model knows only tap
-1's own lines' kick, which it takes out of each group's pulse. The other taps' lines, which fire at code
-0 during tap 1's pulse, lift out by up to about 1 mV at ff_cold, where the model's error is largest.
-That kick is the likely cause, but it was not separated in a run of its own.
+The model bench compares the model with the whole generator (extracted arrays, on the package) fired
+within the operating conditions: tap 1 at code 63 from rest, then at codes 32 and 4 at 100 MHz and 50%
+duty. In the clean-clone `.ci/run` of commit 4fee42f the model reads 0.3 to 1.9% FS above the
+transistors at every code and corner, within 1.33% FS at tt and 1.85% FS at worst (code 32 at ss_cold),
+against the limit of 3%. Its full sweep is within 0.63% FS of its best-fit line over codes 4 to 63 and
+0.62% over codes 2 to 63 (limit 2%, worst at ss_cold). The model knows only tap 1's own lines' kick,
+which it takes out of each group's pulse. The other taps' lines, which fire at code 0 during tap 1's
+pulse, lift out by up to about 1 mV at ff_cold and so lower the transistors' pulse. That kick is the
+likely cause of the model reading high, but it was not separated in a run of its own.

@@ -174,8 +174,8 @@ minutes and 39.6 minutes of wall time.
 
 **Memory of a whole-generator run.** The kit's continuous models give every transistor its own model
 card, so one run of the generator holds 3 to 5 GB. Eight at once ran this 24 GB machine out of memory.
-With the extracted array a run holds about 4.8 GB, and the Makefile gives signoff one job per 5.5 GB
-of free memory.
+With the extracted array a run held about 4.8 GB, and 3.3 GB once its fingers were merged (see "CI
+time"). The Makefile gives signoff one job per 5.5 GB of free memory, and at most two.
 
 ## Kill timer in the tap front end
 
@@ -443,6 +443,8 @@ With the old group run, `signoff sim` of the model bench at ff_cold read the mod
 code 63 (68.39 against 65.84 mV), 2.54% at code 32 and 0.55% at code 4, against the 3% limit. The
 group run now fires its slots 10 ns apart at 50% duty, and the same run read the model's code-63 peak
 at 67.03 mV and its worst error at 1.82% FS (code 63), with 1.79% at code 32 and 0.31% at code 4.
+At 100 MHz the single cell's group reads 0.94 of a unit at tt, as it did before the 5 ns slots, so the
+group weights row reads 5.99% at tt (limit 10%) where it read 0.63% at the 5 ns slots.
 
 **Code-independent kick.** In the group run, the single cell's charge came out at 0.83 of a unit,
 because the lines' own kick into out (about -10 uA for 60 ps at the trigger edge, and a slow tail)
@@ -651,7 +653,7 @@ ff_cold and 1.98 V with the package pins shorted (1.92 mV at worst before, run o
 row's 2 mV. What changed it was not isolated. It stands on the open list with the falling-edge repair
 of the cell, which was not done this round.
 
-## CI time over budget
+## CI time
 
 The clean-clone `.ci/run` of commit 9c5904c took 196.5 CPU minutes (71 min 19 s of wall time on 8 cores),
 over the 180-minute budget; the run of 5bdda7f had taken 153.0. Three things raised it. The amp
@@ -669,7 +671,7 @@ The pulse testbench's package rows now read the corners' own runs, and two runs 
 (quiet_ideal) take the place of the two with the package. A clean-clone run of commit 08fd6e0 was started with two
 signoff jobs, while two reference runs for the step comparison held the other cores, and it had not
 finished when this round ended. Its main and amp testbench figures are in the README. The new total is
-not measured, and ci_time stays on the open list.
+not measured, and ci_time stayed on the open list.
 
 **Measured with the package (commit 1f7cbae).** Two savings went in this round. The main testbench's
 code walk goes down instead of up, which costs nothing, and the model bench fires three codes (4, 32 and
@@ -693,12 +695,29 @@ about 4.8 GB and they share the 32 MB cache and the memory bus. A step costs abo
 four extracted arrays, since each array's extraction holds 1,472 transistor instances, one for every
 drawn finger, where LVS matches 945 once parallel fingers are merged.
 
-Left to try, none of it done yet:
-- an extraction of tc_array with each device's fingers merged into one instance, which signoff takes as
-  the project's own (`extracted`), to cut the devices that every step evaluates by about a third;
-- amp windows that close 0.1 ns after each pulse ends rather than at a fixed 1.45 ns, 12% fewer steps at
-  tt and 21% at ff_cold by this run's own waveforms, and none at the slow corners;
-- the pulse testbench's 17 runs cut to the combinations where a row binds.
+**Merged fingers and two jobs (commit 4fee42f).** Three changes brought the run under the budget.
+1. signoff simulates tc_array from `build/extracted/tc_array_merged.spice`, which
+   `layout/merge_fingers.py` writes from Magic's extraction (`make extracted`). Fingers with the same
+   model, width, length and four nets become one instance with m and mult set to their count and the
+   junction areas and perimeters shared out evenly, and the 23 dummies with every terminal on one net
+   are dropped. That leaves the 945 instances that LVS matches, every capacitor stays, and a run holds
+   about 3.3 GB instead of 4.9 GB. The amp testbench at tt (`signoff sim`) read a 69.268 mV full-scale
+   peak, where Magic's own netlist gave 69.26 mV in the clean-clone run of 08fd6e0, whose circuit is
+   the same (0.08% under the 69.31 mV reference in the step comparison above). mult scales the kit's mismatch terms as for one wide
+   device, so a merged finger reads mismatch about 20% pessimistic against separate fingers.
+2. The Makefile gives signoff at most two jobs, because four at once cost about a fifth more CPU.
+3. The amp testbench, the group run and the model bench's comparison stop 2.4 ns after their last
+   rising edge, since nothing after the last pulse is read. The amp testbench at tt read every figure
+   to the last digit as before.
+
+The clean-clone `.ci/run` of commit 4fee42f then took 148.4 CPU minutes and 1 h 18 min 33 s of wall
+time, exit 0 (README). By the run folders' file times the amp testbench took 58.5 minutes, main 26.9,
+pulse 23.0 and the model bench 16.6, and the planted faults 5.8 minutes of wall time.
+
+Not tried: amp windows that close 0.1 ns after each pulse ends rather than at a fixed 1.45 ns (12% fewer
+steps at tt and 21% at ff_cold by the waveforms of 1f7cbae, none at the slow corners), and fewer pulse
+testbench runs. `option bypass=1` in the amp testbench at tt saved only 8% of the CPU and moved the
+correlation from 0.971 to 0.939, so it is not used.
 
 ## Layout history of tc_array
 
