@@ -7,7 +7,7 @@ started, and each one has a bench or run that keeps it fixed. A later pass over 
 cases marked S1 onwards. The first cut on transistors was then simulated at the corners and at
 crossings of the specification's ranges, and the revised plan was read once more. That pass gave cases
 R10 to R19. The signed-off generator was then read again against its benches and the logs of a
-clean-clone run (R20 to R30), and the plan revised after it once more (R31 to R35). R36 came from the model bench at ff_cold. Cases whose fix is
+clean-clone run (R20 to R30), and the plan revised after it once more (R31 to R35). Cases whose fix is
 not built yet name the open item in signoff/pending that stands for them.
 
 .. list-table::
@@ -323,8 +323,8 @@ not built yet name the open item in signoff/pending that stands for them.
      - the four-tap part: the clean-clone CI time in the README, 148.4 CPU minutes. The 8-tap part
        is not built yet (open item mode8 in signoff/pending).
    * - R36
-     - The model's group run fires 5 ns apart, twice the fastest trigger, so at ff_cold the model
-       reads code 63 3.9% FS above the transistors fired from rest.
+     - The group run fires 5 ns apart, twice the fastest trigger, so at ff_cold the model reads
+       3.9% FS high.
      - medium
-     - Group run and comparison at 100 MHz and 50% duty, code 63 from rest.
-     - model bench (agreement_pct_fs) at every corner.
+     - Group run and comparison at 100 MHz, code 63 from rest.
+     - model bench at every corner.

@@ -16,8 +16,8 @@ iref vdd_board iref 100u
 rref vdd_board iref 1meg
 
 * trigger at 100 MHz and 50% duty, 100 ps edges through 50 ohm
-* At the amp testbench's 5 ns slots every pulse at ff_cold read 1 to 1.4 mV higher than at 100 MHz
-* or from rest, and the weights and unit pulse carried that into the model.
+* Slots 5 ns apart read every pulse at ff_cold 1 to 1.4 mV higher than at 100 MHz or from rest, and
+* the weights and unit pulse would carry that into the model.
 vtrig trigsrc 0 pulse(0 {vdd} {t0} 100p 100p 4.9n {tp})
 rtrig trigsrc trig 50
 vring ringsrc 0 0

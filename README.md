@@ -86,8 +86,8 @@ OpenROAD, OpenSTA and Yosys, and the `signoff` command installed):
 | `make run` | installs the Python packages, builds the counter, draws and extracts the array, runs the main testbench at tt on the extracted array, prints its figures (pulses among them) and draws the far-end waveform to `build/run/main_far_end.png`, with trigger 12 (all four taps at 63) alone in `build/run/main_far_end_all_taps.png` |
 | `make test` | installs the Python packages, runs the unit tests of the measurement scripts, draws and extracts the array (`make extracted`), takes the counter through the stock OpenROAD flow (`make flow`), then `signoff run` on every configuration in `signoff/` |
 
-`make run` was run once on a clean clone of commit 4a34d9c with an empty HOME. It took 14 min 13 s of
-wall time (848 s of CPU), printed pulses = 4 and drew both plots, which name the extracted array as
+`make run` was run once on a clean clone of commit 4fee42f with an empty HOME. It took 6 min 0 s of
+wall time (363 s of CPU), printed pulses = 4 and drew both plots, which name the extracted array as
 their source.
 
 Longer runs are make targets of their own: `make waveforms` runs the model bench at tt and synthesizes
